@@ -1,0 +1,56 @@
+CELLS   := bias pdac ota_p ncore ota_n comp lshift vddl_sense
+CONFIG  := signoff/lilstimtrim.toml
+BENCH   ?= residual
+CORNER  ?= tt
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+COSIM    := build/seq_cosim.vvp
+RTL      := rtl/seq.sv rtl/seq_cosim.sv
+
+.PHONY: all netlists cosim sim test test-logic test-tcl check reviews clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, and starts only a few runs a second reliably.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) -N $(notdir $@) $< > $@.log 2>&1
+	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "no netlist of $*: see $@.log"; exit 1; }
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+# One bench at one corner, while designing
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: test-logic test-tcl
+
+test-logic: build/seq_tb.vvp
+	vvp -n $< | tee build/seq_tb.log
+	@grep -q '^seq_tb: [0-9]* checks, 0 failures' build/seq_tb.log
+
+build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/seq.sv tests/seq_tb.sv
+
+test-tcl:
+	tclsh tests/all.tcl
+
+check: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# Runs behind the design review items R1, R3, R5 and R7, outside CI
+reviews: all
+	signoff sim $(CONFIG) cal_loop --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) power_up --corner tt
+	signoff sim $(CONFIG) hold --corner tt,ff_hot

@@ -1,0 +1,130 @@
+Design notes
+============
+
+These notes keep what failed on the way and how it was fixed, and the runs
+behind the design review items. Every figure names its bench, corner and
+netlist. All netlists are schematics; no block is drawn yet.
+
+Design failures
+---------------
+
+pDAC current spike at phase start
+   In idle, with both cascodes clamped, XP floated up to about 3.24 V, above
+   VXP, so ota_p parked GA at VSS. When PE rose the ELEC cascode's gate was
+   pulled near 0.2 V and the charge on XP went into ELEC: 1.16 mA peak at
+   code 31, then about 1 us of excess current. Two series nfets (gates PEB
+   and PCB) now pull XP low while both paths are off, so ota_p idles with GA
+   high and each phase ramps up from zero. Code-31 settling improved from
+   1.02 to 0.87 us (pdac block bench, tt, schematic).
+
+nDAC settling from idle
+   XN floated in idle and ota_n railed GA at VDD, so the cascode gate was
+   charge-shared to about 2.9 V at phase start: code 1 took 3.7 us and
+   code 31 gave a 674 uA spike. Two series nfets (gates NEB and NCB) park GA
+   on XN while both cascodes are off. Settling is now 0.2 to 0.3 us with no
+   overshoot (ncore block bench, tt, schematic).
+
+Hold droop at ff_hot
+   Mc's gate drifted 1.9 mV in 200 us (22 nA) at 85 C. The cause was
+   subthreshold leakage of the 0.42/1 clamp on Mc's gate, 9.4 pA. The clamp
+   is now 0.42/4 (0.23 pA) and the drift is 0.11 mV (hold, ff_hot,
+   schematic).
+
+CAL window at ss_cold
+   With Mf at 20/0.5, CAL reached 2.418 V at 9 uA in Mc, 82 mV from the
+   2.5 V window edge. Mf is now 40/0.5 and CAL stays at 2.36 V (cal_loop,
+   ss_cold, schematic).
+
+ota_n supply current
+   The first cut drew 24.7 uA because its narrow bias mirrors ran at 2.9 uA
+   instead of 2.5 uA. The bias branches were resized and it now draws
+   18.3 uA (ota_n block bench, tt, schematic).
+
+vddl_sense load
+   A single 0.42/50 pfet load has no model in the kit, whose 5 V pfet bins
+   stop at L = 20 um. The load is two 0.42/20 pfets in series.
+
+vddl_sense threshold
+   The first sense device (0.42/4) tripped at 1.34 to 1.37 V of rising VDDL.
+   At L = 3 it trips at 1.23 to 1.29 V rising and 1.08 to 1.17 V falling over
+   the three corners (vddl_sense block bench, schematic).
+
+Comparator hold latch at a DC operating point
+   The NAND hold latch has a symmetric metastable DC solution before the
+   first strobe, which drew about 94 uA at ff_hot in one operating point. It
+   resolves at the first strobe. It is left as is, and the quiescent bench
+   reads its current after the SAR has strobed the latch many times.
+
+First SAR ran on code 0
+   After reset the sequencer accepted the empty CODE synchroniser as a new
+   code, ran a SAR on code 0 and only then calibrated the real code. The
+   acceptance now waits until the synchroniser has been filled for three
+   clocks.
+
+Sequencer outputs while VDDL is absent
+   The cosimulation's output bridges drive fixed 1.8 V levels whatever VDDL
+   does, so a power-up run would show logic outputs high with VDDL at 0. Each
+   output now leaves through a kit buffer (sky130_fd_sc_hd__buf_1) on VDDL,
+   as the synthesised block's pins would.
+
+Review runs
+-----------
+
+R1, CAL and Mc at the ends of Mc's range (cal_loop, schematic)
+
+   ============  =========  =========  ==============  ==============  ============
+   Corner        CAL at     CAL at     Mc's gm at      Mc's gm at      Worst phase
+                 0.5 uA     9 uA       0.5 uA          9 uA            margin
+   ============  =========  =========  ==============  ==============  ============
+   tt            1.546 V    2.231 V    5.9 uS          14.0 uS         87.0 deg
+   ss_cold       1.784 V    2.362 V    6.6 uS          17.6 uS         84.1 deg
+   ff_hot        1.277 V    2.135 V    5.2 uS          10.5 uS         88.6 deg
+   ============  =========  =========  ==============  ==============  ============
+
+   CAL stays inside 0.5 V to VDD - 0.5 V and Mc's gm below 20 uS at every
+   corner. The loop is broken at Mf's gate, where CAL's load does not change.
+
+R3, power-up with VDDL absent (power_up, tt, schematic)
+   VDD and IREF are present from the start, VDDL is held at 0 for 500 us and
+   every level shifter starts in its unsafe state by ``.ic``. SAFE rises
+   within 1 ns. The load current stays within 9.8 nA from 1 us to
+   520 us, and the first microsecond moves -0.90 pC. The reversed
+   supply order and the ss_cold and ff_hot runs are not done yet.
+
+R5, S5 opening (hold, schematic)
+   An ACAL with S5 closed, S5 opening alone, and one clock later both DACs on
+   ELEC. The step on Mc's gate across S5's opening and the change of Mc's
+   current once the steering has moved:
+
+   ========  ======  ===============  ===============  ===================
+   Corner    Code    S5 input         Step on Mc's     Change of Mc's
+                                      gate             current
+   ========  ======  ===============  ===============  ===================
+   tt        4       on time          -0.151 mV        -1.83 nA
+   tt        4       5 ns late        -0.152 mV        -1.84 nA
+   tt        31      on time          -0.174 mV        -2.49 nA
+   tt        31      5 ns late        -0.175 mV        -2.50 nA
+   ff_hot    4       on time          -0.284 mV        -2.90 nA
+   ff_hot    4       5 ns late        -0.283 mV        -2.89 nA
+   ff_hot    31      on time          -0.237 mV        -2.66 nA
+   ff_hot    31      5 ns late        -0.238 mV        -2.68 nA
+   ========  ======  ===============  ===============  ===================
+
+   The budget is 1.5 mV (30 nA), the stretch 0.5 mV.
+
+R7, droop of Mc's gate over 200 us at code 4 (hold, schematic)
+
+   ========  ===================  ===================
+   Corner    gmin 1e-12           gmin 1e-15
+   ========  ===================  ===================
+   tt        +0.456 mV, +5.51 nA  below 1 uV, +0.004 nA
+   ff_hot    +0.741 mV, +7.46 nA  -0.114 mV, -1.15 nA
+   ========  ===================  ===================
+
+   The meas values have a resolution of 1 uV on the gate and 1 pA on Mc's
+   current.
+
+Simulator tolerance
+   The code-31 residual moves from 4.212 nA at reltol 1e-5 to 4.211 nA at
+   reltol 1e-6 (residual31, tt, schematic, no mismatch), about 1 pA. The run
+   took 3.7 and 7.4 minutes of CPU time.

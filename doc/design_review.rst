@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. They worked concrete cases through it and reported
+the faults they could show. A second reading of the plan and the specification
+added R11 and R12. The table keeps each failing case, what was done about it
+and what covers it now. A part that is not built yet says so, and its case
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss_cold, code 17: with Mf's body at VSS, CAL must settle at 2.6 to
+       2.9 V for Mc's working point, above the pDAC's compliance.
+     - high
+     - Mf (40/0.5) has its body on its source, near weak inversion. Mc is
+       0.5/1 in triode, so its gm stays at or below 20 uS.
+     - ``cal_loop`` prints CAL and Mc's gm at Mc 0.5 and 9 uA at every corner
+       (run outside CI, figures in ``doc/design_notes.rst``). The residual row
+       at ss_cold.
+   * - R2
+     - CODE bits change across a clock edge and the SAR runs on a code that
+       was never written.
+     - high
+     - A new CODE is taken only on two agreeing synchronised samples, held in
+       one register that drives the pDAC and the SAR. Changes during a SAR,
+       an ACAL, a pulse or a check are queued.
+     - ``tests/seq_tb.sv``: skewed 15 to 16 and 4 to 17 steps, writes during
+       SAR, ACAL, ANODIC and CHECK, and a check on every clock that the pDAC
+       only sees written codes.
+   * - R3
+     - VDD up with VDDL at 0: the level shifters settle on mismatch and may
+       route 155 uA into the electrode.
+     - high
+     - ``vddl_sense`` holds every shifter in its safe state below about
+       1.2 V of VDDL. The sequencer's outputs leave through kit buffers on
+       VDDL, so they fall with it.
+     - ``benches/power_up.sp`` at tt (every shifter started unsafe by
+       ``.ic``, VDDL at 0 for 500 us). The reversed supply order and the
+       ss_cold and ff_hot runs are not done yet (pending).
+   * - R4
+     - A stuck or long STIM, CHECK during a pulse, or a reset ends a pulse
+       without its cathodic phase.
+     - high
+     - ANODIC ends at 255 clocks, STIM and CHECK are taken only from IDLE on
+       a rising edge, ANODIC, GAP and CATHODIC run as one sequence that only
+       reset ends.
+     - ``tests/seq_tb.sv``: STIM for 259 clocks and stuck high, CHECK during
+       ANODIC and CATHODIC, reset during ANODIC.
+   * - R5
+     - S5 opens on the same edge as the steering, eq and Mf's bias, and a
+       few ns of shifter skew put about 8 mV on Cs.
+     - high
+     - S5 opens alone. Steering, eq and Mf's bias change one clock later.
+     - ``tests/seq_tb.sv`` checks that nothing else moves on S5's opening
+       edge. ``benches/hold.sp`` measures the step on Mc's gate with S5's
+       shifter input on time and 5 ns late. The residual bench runs the
+       real shifters.
+   * - R6
+     - CHECK long after READY runs on a drooped hold.
+     - medium
+     - CHECK enters through an ACAL.
+     - ``tests/seq_tb.sv`` (ACAL before ELEC is driven). The model run of
+       CHECK 5 ms after READY at ff_hot is not built yet (pending).
+   * - R7
+     - ngspice's default gmin droops Cs by about 1 mV in 200 us.
+     - medium
+     - ``gmin=1e-15`` for every deck, set once in ``[spice]``.
+     - ``benches/hold.sp`` prints the droop at both gmin values at tt and
+       ff_hot (``doc/design_notes.rst``).
+   * - R8
+     - A model blind to CAL's window passes codes that fail on transistors.
+     - medium
+     - The model will read CAL against Mc's gate and flag codes that leave
+       the window.
+     - Not built yet (pending, with its tcltest case).
+   * - R9
+     - No mode reads the residual before calibration.
+     - low
+     - The residual bench reports it as the load current plus Mc's drain
+       current at the same instant.
+     - ``tests/readings.test`` (known currents of both signs) and the
+       residual bench.
+   * - R10
+     - The stretch residual had no budget.
+     - low
+     - A stretch column in the budget.
+     - ``residual_stretch`` prints; the model's injection and droop benches
+       are not built yet (pending).
+   * - R11
+     - CODE changed and STIM raised in the same clock: STIM's edge is taken
+       from IDLE before CODE's second sample, so the pulse runs at the old
+       amplitude.
+     - high
+     - STIM and CHECK pass two more flip-flops than CODE, and a pending code
+       wins in IDLE. READY falls within 4 clocks of a new CODE, and a STIM
+       raised before READY has fallen and risen again may be dropped, never
+       run at an older code.
+     - ``tests/seq_tb.sv``: CODE with STIM in one clock, STIM two and five
+       clocks ahead of CODE.
+   * - R12
+     - The residual rows pass with 0 nA when the DACs are not on ELEC
+       (CHECK ignored, cascodes clamped, or CHECK taken on the old code).
+     - high
+     - At each reading the bench also takes the source and sink currents in
+       each DAC's ELEC cascode, and the own row ``residual_drive`` fails
+       when either is more than 10% from 5 uA times the intended code.
+     - ``residual_drive`` in ``signoff/lilstimtrim.toml``, and
+       ``tests/readings.test`` (a DAC off, a sink at the wrong code).

@@ -1,0 +1,113 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts readings.tcl]
+
+# CASES
+# Waveforms are written in wrdata's layout into temporary files.
+proc write_case {name rows} {
+    set path [makeFile {} $name]
+    set stream [open $path w]
+    puts $stream " time s5 load mc source sink trim"
+    foreach row $rows {
+        puts $stream " [join $row { }]"
+    }
+    close $stream
+    return $path
+}
+
+# One CHECK window: S5 falls at 100 us, the load carries load_a, Mc carries mc.
+proc check_rows {load mc source sink trim {s5_high 3.3}} {
+    set rows {}
+    foreach time {0 50e-6 99e-6 101e-6 200e-6 300e-6 400e-6 500e-6} {
+        set gate [expr {$time < 100e-6 ? $s5_high : 0.0}]
+        lappend rows [list $time $gate $load $mc $source $sink $trim]
+    }
+    return $rows
+}
+
+test reading-1 {residual and precalibration of a known signal} -body {
+    set path [write_case known.txt [check_rows 40e-9 3e-6 -155e-6 155e-6 24]]
+    set figures [readings::figures [readings::load $path] {31:0:450e-6}]
+    list [format %.1f [dict get $figures residual_na]] [format %.2f [dict get $figures precal_31_ua]] [dict get $figures trim_31]
+} -result {40.0 3.04 24} -cleanup {removeFile known.txt}
+
+test reading-2 {a negative residual keeps its sign and its magnitude is judged} -body {
+    set path [write_case negative.txt [check_rows -75e-9 2e-6 -20e-6 20e-6 3]]
+    set figures [readings::figures [readings::load $path] {4:0:450e-6}]
+    list [format %.3f [dict get $figures residual_4_na]] [format %.3f [dict get $figures residual_na]] \
+        [format %.4f [dict get $figures precal_4_ua]]
+} -result {-75.000 75.000 1.9250} -cleanup {removeFile negative.txt}
+
+test reading-3 {the reading is taken 200 us after the falling edge, not before it} -body {
+    set rows {}
+    foreach time {0 99e-6 101e-6 299e-6 300e-6 301e-6 500e-6} {
+        set gate [expr {$time < 100e-6 ? 3.3 : 0.0}]
+        set load [expr {$time < 300e-6 ? 1e-6 : 10e-9}]
+        lappend rows [list $time $gate $load 0 -5e-6 5e-6 0]
+    }
+    set path [write_case edge.txt $rows]
+    set figures [readings::figures [readings::load $path] {1:0:450e-6}]
+    expr {[dict get $figures residual_na] < 20.0}
+} -result 1 -cleanup {removeFile edge.txt}
+
+test reading-4 {a rising S5 edge is not an opening} -body {
+    set rows {}
+    foreach time {0 99e-6 101e-6 500e-6} {
+        set gate [expr {$time < 100e-6 ? 0.0 : 3.3}]
+        lappend rows [list $time $gate 1e-9 0 -5e-6 5e-6 0]
+    }
+    set path [write_case rising.txt $rows]
+    readings::figures [readings::load $path] {1:0:450e-6}
+} -returnCodes error -match glob -result {*does not open*} -cleanup {removeFile rising.txt}
+
+test reading-5 {the worst residual is found in either order} -body {
+    set rows {}
+    foreach time {0 99e-6 101e-6 350e-6 399e-6 401e-6 700e-6} {
+        set gate [expr {($time < 100e-6 || ($time > 350e-6 && $time < 400e-6)) ? 3.3 : 0.0}]
+        set load [expr {$time < 350e-6 ? 30e-9 : -90e-9}]
+        lappend rows [list $time $gate $load 0 -20e-6 20e-6 0]
+    }
+    set path [write_case order.txt $rows]
+    set table [readings::load $path]
+    set first [dict get [readings::figures $table {4:0:340e-6 4:360e-6:690e-6}] residual_na]
+    set second [dict get [readings::figures $table {4:360e-6:690e-6 4:0:340e-6}] residual_na]
+    list [format %.1f $first] [format %.1f $second]
+} -result {90.0 90.0} -cleanup {removeFile order.txt}
+
+test reading-6 {a DAC that is off fails the drive figure} -body {
+    set path [write_case off.txt [check_rows 1e-12 0 -1e-12 155e-6 0]]
+    set figures [readings::figures [readings::load $path] {31:0:450e-6}]
+    expr {[dict get $figures drive_err_pct] > 99.0}
+} -result 1 -cleanup {removeFile off.txt}
+
+test reading-7 {a sink at the wrong code fails the drive figure} -body {
+    set path [write_case wrong.txt [check_rows 1e-9 0 -20e-6 85e-6 0]]
+    set figures [readings::figures [readings::load $path] {4:0:450e-6}]
+    format %.0f [dict get $figures drive_err_pct]
+} -result 325 -cleanup {removeFile wrong.txt}
+
+test reading-8 {a missing column fails} -body {
+    set path [makeFile " time s5 load\n 0 0 0\n 1 0 0" missing.txt]
+    readings::load $path
+} -returnCodes error -match glob -result {*no column 'mc'*} -cleanup {removeFile missing.txt}
+
+test reading-9 {a garbled line fails} -body {
+    set path [write_case garbled.txt {{0 3.3 0 0 0 0 0} {1e-6 3.3 nan 0 0 0 0}}]
+    readings::load $path
+} -returnCodes error -match glob -result {*not a number*} -cleanup {removeFile garbled.txt}
+
+test reading-10 {a missing file fails} -body {
+    readings::load [file join [temporaryDirectory] absent.txt]
+} -returnCodes error -match glob -result {*couldn't open*}
+
+test reading-11 {a reading past the end of the run fails} -body {
+    set rows {}
+    foreach time {0 99e-6 101e-6 250e-6} {
+        set gate [expr {$time < 100e-6 ? 3.3 : 0.0}]
+        lappend rows [list $time $gate 1e-9 0 -5e-6 5e-6 0]
+    }
+    set path [write_case short.txt $rows]
+    readings::figures [readings::load $path] {1:0:240e-6}
+} -returnCodes error -match glob -result {*outside the run*} -cleanup {removeFile short.txt}
+
+cleanupTests

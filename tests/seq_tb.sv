@@ -1,0 +1,289 @@
+// Directed testbench of the sequencer's mode and SAR sequences.
+`timescale 1ns / 1ps
+
+module seq_tb;
+
+  localparam real PERIOD = 5000.0;
+
+  logic       clk = 1'b0, rst_n = 1'b0, stim = 1'b0, check = 1'b0;
+  logic [4:0] code = 5'd0;
+  logic       cmp;
+  logic       ready, p_elec, p_cal, n_elec, n_cal, offset, s5, mc_release, mf_enable, eq, strobe;
+  logic [4:0] trim, pbits, nbits;
+
+  seq dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // COMPARATOR MODEL
+  // Source and sink with unequal gains, so the trim differs from the code.
+  real gain_p = 1.000, gain_n = 0.93;
+  real source_ua, sink_ua;
+  assign source_ua = 5.0 * gain_p * pbits;
+  assign sink_ua   = 6.0 * gain_n * nbits + 1.5 * offset;
+  always @(posedge strobe) cmp <= (source_ua > sink_ua);
+
+  function automatic logic [4:0] expected_trim(input logic [4:0] value);
+    logic [4:0] best = 0;
+    for (int candidate = 0; candidate < 32; candidate++)
+      if (5.0 * gain_p * value > 6.0 * gain_n * candidate + 1.5) best = candidate[4:0];
+    return best;
+  endfunction
+
+  // BOOKKEEPING
+  int checks = 0, failures = 0;
+  task automatic expect_that(input logic condition, input string what);
+    checks++;
+    if (condition !== 1'b1) begin
+      failures++;
+      $display("FAIL at %0t ns: %s", $time, what);
+    end
+  endtask
+
+  // Every code the pDAC is driven with must be one that was written.
+  logic [31:0] written = '0;
+  always @(code) written[code] = 1'b1;
+  always @(posedge clk) if (|pbits) expect_that(written[pbits], $sformatf("pDAC driven with unwritten code %0d", pbits));
+
+  // S5 opens alone: steering, eq and Mf's bias hold on its edge.
+  logic s5_was, p_cal_was, n_cal_was, eq_was, mf_was;
+  always @(posedge clk) begin
+    #1;
+    if (s5_was && !s5)
+      expect_that(p_cal == p_cal_was && n_cal == n_cal_was && eq == eq_was && mf_enable == mf_was,
+                  "steering, eq or Mf bias changed on S5's opening edge");
+    {s5_was, p_cal_was, n_cal_was, eq_was, mf_was} = {s5, p_cal, n_cal, eq, mf_enable};
+  end
+
+  // Anodic and cathodic clocks of each pulse.
+  int anodic_clocks = 0, cathodic_clocks = 0;
+  always @(posedge clk) begin
+    #1;
+    if (p_elec && !n_elec) anodic_clocks++;
+    if (n_elec && !p_elec) cathodic_clocks++;
+  end
+
+  task automatic clocks(input int count);
+    repeat (count) @(posedge clk);
+    #100;
+  endtask
+
+  task automatic wait_ready(input int limit, input string what);
+    int waited = 0;
+    while (!ready && waited < limit) begin
+      @(posedge clk);
+      waited++;
+    end
+    #100;
+    expect_that(ready, {what, ": READY within limit"});
+  endtask
+
+  task automatic set_code(input logic [4:0] value, input string what);
+    code = value;
+    clocks(4);
+    expect_that(!ready, {what, ": READY falls within 4 clocks of a new CODE"});
+    wait_ready(80, what);
+  endtask
+
+  task automatic expect_calibrated(input string what);
+    expect_that(pbits == 0, {what, ": pDAC off in idle"});
+    expect_that(dut.code_held == code, $sformatf("%s: held code %0d, CODE %0d", what, dut.code_held, code));
+    expect_that(trim == expected_trim(code), $sformatf("%s: trim %0d, expected %0d", what, trim, expected_trim(code)));
+  endtask
+
+  // Raises STIM, writes a new CODE some clocks later, and checks that any
+  // anodic phase runs at the code held when STIM rose.
+  task automatic stim_ahead_of_code(input int lead_clocks, input logic [4:0] value);
+    logic [4:0] old_code = code;
+    anodic_clocks = 0;
+    cathodic_clocks = 0;
+    @(negedge clk) stim = 1'b1;
+    clocks(lead_clocks);
+    code = value;
+    repeat (12) begin
+      @(posedge clk);
+      #1;
+      if (p_elec) expect_that(pbits == old_code, $sformatf("pulse with code %0d, STIM rose with CODE %0d", pbits, old_code));
+    end
+    @(negedge clk) stim = 1'b0;
+    clocks(4);
+    wait_ready(80, $sformatf("code %0d after STIM", value));
+  endtask
+
+  task automatic pulse(input int width_clocks);
+    anodic_clocks = 0;
+    cathodic_clocks = 0;
+    @(negedge clk) stim = 1'b1;
+    clocks(width_clocks);
+    @(negedge clk) stim = 1'b0;
+  endtask
+
+  initial begin
+    // RESET AND FIRST CALIBRATION
+    code = 5'd17;
+    #(3 * PERIOD) rst_n = 1'b1;
+    wait_ready(40, "reset");
+    expect_calibrated("reset");
+
+    // CODE STEPS WITH SKEWED BITS
+    // 15 to 16 with bit 4 landing two thirds of a clock after the rest.
+    set_code(5'd15, "code 15");
+    @(negedge clk) code[3:0] = 4'b0000;
+    #(PERIOD * 0.66) code[4] = 1'b1;
+    clocks(3);
+    expect_that(!ready, "READY falls within 3 clocks of a new CODE");
+    wait_ready(60, "code 16");
+    expect_calibrated("skewed 15 to 16");
+
+    // 4 to 17 skewed across a clock edge
+    set_code(5'd4, "code 4");
+    @(posedge clk) #(PERIOD * 0.9) code[0] = 1'b1;
+    #(PERIOD * 0.2) code[4] = 1'b1;
+    #(PERIOD * 0.2) code[2] = 1'b0;
+    clocks(4);
+    wait_ready(60, "code 17");
+    expect_calibrated("skewed 4 to 17");
+
+    // CODE WRITTEN DURING SAR, ACAL, ANODIC AND CHECK
+    code = 5'd31;
+    clocks(8);
+    expect_that(dut.state == dut.SAR, "SAR running");
+    code = 5'd9;
+    wait_ready(80, "write during SAR");
+    expect_calibrated("write during SAR");
+
+    code = 5'd22;
+    clocks(4);
+    while (dut.state != dut.ACAL) @(posedge clk);
+    code = 5'd3;
+    wait_ready(80, "write during ACAL");
+    expect_calibrated("write during ACAL");
+
+    fork
+      pulse(20);
+      begin
+        clocks(10);
+        code = 5'd12;
+      end
+    join
+    clocks(4);
+    wait_ready(120, "write during ANODIC");
+    expect_that(anodic_clocks == cathodic_clocks, "equal phases with a write during ANODIC");
+    expect_calibrated("write during ANODIC");
+
+    @(negedge clk) check = 1'b1;
+    clocks(12);
+    code = 5'd25;
+    clocks(4);
+    @(negedge clk) check = 1'b0;
+    clocks(4);
+    wait_ready(80, "write during CHECK");
+    expect_calibrated("write during CHECK");
+
+    // PULSES
+    anodic_clocks = 0;
+    cathodic_clocks = 0;
+    pulse(30);
+    wait_ready(80, "30-clock pulse");
+    expect_that(anodic_clocks == 30 && cathodic_clocks == 30,
+                $sformatf("30-clock pulse gave %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
+
+    // STIM held for 259 clocks: anodic ends at 255
+    pulse(259);
+    wait_ready(300, "259-clock STIM");
+    expect_that(anodic_clocks == 255 && cathodic_clocks == 255,
+                $sformatf("259-clock STIM gave %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
+
+    // CHECK rising during ANODIC and CATHODIC is ignored
+    anodic_clocks = 0;
+    cathodic_clocks = 0;
+    fork
+      pulse(20);
+      begin
+        clocks(8);
+        check = 1'b1;
+        clocks(3);
+        check = 1'b0;
+        clocks(20);
+        check = 1'b1;
+        clocks(3);
+        check = 1'b0;
+      end
+    join
+    wait_ready(80, "CHECK during a pulse");
+    expect_that(anodic_clocks == 20 && cathodic_clocks == 20,
+                $sformatf("CHECK during a pulse: %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
+    clocks(4);
+    expect_that(dut.state == dut.IDLE, "CHECK rising during a pulse was not taken later");
+
+    // STIM stuck high gives one pulse only
+    anodic_clocks = 0;
+    cathodic_clocks = 0;
+    @(negedge clk) stim = 1'b1;
+    clocks(600);
+    expect_that(anodic_clocks == 255 && cathodic_clocks == 255,
+                $sformatf("stuck STIM: %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
+    @(negedge clk) stim = 1'b0;
+    clocks(8);
+
+    // CHECK enters through an ACAL
+    @(negedge clk) check = 1'b1;
+    while (!p_elec) begin
+      @(posedge clk);
+      #1;
+      if (!p_elec && dut.state == dut.CHECKING) expect_that(p_cal && n_cal, "CHECK calibrates before driving ELEC");
+    end
+    expect_that(n_elec && mc_release && !s5, "CHECK drives ELEC from both DACs on a fresh hold");
+    @(negedge clk) check = 1'b0;
+    clocks(8);
+
+    // CODE raised with STIM in the same clock: never the old amplitude
+    set_code(5'd31, "code 31");
+    @(negedge clk);
+    code = 5'd1;
+    stim = 1'b1;
+    repeat (40) begin
+      @(posedge clk);
+      #1;
+      if (p_elec) expect_that(pbits == 5'd1, $sformatf("pulse with code %0d after CODE 1 and STIM together", pbits));
+    end
+    @(negedge clk) stim = 1'b0;
+    wait_ready(80, "code 1");
+    expect_calibrated("code with STIM");
+
+    // STIM two clocks ahead of a new CODE: a pulse, if taken, keeps the code it rose with
+    stim_ahead_of_code(2, 5'd6);
+    expect_calibrated("code 6 two clocks behind STIM");
+
+    // STIM five clocks ahead of a new CODE: the pulse runs whole, the code waits
+    stim_ahead_of_code(5, 5'd11);
+    expect_that(anodic_clocks > 0 && anodic_clocks == cathodic_clocks, "the pulse ahead of the new CODE ran whole");
+    expect_calibrated("code queued behind a pulse");
+
+    // RESET during ANODIC ends the pulse
+    set_code(5'd20, "code 20");
+    @(negedge clk) stim = 1'b1;
+    clocks(10);
+    expect_that(p_elec, "ANODIC running before the reset");
+    rst_n = 1'b0;
+    #10;
+    expect_that(!p_elec && !n_elec && pbits == 0 && nbits == 0, "reset during ANODIC switches the DACs off");
+    @(negedge clk) stim = 1'b0;
+    clocks(2);
+    rst_n = 1'b1;
+    clocks(4);
+    wait_ready(80, "after reset");
+    expect_calibrated("after reset");
+
+    $display("seq_tb: %0d checks, %0d failures", checks, failures);
+    $display("%0d passed, %0d failed", checks - failures, failures);
+    if (failures != 0) $fatal(1, "seq_tb failed");
+    $finish;
+  end
+
+  initial begin
+    #(5000.0 * PERIOD);
+    $fatal(1, "seq_tb: time limit");
+  end
+
+endmodule

@@ -1,0 +1,111 @@
+# lilstimtrim
+
+lilstimtrim is one self-calibrating biphasic current stimulator channel for an
+implantable neurostimulator on SKY130, built at transistor level on the kit's
+5 V MOS (g5v0d10v5). A 5-bit PMOS DAC sources the anodic phase (5 uA a step,
+155 uA full scale) and a 5-bit NMOS DAC sinks the cathodic phase (6 uA a step,
+186 uA full scale), each through a regulated-cascode output. After reset, and
+again whenever the anodic code changes, a SAR search trims the sink code
+against the source on an internal calibration node (CAL). In every interphase
+gap an auxiliary sink Mc, driven through a source follower Mf and held on a
+1 pF MIM capacitor behind a dummy-compensated switch S5, removes what the SAR
+left. The electrode never carries calibration current. The channel runs from
+3.0 to 3.6 V over -20 to 85 C, with a 1.8 V logic supply, a 200 kHz clock and
+a 5 uA reference current.
+
+```
+            VDD ─────────────┬──────────────────────────────┐
+   IREF ─► bias ─ VBP, VXP ─►│ pdac ◄── ota_p   (anodic)    │
+                             │   ├─ p-cascode to ELEC ──────┼──► ELEC ── 5k ║ 10p ── VMID
+                             │   └─ p-cascode to CAL ──┐    │
+                             │                         CAL ─┼─ comp ─► CMP (VDDL)
+                             │   ┌─ n-cascode to CAL ──┘    │    ▲ eq: CAL to VMID
+                             │   ├─ n-cascode to ELEC ──────┘
+         bias ─ VBN, VXN ──► ncore ◄── ota_n  (cathodic)
+                             nDAC units, offset unit, Mc, Mf, S5 + dummies, Cs, CAL cap
+   CLK, RST_N, CODE[4:0], STIM, CHECK ─► seq (SystemVerilog) ─► lshift ×20 ─► switch gates
+                                          READY, TRIM[4:0] ◄──┘        ▲ SAFE
+                                                 VDDL ─► vddl_sense ───┘
+```
+
+## Results
+
+Every figure below is from the schematic netlists (no block is drawn yet),
+simulated by `signoff sim signoff/lilstimtrim.toml BENCH --corner tt` with the
+bench named. The sign-off run of all corners is what CI prints.
+
+| Row | Limit | Typical | Bench, corner, netlist |
+|---|---|---|---|
+| Residual after calibration, codes 4, 17, 31 | at most 150 nA | RESIDUAL_TT | residual, tt, schematic |
+| Residual before calibration (reference) | reported only | PRECAL_TT | residual, tt, schematic |
+| Trim codes found at 4, 17, 31 | | TRIMS_TT | residual, tt, schematic |
+| Residual at code 31, mismatch | at most 150 nA | MISMATCH_TT | residual31, tt, schematic, 30 samples |
+| Anodic current at code 31 | 145 to 165 uA | ANODIC_TT | dac_dc, tt, schematic |
+| Code-31 current deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | COMPLIANCE_TT | compliance, tt, schematic |
+| Regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | LOOP_TT | loop, tt, schematic |
+| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | CAL_TT | cal_loop, tt, schematic |
+| Output settling to 1% | at most 5 us | SETTLE_TT | settling, tt, schematic |
+| Supply current, outputs idle | at most 130 uA | IQ_TT | quiescent, tt, schematic |
+| Model residual, model agreement | at most 150 nA, 40 nA | not built | |
+
+The rows that are not met or not built yet are listed, with their reasons, in
+`signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine.
+It runs every bench at the typical, slow-cold and fast-hot corners, and the
+code-31 residual over 30 fixed-seed mismatch samples, and holds each figure to
+the specification's limits in `signoff/lilstimtrim.limits.toml` (a locked
+copy). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
+ends `SIGNOFF OPEN` has failed only on rows that stand in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine with the kit under `$PDK_ROOT` and the tools on the path,
+two commands do the work:
+
+```
+make sim BENCH=residual CORNER=tt     # netlists, cosimulation build, residual bench at tt
+make test                             # sequencer testbench and Tcl tests
+```
+
+`make check` runs the whole sign-off, as `.ci/run` does after installing Tcl
+and make. `make reviews` repeats the runs behind the design review items
+(outside CI). Tools used: xschem (netlists), ngspice with its Icarus Verilog
+cosimulation (`d_cosim`), Icarus Verilog, Tcl with tcllib, and `signoff`.
+
+## Contents
+
+| Path | What it holds |
+|---|---|
+| `xschem/` | Leaf cells: bias, pdac, ota_p, ncore, ota_n, comp, lshift, vddl_sense |
+| `spice/lilstimtrim.spice` | The analog core with its level shifters, and the channel with its sequencer |
+| `rtl/` | `seq.sv`, the SAR and mode control, and its cosimulation wrapper |
+| `benches/` | ngspice benches, one a row group |
+| `scripts/readings.tcl` | Residual readings from a channel transient |
+| `tests/` | Sequencer testbench and tcltest cases |
+| `doc/` | Design review table and design notes |
+| `signoff/` | Sign-off configuration, locked limits and open items |
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | Analog supply |
+| VDDL | supply | 1.8 V | Logic supply |
+| IREF | input | analog | 5 uA reference, sourced into the pin |
+| VMID | input | analog | Mid-supply: the load's return and the comparator's reference |
+| ELEC | output | analog | Electrode |
+| CLK | input | VDDL | 200 kHz clock |
+| RST_N | input | VDDL | Asynchronous reset, active low |
+| CODE[4:0] | input | VDDL | Anodic amplitude, 5 uA a step |
+| STIM | input | VDDL | A rising edge in idle starts a pulse; its high level sets the anodic width, at most 255 clocks |
+| CHECK | input | VDDL | Balance check: source and sink both on ELEC after a fresh calibration |
+| READY | output | VDDL | Calibrated and idle |
+| TRIM[4:0] | output | VDDL | Sink code found by the SAR |
+
+READY falls within 4 clocks of a CODE change and rises again about 80 us
+later. A STIM or CHECK raised before READY has fallen and risen again may be
+ignored. A pulse never runs at an older code than the one present when STIM
+rose. Charge delivered before a reset is not returned.
