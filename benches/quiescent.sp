@@ -15,7 +15,7 @@ vchks CHKS 0 0
 
 .control
 save i(vsup) v(READY)
-tran 20n 180u
+tran 500n 180u
 meas tran ready_idle find v(READY) at=150u
 meas tran supply avg i(vsup) from=155u to=175u
 let iq_ua = -1e6 * supply

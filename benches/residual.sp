@@ -21,7 +21,7 @@ save v(xtop.xcore.s5) i(vload) v(VDDL) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRI
 + @m.xtop.xcore.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xtop.xcore.xpdac.xmce.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xtop.xcore.xncore.xmce.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 20n 1150u
+tran 500n 1150u
 
 * WAVEFORMS FOR THE READINGS
 * The load's own current, Mc's drain current and each DAC's ELEC cascode current.

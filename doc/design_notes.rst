@@ -124,7 +124,19 @@ R7, droop of Mc's gate over 200 us at code 4 (hold, schematic)
    The meas values have a resolution of 1 uV on the gate and 1 pA on Mc's
    current.
 
+Residual run around S5's openings (residual, tt, schematic)
+   The SAR found trims 3, 14 and 25 for codes 4, 17 and 31. In each CHECK,
+   CAL settled at 1.725 V, 1.669 V and 2.011 V during the ACAL. Mc's gate
+   stepped by -0.20 mV, -0.19 mV and -0.27 mV as S5 opened and then held
+   within 1 uV for 200 us. One clock after the opening, when both DACs moved
+   to ELEC, the load current read 2.5 nA, 4.8 nA and 13.4 nA and settled to
+   2.4 nA, 2.0 nA and 4.2 nA at the reading, 200 us after the opening.
+
 Simulator tolerance
    The code-31 residual moves from 4.212 nA at reltol 1e-5 to 4.211 nA at
    reltol 1e-6 (residual31, tt, schematic, no mismatch), about 1 pA. The run
-   took 3.7 and 7.4 minutes of CPU time.
+   took 3.7 and 7.4 minutes of CPU time. The print step of the transient
+   also bounds ngspice's internal step: raising it from 20 ns to 500 ns moved
+   the code-31 residual of one mismatch sample from 2.7953 nA to 2.7941 nA
+   and cut the run from 5.1 to 3.0 minutes of CPU time (residual31, tt,
+   schematic, sample 1), so the residual benches use 500 ns.

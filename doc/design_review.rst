@@ -104,8 +104,10 @@ stands in ``signoff/pending``.
        wins in IDLE. READY falls within 4 clocks of a new CODE, and a STIM
        raised before READY has fallen and risen again may be dropped, never
        run at an older code.
-     - ``tests/seq_tb.sv``: CODE with STIM in one clock, STIM two and five
-       clocks ahead of CODE.
+     - ``tests/seq_tb.sv``, also run as the own row ``seq_sequences``: CODE
+       with STIM in one clock, CODE landing one sample after STIM, and STIM
+       two and five clocks ahead of CODE. Without the two extra flip-flops
+       the case of CODE landing one sample after STIM fails.
    * - R12
      - The residual rows pass with 0 nA when the DACs are not on ELEC
        (CHECK ignored, cascodes clamped, or CHECK taken on the old code).

@@ -36,7 +36,7 @@ module seq_tb;
     checks++;
     if (condition !== 1'b1) begin
       failures++;
-      $display("FAIL at %0t ns: %s", $time, what);
+      $display("FAIL at %0t: %s", $realtime, what);
     end
   endtask
 
@@ -119,6 +119,8 @@ module seq_tb;
   endtask
 
   initial begin
+    $timeformat(-6, 3, " us", 0);
+
     // RESET AND FIRST CALIBRATION
     code = 5'd17;
     #(3 * PERIOD) rst_n = 1'b1;
@@ -251,6 +253,20 @@ module seq_tb;
     wait_ready(80, "code 1");
     expect_calibrated("code with STIM");
 
+    // The same, with STIM sampled one clock before the new CODE's bits
+    set_code(5'd31, "code 31 again");
+    @(posedge clk);
+    #(PERIOD - 1.0) stim = 1'b1;
+    #2.0 code = 5'd1;
+    repeat (40) begin
+      @(posedge clk);
+      #1;
+      if (p_elec) expect_that(pbits == 5'd1, $sformatf("pulse with code %0d, CODE 1 landed one sample after STIM", pbits));
+    end
+    @(negedge clk) stim = 1'b0;
+    wait_ready(80, "code 1 after STIM's sample");
+    expect_calibrated("code landing after STIM's sample");
+
     // STIM two clocks ahead of a new CODE: a pulse, if taken, keeps the code it rose with
     stim_ahead_of_code(2, 5'd6);
     expect_calibrated("code 6 two clocks behind STIM");
@@ -277,6 +293,7 @@ module seq_tb;
 
     $display("seq_tb: %0d checks, %0d failures", checks, failures);
     $display("%0d passed, %0d failed", checks - failures, failures);
+    $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "seq_tb failed");
     $finish;
   end

@@ -30,23 +30,27 @@ a 5 uA reference current.
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet),
-simulated by `signoff sim signoff/lilstimtrim.toml BENCH --corner tt` with the
-bench named. The sign-off run of all corners is what CI prints.
+Every figure below comes from the schematic netlists (no block is drawn yet)
+in one sign-off run, `signoff run signoff/lilstimtrim.toml`, as CI makes it.
+The bench is named in each row. The worst corner is taken over tt (3.3 V,
+27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C).
 
-| Row | Limit | Typical | Bench, corner, netlist |
-|---|---|---|---|
-| Residual after calibration, codes 4, 17, 31 | at most 150 nA | RESIDUAL_TT | residual, tt, schematic |
-| Residual before calibration (reference) | reported only | PRECAL_TT | residual, tt, schematic |
-| Trim codes found at 4, 17, 31 | | TRIMS_TT | residual, tt, schematic |
-| Residual at code 31, mismatch | at most 150 nA | MISMATCH_TT | residual31, tt, schematic, 30 samples |
-| Anodic current at code 31 | 145 to 165 uA | ANODIC_TT | dac_dc, tt, schematic |
-| Code-31 current deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | COMPLIANCE_TT | compliance, tt, schematic |
-| Regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | LOOP_TT | loop, tt, schematic |
-| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | CAL_TT | cal_loop, tt, schematic |
-| Output settling to 1% | at most 5 us | SETTLE_TT | settling, tt, schematic |
-| Supply current, outputs idle | at most 130 uA | IQ_TT | quiescent, tt, schematic |
-| Model residual, model agreement | at most 150 nA, 40 nA | not built | |
+| Row | Limit | Typical | Worst corner | Bench, netlist |
+|---|---|---|---|---|
+| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 4.2 nA (2.4, 2.0, 4.2) | 5.6 nA, ff_hot | residual, schematic |
+| Residual before calibration, codes 4, 17, 31 | reported only | 2.1, 1.5, 6.0 uA | | residual, schematic |
+| Trim codes found at 4, 17, 31 | | 3, 14, 25 | | residual, schematic |
+| Residual at code 31, 30 mismatch samples | at most 150 nA | 1.9 to 4.6 nA | | residual31, schematic |
+| Anodic current at code 31 | 145 to 165 uA | 157.2 uA | 155.8 to 158.1 uA | dac_dc, schematic |
+| pDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0007% | 0.0022%, ff_hot | compliance, schematic |
+| nDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0005% | 0.0008%, ff_hot | compliance, schematic |
+| pDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 83.4 deg | 83.2 deg, ss_cold | loop, schematic |
+| nDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 79.7 deg | 79.4 deg, ff_hot | loop, schematic |
+| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 87.0 deg | 84.1 deg, ss_cold | cal_loop, schematic |
+| Anodic settling to 1% | at most 5 us | 0.85 us | 1.06 us, ff_hot | settling, schematic |
+| Cathodic settling to 1% | at most 5 us | 0.24 us | 0.25 us, ff_hot | settling, schematic |
+| Supply current, outputs idle | at most 130 uA | 72.8 uA | typical only | quiescent, schematic |
+| Model residual, model agreement | at most 150 nA, 40 nA | not built | | |
 
 The rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
