@@ -3,7 +3,9 @@ Design notes
 
 These notes keep what failed on the way and how it was fixed, and the runs
 behind the design review items. Every figure names its bench, corner and
-netlist. All netlists are schematics; no block is drawn yet.
+netlist. All netlists are schematics; no block is drawn yet. A figure marked
+"block test" comes from a cell's own test deck during its design, with ideal
+bias and control sources; those decks are not kept in the project.
 
 Design failures
 ---------------
@@ -15,30 +17,31 @@ pDAC current spike at phase start
    code 31, then about 1 us of excess current. Two series nfets (gates PEB
    and PCB) now pull XP low while both paths are off, so ota_p idles with GA
    high and each phase ramps up from zero. Code-31 settling improved from
-   1.02 to 0.87 us (pdac block bench, tt, schematic).
+   1.02 to 0.87 us (block test of pdac, tt, schematic).
 
 nDAC settling from idle
    XN floated in idle and ota_n railed GA at VDD, so the cascode gate was
    charge-shared to about 2.9 V at phase start: code 1 took 3.7 us and
    code 31 gave a 674 uA spike. Two series nfets (gates NEB and NCB) park GA
    on XN while both cascodes are off. Settling is now 0.2 to 0.3 us with no
-   overshoot (ncore block bench, tt, schematic).
+   overshoot (block test of ncore, tt, schematic).
 
 Hold droop at ff_hot
-   Mc's gate drifted 1.9 mV in 200 us (22 nA) at 85 C. The cause was
+   Mc's gate drifted 1.9 mV in 200 us (22 nA) at 85 C (block test of ncore,
+   ff_hot, schematic). The cause was
    subthreshold leakage of the 0.42/1 clamp on Mc's gate, 9.4 pA. The clamp
    is now 0.42/4 (0.23 pA) and the drift is 0.11 mV (hold, ff_hot,
    schematic).
 
 CAL window at ss_cold
    With Mf at 20/0.5, CAL reached 2.418 V at 9 uA in Mc, 82 mV from the
-   2.5 V window edge. Mf is now 40/0.5 and CAL stays at 2.36 V (cal_loop,
+   2.5 V window edge (block test of ncore, ss_cold, schematic). Mf is now 40/0.5 and CAL stays at 2.36 V (cal_loop,
    ss_cold, schematic).
 
 ota_n supply current
    The first cut drew 24.7 uA because its narrow bias mirrors ran at 2.9 uA
    instead of 2.5 uA. The bias branches were resized and it now draws
-   18.3 uA (ota_n block bench, tt, schematic).
+   18.3 uA (block test of ota_n, tt, schematic).
 
 vddl_sense load
    A single 0.42/50 pfet load has no model in the kit, whose 5 V pfet bins
@@ -47,11 +50,12 @@ vddl_sense load
 vddl_sense threshold
    The first sense device (0.42/4) tripped at 1.34 to 1.37 V of rising VDDL.
    At L = 3 it trips at 1.23 to 1.29 V rising and 1.08 to 1.17 V falling over
-   the three corners (vddl_sense block bench, schematic).
+   the three corners (block test of vddl_sense, schematic).
 
 Comparator hold latch at a DC operating point
    The NAND hold latch has a symmetric metastable DC solution before the
-   first strobe, which drew about 94 uA at ff_hot in one operating point. It
+   first strobe, which drew about 94 uA at ff_hot in one operating point (block
+   test of comp, schematic). It
    resolves at the first strobe. It is left as is, and the quiescent bench
    reads its current after the SAR has strobed the latch many times.
 

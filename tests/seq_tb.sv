@@ -91,6 +91,21 @@ module seq_tb;
     expect_that(trim == expected_trim(code), $sformatf("%s: trim %0d, expected %0d", what, trim, expected_trim(code)));
   endtask
 
+  // Raises STIM now and writes CODE 1 a little later, then checks that no
+  // anodic phase runs at the older code.
+  task automatic code_with_stim(input real code_delay, input string what);
+    stim = 1'b1;
+    #(code_delay) code = 5'd1;
+    repeat (40) begin
+      @(posedge clk);
+      #1;
+      if (p_elec) expect_that(pbits == 5'd1, $sformatf("pulse with code %0d, %s", pbits, what));
+    end
+    @(negedge clk) stim = 1'b0;
+    wait_ready(80, what);
+    expect_calibrated(what);
+  endtask
+
   // Raises STIM, writes a new CODE some clocks later, and checks that any
   // anodic phase runs at the code held when STIM rose.
   task automatic stim_ahead_of_code(input int lead_clocks, input logic [4:0] value);
@@ -242,30 +257,13 @@ module seq_tb;
     // CODE raised with STIM in the same clock: never the old amplitude
     set_code(5'd31, "code 31");
     @(negedge clk);
-    code = 5'd1;
-    stim = 1'b1;
-    repeat (40) begin
-      @(posedge clk);
-      #1;
-      if (p_elec) expect_that(pbits == 5'd1, $sformatf("pulse with code %0d after CODE 1 and STIM together", pbits));
-    end
-    @(negedge clk) stim = 1'b0;
-    wait_ready(80, "code 1");
-    expect_calibrated("code with STIM");
+    code_with_stim(0.0, "CODE 1 and STIM together");
 
     // The same, with STIM sampled one clock before the new CODE's bits
     set_code(5'd31, "code 31 again");
     @(posedge clk);
-    #(PERIOD - 1.0) stim = 1'b1;
-    #2.0 code = 5'd1;
-    repeat (40) begin
-      @(posedge clk);
-      #1;
-      if (p_elec) expect_that(pbits == 5'd1, $sformatf("pulse with code %0d, CODE 1 landed one sample after STIM", pbits));
-    end
-    @(negedge clk) stim = 1'b0;
-    wait_ready(80, "code 1 after STIM's sample");
-    expect_calibrated("code landing after STIM's sample");
+    #(PERIOD - 1.0);
+    code_with_stim(2.0, "CODE 1 landed one sample after STIM");
 
     // STIM two clocks ahead of a new CODE: a pulse, if taken, keeps the code it rose with
     stim_ahead_of_code(2, 5'd6);
