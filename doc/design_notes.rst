@@ -128,13 +128,16 @@ R7, droop of Mc's gate over 200 us at code 4 (hold, schematic)
    The meas values have a resolution of 1 uV on the gate and 1 pA on Mc's
    current.
 
-Residual run around S5's openings (residual, tt, schematic)
-   The SAR found trims 3, 14 and 25 for codes 4, 17 and 31. In each CHECK,
-   CAL settled at 1.725 V, 1.669 V and 2.011 V during the ACAL. Mc's gate
-   stepped by -0.20 mV, -0.19 mV and -0.27 mV as S5 opened and then held
-   within 1 uV for 200 us. One clock after the opening, when both DACs moved
-   to ELEC, the load current read 2.5 nA, 4.8 nA and 13.4 nA and settled to
-   2.4 nA, 2.0 nA and 4.2 nA at the reading, 200 us after the opening.
+Residual run around S5's openings (residual deck rerun by hand, tt, schematic)
+   The residual deck was rerun with CAL and Mc's gate also saved and a 20 ns
+   print step. The SAR found trims 3, 14 and 25 for codes 4, 17 and 31. In
+   each CHECK, CAL read 1.725 V, 1.669 V and 2.011 V 0.2 us before S5 opened.
+   Mc's gate moved by -0.20 mV, -0.19 mV and -0.27 mV from 0.2 us before to
+   2 us after the opening, and 200 us after the opening it was within 1 uV of
+   its value at 2 us. It was read at those three instants only. One clock after
+   the opening both DACs moved to ELEC. 1 us later the load current read
+   2.5 nA, 4.8 nA and 13.4 nA, and at the reading, 200 us after the opening,
+   2.4 nA, 2.0 nA and 4.2 nA.
 
 Simulator tolerance
    The code-31 residual moves from 4.212 nA at reltol 1e-5 to 4.211 nA at
