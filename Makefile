@@ -1,4 +1,4 @@
-CELLS   := bias pdac ota_p ncore ota_n comp lshift vddl_sense
+CELLS   := bias pdac ota_p ncore nsteer ota_n comp lshift vddl_sense
 CONFIG  := signoff/lilstimtrim.toml
 BENCH   ?= residual
 CORNER  ?= tt

@@ -11,6 +11,10 @@ rload ELEC LOADN 5k
 vload LOADN VMID 0
 cload ELEC VMID 10p
 
+* MC'S SOURCE
+* Tied to ground through its own source, so that Mc's current is read at the pin.
+vmcs MCS 0 0
+
 * CLOCK, RESET AND CONTROL PINS, 1 kOhm sources, 5 ns edges
 * The including deck drives C0S to C4S, STIMS and CHKS.
 vclks CLKS 0 pulse(0 {vddl} 2.5u 5n 5n 2.495u 5u)
@@ -26,7 +30,7 @@ rstim STIMS STIM 1k
 rchk CHKS CHECK 1k
 
 * CHANNEL
-xtop VDD 0 VDDL IREF VMID ELEC CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 STIM CHECK
+xtop VDD 0 VDDL IREF VMID ELEC MCS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 STIM CHECK
 + READY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 lilstimtrim
 cready READY 0 20f
 ctrim0 TRIM0 0 20f

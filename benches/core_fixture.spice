@@ -50,6 +50,7 @@ rlmfe LMFES LMFE 1k
 rleq LEQS LEQ 1k
 rlstb LSTBS LSTB 1k
 
-xcore VDD 0 VDDL IREF VMID ELEC CMP LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC
+xcore VDD 0 VDDL IREF VMID ELEC MCS CMP LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC
 + LOF LS5 LMCR LMFE LEQ LSTB lilstimtrim_core
 ccmp CMP 0 5f
+vmcs MCS 0 0

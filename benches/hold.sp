@@ -41,9 +41,10 @@ vlpe LPE 0 pwl(0 0 {tswitch} 0 {tswitch + 5n} {vddl})
 vlne LNE 0 pwl(0 0 {tswitch} 0 {tswitch + 5n} {vddl})
 vleq LEQ 0 pwl(0 0 {tswitch} 0 {tswitch + 5n} {vddl})
 
-xcore VDD 0 VDDL IREF VMID ELEC CMP LP0S LP1S LP2S LP3S LP4S LPES LPCS LN0S LN1S LN2S LN3S LN4S LNES LNCS
+xcore VDD 0 VDDL IREF VMID ELEC MCS CMP LP0S LP1S LP2S LP3S LP4S LPES LPCS LN0S LN1S LN2S LN3S LN4S LNES LNCS
 + LOFS LS5S LMCRS LMFES LEQS LSTBS lilstimtrim_core
 ccmp CMP 0 5f
+vmcs MCS 0 0
 * 1 kOhm logic sources
 rlp0 LP0 LP0S 1k
 rlp1 LP1 LP1S 1k
@@ -80,15 +81,15 @@ foreach code 4 31
   foreach delay 0 5e-9
     alterparam s5delay = $delay
     reset
-    save v(xcore.xncore.mcg) i(vload) @m.xcore.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[id]
+    save v(xcore.xncore.mcg) i(vload) i(vmcs)
     tran 10n 40u
     let before = 25u - 0.1u
     let after = 25u + $delay + 2u
     let settled = 35u
     meas tran mcg_before find v(xcore.xncore.mcg) at=$&before
     meas tran mcg_after find v(xcore.xncore.mcg) at=$&after
-    meas tran mc_before find @m.xcore.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[id] at=$&before
-    meas tran mc_settled find @m.xcore.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[id] at=$&settled
+    meas tran mc_before find i(vmcs) at=$&before
+    meas tran mc_settled find i(vmcs) at=$&settled
     meas tran load_settled find i(vload) at=$&settled
     let mcg_step_mv = 1e3 * (mcg_after - mcg_before)
     let mc_step_na = 1e9 * (mc_settled - mc_before)
@@ -108,12 +109,12 @@ alterparam s5delay = 0
 foreach conductance 1e-12 1e-15
   reset
   option gmin=$conductance
-  save v(xcore.xncore.mcg) @m.xcore.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[id]
+  save v(xcore.xncore.mcg) i(vmcs)
   tran 10n 232u
   meas tran mcg_start find v(xcore.xncore.mcg) at=32u
   meas tran mcg_end find v(xcore.xncore.mcg) at=230u
-  meas tran mc_start find @m.xcore.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[id] at=32u
-  meas tran mc_end find @m.xcore.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[id] at=230u
+  meas tran mc_start find i(vmcs) at=32u
+  meas tran mc_end find i(vmcs) at=230u
   let droop_mv = 1e3 * (mcg_end - mcg_start)
   let droop_na = 1e9 * (mc_end - mc_start)
   echo "code 4, gmin $conductance S"

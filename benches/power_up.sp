@@ -27,7 +27,7 @@ vlow LOWS 0 0
 rstim LOWS STIM 1k
 rchk LOWS CHECK 1k
 
-xtop VDD 0 VDDL IREF VMID ELEC CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 STIM CHECK
+xtop VDD 0 VDDL IREF VMID ELEC MCS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 STIM CHECK
 + READY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 lilstimtrim
 cready READY 0 20f
 ctrim0 TRIM0 0 20f

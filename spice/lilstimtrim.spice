@@ -1,6 +1,6 @@
 * ANALOG CORE
 * L* pins are the level shifters' VDDL inputs, CMP the comparator's output.
-.subckt lilstimtrim_core VDD VSS VDDL IREF VMID ELEC CMP
+.subckt lilstimtrim_core VDD VSS VDDL IREF VMID ELEC MCS CMP
 + LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB
 
 * BIAS
@@ -10,9 +10,10 @@ xbias IREF VDD VSS VBP VBN VXP VXN IBOP IBON IBCMP bias
 xpdac VDD VSS VBP XP GAP ELEC CAL P0 P1 P2 P3 P4 P0B P1B P2B P3B P4B PE PEB PC PCB pdac
 xotap VXP XP GAP IBOP VDD VSS ota_p
 
-* CATHODIC CORE
-xncore VDD VSS VBN XN GAN ELEC CAL N0 N1 N2 N3 N4 N0B N1B N2B N3B N4B NE NEB NC NCB OF OFB
-+ S5 S5B MCR MCRB MFE MFEB CAL ncore
+* CATHODIC CORE AND STEERING
+* Mf's gate follows CAL. Mc's source leaves as MCS, which the chip ties to VSS.
+xncore VDD VSS VBN XN MCS CAL N0 N1 N2 N3 N4 OF S5 S5B MCRB MFE ncore
+xnsteer VDD VSS XN GAN ELEC CAL NE NEB NC NCB nsteer
 xotan VXN XN GAN IBON VDD VSS ota_n
 
 * COMPARATOR
@@ -57,9 +58,9 @@ cw_safe SAFE VSS 100f
 
 .ends lilstimtrim_core
 
-.subckt lilstimtrim VDD VSS VDDL IREF VMID ELEC CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 STIM CHECK
+.subckt lilstimtrim VDD VSS VDDL IREF VMID ELEC MCS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 STIM CHECK
 + READY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-xcore VDD VSS VDDL IREF VMID ELEC CMP
+xcore VDD VSS VDDL IREF VMID ELEC MCS CMP
 + LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB lilstimtrim_core
 
 * SEQUENCER

@@ -8,32 +8,18 @@ C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=VBN}
 C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=XN}
-C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=GA}
-C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=ELEC}
-C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=CAL}
-C {devices/ipin.sym} -400 -320 0 0 {name=p8 lab=N0}
-C {devices/ipin.sym} -400 -280 0 0 {name=p9 lab=N1}
-C {devices/ipin.sym} -400 -240 0 0 {name=p10 lab=N2}
-C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=N3}
-C {devices/ipin.sym} -400 -160 0 0 {name=p12 lab=N4}
-C {devices/ipin.sym} -400 -120 0 0 {name=p13 lab=N0B}
-C {devices/ipin.sym} -400 -80 0 0 {name=p14 lab=N1B}
-C {devices/ipin.sym} -400 -40 0 0 {name=p15 lab=N2B}
-C {devices/ipin.sym} -400 0 0 0 {name=p16 lab=N3B}
-C {devices/ipin.sym} -400 40 0 0 {name=p17 lab=N4B}
-C {devices/ipin.sym} -400 80 0 0 {name=p18 lab=NE}
-C {devices/ipin.sym} -400 120 0 0 {name=p19 lab=NEB}
-C {devices/ipin.sym} -400 160 0 0 {name=p20 lab=NC}
-C {devices/ipin.sym} -400 200 0 0 {name=p21 lab=NCB}
-C {devices/ipin.sym} -400 240 0 0 {name=p22 lab=OF}
-C {devices/ipin.sym} -400 280 0 0 {name=p23 lab=OFB}
-C {devices/ipin.sym} -400 320 0 0 {name=p24 lab=S5}
-C {devices/ipin.sym} -400 360 0 0 {name=p25 lab=S5B}
-C {devices/ipin.sym} -400 400 0 0 {name=p26 lab=MCR}
-C {devices/ipin.sym} -400 440 0 0 {name=p27 lab=MCRB}
-C {devices/ipin.sym} -400 480 0 0 {name=p28 lab=MFE}
-C {devices/ipin.sym} -400 520 0 0 {name=p29 lab=MFEB}
-C {devices/ipin.sym} -400 560 0 0 {name=p30 lab=MFG}
+C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=MCS}
+C {devices/ipin.sym} -400 -400 0 0 {name=p6 lab=MFG}
+C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=N0}
+C {devices/ipin.sym} -400 -320 0 0 {name=p8 lab=N1}
+C {devices/ipin.sym} -400 -280 0 0 {name=p9 lab=N2}
+C {devices/ipin.sym} -400 -240 0 0 {name=p10 lab=N3}
+C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=N4}
+C {devices/ipin.sym} -400 -160 0 0 {name=p12 lab=OF}
+C {devices/ipin.sym} -400 -120 0 0 {name=p13 lab=S5}
+C {devices/ipin.sym} -400 -80 0 0 {name=p14 lab=S5B}
+C {devices/ipin.sym} -400 -40 0 0 {name=p15 lab=MCRB}
+C {devices/ipin.sym} -400 0 0 0 {name=p16 lab=MFE}
 T {NDAC UNITS AND BIT SWITCHES} 0 -1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -900 0 0 {name=MB0 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -930 0 1 {name=l1 lab=XN}
@@ -238,74 +224,11 @@ C {devices/lab_pin.sym} 380 700 0 0 {name=l150 lab=VBN}
 C {devices/lab_pin.sym} 420 730 0 1 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l152 lab=VSS}
 T {W/L 4/8: 1.5 uA, quarter of a unit} 470 650 0 0 0.2 0.2 {}
-T {STEERING CASCODES} 0 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MCE W=10 L=0.5 nf=1 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l153 lab=ELEC}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l154 lab=GNE}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l155 lab=XN}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l156 lab=VSS}
-T {8 x 10/0.5: 195 uA with 0.25 V across at ss_cold} 70 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1200 0 0 {name=MCC W=10 L=0.5 nf=1 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l157 lab=CAL}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l158 lab=GNC}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l159 lab=XN}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l160 lab=VSS}
-T {same as MCE, so XN sees one load} 870 1150 0 0 0.2 0.2 {}
-T {GATE ROUTING} 0 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1600 0 0 {name=MGEN W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l161 lab=GA}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l162 lab=NE}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l163 lab=GNE}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l164 lab=VSS}
-T {W/L 2/0.5: few kOhm into gate} 70 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1850 0 0 {name=MGEP W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1820 0 1 {name=l165 lab=GNE}
-C {devices/lab_pin.sym} -20 1850 0 0 {name=l166 lab=NEB}
-C {devices/lab_pin.sym} 20 1880 0 1 {name=l167 lab=GA}
-C {devices/lab_pin.sym} 20 1850 0 1 {name=l168 lab=VDD}
-T {W/L 2/0.5: completes the gate} 70 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2100 0 0 {name=MKE W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2070 0 1 {name=l169 lab=GNE}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l170 lab=NEB}
-C {devices/lab_pin.sym} 20 2130 0 1 {name=l171 lab=VSS}
-C {devices/lab_pin.sym} 20 2100 0 1 {name=l172 lab=VSS}
-T {W/L 1/0.5: clamp, off in safe state} 70 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1600 0 0 {name=MGCN W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 0 1 {name=l173 lab=GA}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l174 lab=NC}
-C {devices/lab_pin.sym} 820 1630 0 1 {name=l175 lab=GNC}
-C {devices/lab_pin.sym} 820 1600 0 1 {name=l176 lab=VSS}
-T {W/L 2/0.5: as MGEN} 870 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1850 0 0 {name=MGCP W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1820 0 1 {name=l177 lab=GNC}
-C {devices/lab_pin.sym} 780 1850 0 0 {name=l178 lab=NCB}
-C {devices/lab_pin.sym} 820 1880 0 1 {name=l179 lab=GA}
-C {devices/lab_pin.sym} 820 1850 0 1 {name=l180 lab=VDD}
-T {W/L 2/0.5: as MGEP} 870 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2100 0 0 {name=MKC W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2070 0 1 {name=l181 lab=GNC}
-C {devices/lab_pin.sym} 780 2100 0 0 {name=l182 lab=NCB}
-C {devices/lab_pin.sym} 820 2130 0 1 {name=l183 lab=VSS}
-C {devices/lab_pin.sym} 820 2100 0 1 {name=l184 lab=VSS}
-T {W/L 1/0.5: as MKE} 870 2050 0 0 0.2 0.2 {}
-T {Both cascodes off: GA is parked on XN, so the booster follows VXN instead of railing and a phase starts without a kick.} 0 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2500 0 0 {name=MPARKE W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2470 0 1 {name=l185 lab=GA}
-C {devices/lab_pin.sym} -20 2500 0 0 {name=l186 lab=NEB}
-C {devices/lab_pin.sym} 20 2530 0 1 {name=l187 lab=GP}
-C {devices/lab_pin.sym} 20 2500 0 1 {name=l188 lab=VSS}
-T {W/L 1/0.5: park, only a few uA} 70 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2500 0 0 {name=MPARKC W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2470 0 1 {name=l189 lab=GP}
-C {devices/lab_pin.sym} 780 2500 0 0 {name=l190 lab=NCB}
-C {devices/lab_pin.sym} 820 2530 0 1 {name=l191 lab=XN}
-C {devices/lab_pin.sym} 820 2500 0 1 {name=l192 lab=VSS}
-T {W/L 1/0.5: park, in series with MPARKE} 870 2450 0 0 0.2 0.2 {}
 T {AUXILIARY SINK} 1800 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1200 0 0 {name=MC W=0.5 L=1 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l193 lab=XN}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l194 lab=MCG}
-C {devices/lab_pin.sym} 1820 1230 0 1 {name=l195 lab=VSS}
+C {devices/lab_pin.sym} 1820 1230 0 1 {name=l195 lab=MCS}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l196 lab=VSS}
 T {W/L 0.5/1: triode at XN, 9 uA at 1.6 V gate, gm at most 16.5 uS} 1870 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1500 0 0 {name=MK W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -361,8 +284,3 @@ C {devices/lab_pin.sym} 2580 2650 0 0 {name=l228 lab=S5}
 C {devices/lab_pin.sym} 2620 2680 0 1 {name=l229 lab=MCG}
 C {devices/lab_pin.sym} 2620 2650 0 1 {name=l230 lab=VDD}
 T {W/L 0.42/0.5: half of MSP} 2670 2600 0 0 0.2 0.2 {}
-T {CAL NODE} 3400 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 1300 0 0 {name=CCAL model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 1270 0 1 {name=l231 lab=CAL}
-C {devices/lab_pin.sym} 3400 1330 0 1 {name=l232 lab=VSS}
-T {4 pF: sets ACAL loop bandwidth} 3440 1250 0 0 0.2 0.2 {}
