@@ -2,102 +2,30 @@ lilstimtrim analog calibration loop through Mf and Mc, with Mc at the ends of it
 .include ../spice/lilstimtrim.spice
 .param vdd=3.3 vddl=1.8
 
-* ACAL: both DACs on CAL, S5 closed, Mf biased, eq open. The loop is broken
-* at Mf's gate, where CAL's own load does not change. A bench current on CAL
-* moves Mc across its range.
-
-vsup VDD 0 {vdd}
-vlogic VDDL 0 {vddl}
-iref 0 IREF 5u
-vmids VMIDS 0 {vdd/2}
-rmid VMIDS VMID 100
+* ACAL: both DACs on CAL, S5 closed, Mf biased, eq open. A bench current on
+* CAL moves Mc across its range.
+.include core_fixture.spice
+.param pcode=31 ncode=25 pcal=1 ncal=1 hold=1 release=1 mfen=1 equal=0
 rload ELEC VMID 5k
 cload ELEC VMID 10p
 .param itest=0
 itest CAL 0 dc {itest}
 
-* SWITCH LEVELS, 1 kOhm sources
-.param pcode=31 ncode=25 pon=0 non=0
-.func bit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
-vp0 P0S 0 {vdd * bit(pcode, 0)}
-vp1 P1S 0 {vdd * bit(pcode, 1)}
-vp2 P2S 0 {vdd * bit(pcode, 2)}
-vp3 P3S 0 {vdd * bit(pcode, 3)}
-vp4 P4S 0 {vdd * bit(pcode, 4)}
-vp0b P0BS 0 {vdd * (1 - bit(pcode, 0))}
-vp1b P1BS 0 {vdd * (1 - bit(pcode, 1))}
-vp2b P2BS 0 {vdd * (1 - bit(pcode, 2))}
-vp3b P3BS 0 {vdd * (1 - bit(pcode, 3))}
-vp4b P4BS 0 {vdd * (1 - bit(pcode, 4))}
-vpe PES 0 {vdd * pon}
-vpeb PEBS 0 {vdd * (1 - pon)}
-vn0 N0S 0 {vdd * bit(ncode, 0)}
-vn1 N1S 0 {vdd * bit(ncode, 1)}
-vn2 N2S 0 {vdd * bit(ncode, 2)}
-vn3 N3S 0 {vdd * bit(ncode, 3)}
-vn4 N4S 0 {vdd * bit(ncode, 4)}
-vn0b N0BS 0 {vdd * (1 - bit(ncode, 0))}
-vn1b N1BS 0 {vdd * (1 - bit(ncode, 1))}
-vn2b N2BS 0 {vdd * (1 - bit(ncode, 2))}
-vn3b N3BS 0 {vdd * (1 - bit(ncode, 3))}
-vn4b N4BS 0 {vdd * (1 - bit(ncode, 4))}
-vne NES 0 {vdd * non}
-vneb NEBS 0 {vdd * (1 - non)}
-voff OFFS 0 0
-vonb ONBS 0 {vdd}
-rp0 P0S P0 1k
-rp1 P1S P1 1k
-rp2 P2S P2 1k
-rp3 P3S P3 1k
-rp4 P4S P4 1k
-rp0b P0BS P0B 1k
-rp1b P1BS P1B 1k
-rp2b P2BS P2B 1k
-rp3b P3BS P3B 1k
-rp4b P4BS P4B 1k
-rpe PES PE 1k
-rpeb PEBS PEB 1k
-rn0 N0S N0 1k
-rn1 N1S N1 1k
-rn2 N2S N2 1k
-rn3 N3S N3 1k
-rn4 N4S N4 1k
-rn0b N0BS N0B 1k
-rn1b N1BS N1B 1k
-rn2b N2BS N2B 1k
-rn3b N3BS N3B 1k
-rn4b N4BS N4B 1k
-rne NES NE 1k
-rneb NEBS NEB 1k
-roff OFFS OFF 1k
-ronb ONBS ONB 1k
-
-vcal CALS 0 {vdd}
-rcal CALS ONC 1k
-
-* DRIVERS AND CORE
-xbias IREF VDD 0 VBP VBN VXP VXN IBOP IBON IBCMP bias
-xpdac VDD 0 VBP XP GAP ELEC CAL P0 P1 P2 P3 P4 P0B P1B P2B P3B P4B OFF ONB ONC OFF pdac
-xotap VXP XP GAP IBOP VDD 0 ota_p
-xncore VDD 0 VBN XN GAN ELEC CAL N0 N1 N2 N3 N4 N0B N1B N2B N3B N4B OFF ONB ONC OFF OFF ONB
-+ ONC OFF ONC OFF ONC OFF MFG ncore
-xotan VXN XN GAN IBON VDD 0 ota_n
-xcomp CAL VMID OFF ONB OFF CMP VDD VDDL 0 IBCMP comp
-ccmp CMP 0 5f
-cw_xp XP 0 60f
-cw_xn XN 0 60f
-cw_cal CAL 0 80f
-cw_elec ELEC 0 150f
-
 * LOOP BREAK
+* At Mf's gate, where CAL's own load does not change. Mc's current is read at
+* MCS and its gate on the held node, both of which survive extraction.
+xcore VDD 0 VDDL IREF VMID ELEC MCS CMP XP XP XN XN CAL MFG
++ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB lilstimtrim_core
+ccmp CMP 0 5f
+vmcs MCS 0 0
 lbrk CAL MFG 1e9
 cinj MFG INJ 1
 vinj INJ 0 dc 0 ac 1
 
 .control
-save all @m.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[id]
+save all i(vmcs)
 dc itest -8u 8u 0.05u
-let mc = @m.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[id]
+let mc = i(vmcs)
 meas dc itest_high when mc=9u
 meas dc itest_low when mc=0.5u
 set point_high = $&itest_high
@@ -107,19 +35,21 @@ set point_low = $&itest_low
 foreach point $point_low $point_high
   alterparam itest = $point
   reset
+  save all i(vmcs)
   op
-  let mc_ua = 1e6 * @m.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[id]
-  let mc_gm_us = 1e6 * @m.xncore.xmc.msky130_fd_pr__nfet_g5v0d10v5[gm]
+  let mc_ua = 1e6 * i(vmcs)
   let cal_v = v(cal)
-  print mc_ua mc_gm_us cal_v
+  print mc_ua cal_v
+
   ac dec 40 100 1g
+  let mc_gm_us = 1e6 * real(i(vmcs)[0] / v(xcore.xncore.mcg)[0])
   let gain = -v(cal) / v(mfg)
   let gain_db = db(gain)
   let phase = 180 / pi * cph(gain)
   meas ac f_unity when gain_db=0 fall=1
   meas ac phase_unity find phase at=f_unity
   let pm_deg = 180 + phase_unity
-  print pm_deg
+  print mc_gm_us pm_deg
 end
 .endc
 .end

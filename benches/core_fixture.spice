@@ -6,7 +6,7 @@ vmids VMIDS 0 {vdd/2}
 rmid VMIDS VMID 100
 
 * LOGIC LEVELS, 1 kOhm sources
-* The including deck sets these parameters and connects ELEC.
+* The including deck sets these parameters, instantiates the core and connects ELEC.
 .param pcode=0 ncode=0 pelec=0 pcal=0 nelec=0 ncal=0 ofs=0 hold=0 release=0 mfen=0 equal=1 strobe=0
 .func bit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
 vlp0 LP0S 0 {vddl * bit(pcode, 0)}
@@ -50,7 +50,3 @@ rlmfe LMFES LMFE 1k
 rleq LEQS LEQ 1k
 rlstb LSTBS LSTB 1k
 
-xcore VDD 0 VDDL IREF VMID ELEC MCS CMP LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC
-+ LOF LS5 LMCR LMFE LEQ LSTB lilstimtrim_core
-ccmp CMP 0 5f
-vmcs MCS 0 0

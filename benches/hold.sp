@@ -41,7 +41,7 @@ vlpe LPE 0 pwl(0 0 {tswitch} 0 {tswitch + 5n} {vddl})
 vlne LNE 0 pwl(0 0 {tswitch} 0 {tswitch + 5n} {vddl})
 vleq LEQ 0 pwl(0 0 {tswitch} 0 {tswitch + 5n} {vddl})
 
-xcore VDD 0 VDDL IREF VMID ELEC MCS CMP LP0S LP1S LP2S LP3S LP4S LPES LPCS LN0S LN1S LN2S LN3S LN4S LNES LNCS
+xcore VDD 0 VDDL IREF VMID ELEC MCS CMP XP XP XN XN CAL CAL LP0S LP1S LP2S LP3S LP4S LPES LPCS LN0S LN1S LN2S LN3S LN4S LNES LNCS
 + LOFS LS5S LMCRS LMFES LEQS LSTBS lilstimtrim_core
 ccmp CMP 0 5f
 vmcs MCS 0 0

@@ -1,6 +1,9 @@
 * ANALOG CORE
 * L* pins are the level shifters' VDDL inputs, CMP the comparator's output.
-.subckt lilstimtrim_core VDD VSS VDDL IREF VMID ELEC MCS CMP
+* Each booster's sense input (XPS, XNS) and Mf's gate (MFG) is a port of its own,
+* tied to XP, XN and CAL one level up, so that a loop bench can break each loop
+* at a gate.
+.subckt lilstimtrim_core VDD VSS VDDL IREF VMID ELEC MCS CMP XP XPS XN XNS CAL MFG
 + LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB
 
 * BIAS
@@ -8,13 +11,13 @@ xbias IREF VDD VSS VBP VBN VXP VXN IBOP IBON IBCMP bias
 
 * ANODIC DRIVER
 xpdac VDD VSS VBP XP GAP ELEC CAL P0 P1 P2 P3 P4 P0B P1B P2B P3B P4B PE PEB PC PCB pdac
-xotap VXP XP GAP IBOP VDD VSS ota_p
+xotap VXP XPS GAP IBOP VDD VSS ota_p
 
 * CATHODIC CORE AND STEERING
-* Mf's gate follows CAL. Mc's source leaves as MCS, which the chip ties to VSS.
-xncore VDD VSS VBN XN MCS CAL N0 N1 N2 N3 N4 OF S5 S5B MCRB MFE ncore
+* Mc's source leaves as MCS, which the chip ties to VSS.
+xncore VDD VSS VBN XN MCS MFG N0 N1 N2 N3 N4 OF S5 S5B MCRB MFE ncore
 xnsteer VDD VSS XN GAN ELEC CAL NE NEB NC NCB nsteer
-xotan VXN XN GAN IBON VDD VSS ota_n
+xotan VXN XNS GAN IBON VDD VSS ota_n
 
 * COMPARATOR
 xcomp CAL VMID EQ EQB STB CMP VDD VDDL VSS IBCMP comp
@@ -60,7 +63,7 @@ cw_safe SAFE VSS 100f
 
 .subckt lilstimtrim VDD VSS VDDL IREF VMID ELEC MCS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 STIM CHECK
 + READY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-xcore VDD VSS VDDL IREF VMID ELEC MCS CMP
+xcore VDD VSS VDDL IREF VMID ELEC MCS CMP XP XP XN XN CAL CAL
 + LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB lilstimtrim_core
 
 * SEQUENCER
