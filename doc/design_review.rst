@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked concrete cases through it and reported
 the faults they could show. A second reading of the plan and the specification
-added R11 and R12. The table keeps each failing case, what was done about it
+added R11 and R12. After the first channel was built, the revised plan (the
+drawn core and its split, registered outputs, the model's benches, the flow)
+and the built netlists were read again, and trains of pulses were run on the
+channel, which added R13 to R19. The table keeps each failing case, what was done about it
 and what covers it now. A part that is not built yet says so, and its case
 stands in ``signoff/pending``.
 
@@ -117,3 +120,56 @@ stands in ``signoff/pending``.
        when either is more than 10% from 5 uA times the intended code.
      - ``residual_drive`` in ``signoff/lilstimtrim.toml``, and
        ``tests/readings.test`` (a DAC off, a sink at the wrong code).
+   * - R13
+     - tt, ACAL, Mc near 9 uA: with Mf's enable and bias sink in Mf's p-well,
+       whose tap is Mf's source at about 1.6 V, their sources are forward
+       biased and clamp Mf's source near 0.7 V.
+     - high
+     - Mf alone sits in the deep-n-well pocket. Its enable and bias sink stay
+       in the grounded substrate with their bodies on VSS.
+     - LVS of the drawn ncore, and the hold and residual rows on the
+       extracted core.
+   * - R14
+     - Benches read Mc's current and gm through device probes inside ncore,
+       which do not exist in the extracted netlist.
+     - high
+     - Mc's source is the port MCS of ncore and of the channel, read through
+       each bench's own zero-volt source. cal_loop takes Mc's gm from a small
+       signal on Mf's gate, as the ratio of the current at MCS to the held
+       node's voltage. MCG and MFS are labelled in the layout's top cell.
+     - Every bench that holds ncore runs on the extracted core in CI.
+   * - R15
+     - After the split, "ncore with ota_n and bias" leaves the nDAC with no
+       cascode, so the model's nDAC and Mc tables cannot be measured.
+     - medium
+     - The nDAC table is to be measured through nsteer's cascodes, and Mc
+       with CAL from ncore alone with Mf's gate swept.
+     - Not built yet: the model is pending.
+   * - R16
+     - The SAR takes 11 clocks, and READY rises 22 clocks after RST_N and
+       20 after a new CODE, not at about 85 us as first written.
+     - low
+     - The README states the RTL's timing. Benches raise CHECK and STIM well
+       after READY.
+     - ``tests/seq_tb.sv`` counts the clocks from RST_N and from a new CODE
+       to READY.
+   * - R17
+     - The stock flow buffers every port, so a count of outputs not driven by
+       a flip-flop reads all of them on correct RTL.
+     - low
+     - The flow's count is to trace each output through buffers.
+     - Not built yet: the flow is pending.
+   * - R18
+     - GAP to CATHODIC: a decoded S5 can glitch closed while the state and
+       step registers change on one edge, just as Cs takes over.
+     - medium
+     - Every output that reaches a shifter or a pin is to come straight from
+       a flip-flop.
+     - Not built yet: the registered outputs and the flow's row are pending.
+   * - R19
+     - Code 31, 20-clock phases: the anodic current starts 0.6 us late from
+       an idle pDAC with ota_p at a rail, so each pulse leaves about -88 pC
+       and a train carries about 350 nA of DC.
+     - high
+     - PULSE_FIX
+     - The own row ``pulse_charge`` at every corner.
