@@ -1,0 +1,238 @@
+namespace eval pulse_charge {
+    variable columns {time load clock ready}
+    # A pulse of 20-clock phases can repeat at the earliest 46 clocks after its
+    # anodic start: 20 anodic, 5 of GAP, 20 cathodic and the IDLE clock that
+    # takes the next rising STIM.
+    variable repeat_clocks 46
+}
+
+# Table of named columns from a wrdata file written with wr_vecnames and
+# wr_singlescale. Fails on a missing column, a line that is not numbers or
+# time that runs backwards.
+proc pulse_charge::load {path} {
+    variable columns
+    set stream [open $path r]
+    set header [gets $stream]
+    set names {}
+    foreach word $header {
+        lappend names [string tolower $word]
+    }
+    foreach name $columns {
+        if {$name ni $names} {
+            close $stream
+            error "pulse_charge: $path has no column '$name' (header: $header)"
+        }
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+    set line_number 1
+    set last_time {}
+    while {[gets $stream line] >= 0} {
+        incr line_number
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line} count] || $count != [llength $names]} {
+            close $stream
+            error "pulse_charge: $path line $line_number does not hold [llength $names] fields"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                close $stream
+                error "pulse_charge: $path line $line_number: '$value' is not a number"
+            }
+        }
+        set time [lindex $line [lsearch -exact $names time]]
+        if {$last_time ne "" && $time < $last_time} {
+            close $stream
+            error "pulse_charge: $path line $line_number: time runs backwards"
+        }
+        set last_time $time
+        foreach name $names value $line {
+            dict lappend table $name $value
+        }
+    }
+    close $stream
+    if {[llength [dict get $table time]] < 2} {
+        error "pulse_charge: $path holds no waveform"
+    }
+    return $table
+}
+
+# Linear interpolation of a column at a time inside the run.
+proc pulse_charge::at {table name when} {
+    set times [dict get $table time]
+    set values [dict get $table $name]
+    if {$when < [lindex $times 0] || $when > [lindex $times end]} {
+        error "pulse_charge: $when s is outside the run"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $when} {set low $middle} else {set high $middle}
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {return $v0}
+    return [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
+}
+
+# Trapezoidal integral of a column between two times inside the run.
+proc pulse_charge::integral {table name from to} {
+    set sum 0.0
+    set previous_time $from
+    set previous_value [pulse_charge::at $table $name $from]
+    foreach time [dict get $table time] value [dict get $table $name] {
+        if {$time <= $from} continue
+        if {$time >= $to} break
+        set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set value [pulse_charge::at $table $name $to]
+    return [expr {$sum + 0.5 * ($value + $previous_value) * ($to - $previous_time)}]
+}
+
+# Times at which a column crosses a level inside a window, each as
+# {time rise} or {time fall}.
+proc pulse_charge::crossings {table name level from to} {
+    set found {}
+    set previous_time {}
+    set previous_value {}
+    foreach time [dict get $table time] value [dict get $table $name] {
+        if {$time > $to} break
+        if {$time >= $from && $previous_value ne ""} {
+            set below_before [expr {$previous_value < $level}]
+            set below_now [expr {$value < $level}]
+            if {$below_before != $below_now} {
+                set when [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time)
+                                / ($value - $previous_value)}]
+                lappend found [list $when [expr {$below_now ? "fall" : "rise"}]]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+# Rising clock edges of the whole run, read at half the clock's swing.
+proc pulse_charge::clock_edges {table} {
+    set values [dict get $table clock]
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$values]}]
+    set times [dict get $table time]
+    set edges {}
+    foreach crossing [pulse_charge::crossings $table clock $level [lindex $times 0] [lindex $times end]] {
+        lassign $crossing when direction
+        if {$direction eq "rise"} {lappend edges $when}
+    }
+    if {[llength $edges] < 2} {
+        error "pulse_charge: the clock has fewer than two rising edges"
+    }
+    return $edges
+}
+
+proc pulse_charge::edge_before {edges when} {
+    set last {}
+    foreach edge $edges {
+        if {$edge > $when} break
+        set last $edge
+    }
+    if {$last eq ""} {
+        error "pulse_charge: no clock edge before $when s"
+    }
+    return $last
+}
+
+# The two half-amplitude crossings of one phase. sign is 1 for the anodic
+# phase and -1 for the cathodic one. The level is first half the peak, then
+# half the plateau read midway between the first crossings, so that a
+# starting overshoot does not move it.
+proc pulse_charge::phase {table sign from to what} {
+    set values {}
+    foreach time [dict get $table time] value [dict get $table load] {
+        if {$time >= $from && $time <= $to} {lappend values [expr {$sign * $value}]}
+    }
+    if {[llength $values] == 0} {
+        error "pulse_charge: no samples between $from and $to s"
+    }
+    set peak [expr {$sign * [tcl::mathfunc::max {*}$values]}]
+    if {$sign * $peak <= 0} {
+        error "pulse_charge: no $what phase between $from and $to s"
+    }
+    set level [expr {0.5 * $peak}]
+    foreach pass {peak plateau} {
+        set found [pulse_charge::crossings $table load $level $from $to]
+        if {[llength $found] != 2} {
+            error "pulse_charge: the $what phase crosses half amplitude [llength $found] times\
+                   between $from and $to s, not twice"
+        }
+        lassign [lindex $found 0] start start_direction
+        lassign [lindex $found 1] stop
+        if {($sign > 0) != ($start_direction eq "rise")} {
+            error "pulse_charge: the $what phase starts with the wrong sign between $from and $to s"
+        }
+        set plateau [pulse_charge::at $table load [expr {0.5 * ($start + $stop)}]]
+        if {$sign * $plateau <= 0} {
+            error "pulse_charge: the $what phase has no plateau between $from and $to s"
+        }
+        set level [expr {0.5 * $plateau}]
+    }
+    return [list $start $stop $plateau]
+}
+
+# Figures of one run, as name value pairs. Each window is CODE:FROM:TO and
+# holds one whole biphasic pulse with its tail, started from READY.
+proc pulse_charge::figures {table windows} {
+    variable repeat_clocks
+    set edges [pulse_charge::clock_edges $table]
+    set clock_period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    set high [expr {0.5 * [tcl::mathfunc::max {*}[dict get $table clock]]}]
+    set figures {}
+    set worst -1.0
+    foreach window $windows {
+        set fields [split $window :]
+        lassign $fields code from to
+        if {[llength $fields] != 3 || ![string is integer -strict $code] || $code < 1 || $code > 31
+                || ![string is double -strict $from] || ![string is double -strict $to] || $from >= $to} {
+            error "pulse_charge: bad window '$window'"
+        }
+        if {[pulse_charge::at $table ready $from] < $high} {
+            error "pulse_charge: READY is low at $from s, the start of window '$window'"
+        }
+        lassign [pulse_charge::phase $table 1 $from $to anodic] anodic_start anodic_stop
+        lassign [pulse_charge::phase $table -1 $anodic_stop $to cathodic] cathodic_start cathodic_stop
+        set charge [pulse_charge::integral $table load $from $to]
+        lappend figures charge_${code}_pc [expr {1e12 * $charge}]
+        lappend figures anodic_width_${code}_us [expr {1e6 * ($anodic_stop - $anodic_start)}]
+        lappend figures cathodic_width_${code}_us [expr {1e6 * ($cathodic_stop - $cathodic_start)}]
+        foreach name {anodic_start anodic_stop cathodic_start cathodic_stop} {
+            set when [set $name]
+            lappend figures ${name}_${code}_ns [expr {1e9 * ($when - [pulse_charge::edge_before $edges $when])}]
+        }
+        if {abs($charge) > $worst} {set worst [expr {abs($charge)}]}
+    }
+    set period [expr {$repeat_clocks * $clock_period}]
+    lappend figures period_us [expr {1e6 * $period}] charge_na [expr {1e9 * $worst / $period}]
+    return $figures
+}
+
+proc pulse_charge::main {arguments} {
+    if {[llength $arguments] < 2} {
+        error "usage: pulse_charge.tcl FILE CODE:FROM:TO ..."
+    }
+    set table [pulse_charge::load [lindex $arguments 0]]
+    foreach {name value} [pulse_charge::figures $table [lrange $arguments 1 end]] {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "pulse_charge.tcl"} {
+    if {[catch {pulse_charge::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
