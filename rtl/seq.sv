@@ -32,7 +32,8 @@ module seq (
     ANODIC   = 3'd3,
     GAP      = 3'd4,
     CATHODIC = 3'd5,
-    CHECKING = 3'd6
+    CHECKING = 3'd6,
+    LEAD     = 3'd7
   } state_t;
 
   localparam int ACAL_CLOCKS = 5;
@@ -74,8 +75,7 @@ module seq (
       check_last <= check_pipe[3];
     end
 
-  logic stim_level, stim_rise, check_level, check_rise;
-  assign stim_level  = stim_pipe[3];
+  logic stim_rise, check_level, check_rise;
   assign check_level = check_pipe[3];
   assign stim_rise   = stim_pipe[3] & ~stim_last;
   assign check_rise  = check_pipe[3] & ~check_last;
@@ -126,7 +126,7 @@ module seq (
             state       <= SAR;
           end else if (!code_pending && stim_rise) begin
             width <= '0;
-            state <= ANODIC;
+            state <= LEAD;
           end else if (!code_pending && check_rise) begin
             check_acal <= 1'b1;
             state      <= CHECKING;
@@ -159,9 +159,14 @@ module seq (
           end
         end
 
+        // Both DACs run into CAL for one clock with eq closed, so that the anodic
+        // phase starts from a settled ota_p as the cathodic one starts from GAP.
+        // ANODIC then reads STIM one clock later, which keeps its width.
+        LEAD: state <= ANODIC;
+
         ANODIC: begin
           width <= width + 8'd1;
-          if (!stim_level || width == WIDTH_MAX - 8'd1) begin
+          if (!stim_last || width == WIDTH_MAX - 8'd1) begin
             step  <= '0;
             state <= GAP;
           end
@@ -227,6 +232,12 @@ module seq (
         eq         = 1'b0;
         mc_release = 1'b1;
         s5         = (step < ACAL_CLOCKS - 1);
+      end
+      state == LEAD: begin
+        pbits = code_held;
+        p_cal = 1'b1;
+        nbits = trim;
+        n_cal = 1'b1;
       end
       state == ANODIC: begin
         pbits  = code_held;

@@ -1,9 +1,9 @@
 namespace eval pulse_charge {
     variable columns {time load clock ready}
-    # A pulse of 20-clock phases can repeat at the earliest 46 clocks after its
-    # anodic start: 20 anodic, 5 of GAP, 20 cathodic and the IDLE clock that
-    # takes the next rising STIM.
-    variable repeat_clocks 46
+    # A pulse of 20-clock phases can repeat at the earliest 47 clocks after its
+    # anodic start: 20 anodic, 5 of GAP, 20 cathodic, the IDLE clock that takes
+    # the next rising STIM and the lead clock into CAL.
+    variable repeat_clocks 47
 }
 
 # Table of named columns from a wrdata file written with wr_vecnames and

@@ -91,7 +91,7 @@ test pulse-1 {widths, delays and charge of a known pulse} -body {
     set figures [pulse_charge::figures [pulse_charge::load $path] [list $window_31]]
     rounded $figures {charge_31_pc anodic_width_31_us cathodic_width_31_us anodic_start_31_ns
         anodic_stop_31_ns cathodic_start_31_ns cathodic_stop_31_ns period_us charge_na}
-} -result {-94.55 99.45 100.06 650.00 100.00 40.00 100.00 230.00 411.09} -cleanup {
+} -result {-94.55 99.45 100.06 650.00 100.00 40.00 100.00 235.00 402.34} -cleanup {
     file delete [file join $cases known.txt]
 }
 
@@ -107,7 +107,7 @@ test pulse-3 {the worst charge in the first pulse is found in either window orde
     set table [pulse_charge::load [two_pulses first.txt 19.8e-6]]
     list [rounded [pulse_charge::figures $table [list $window_31 $window_4]] charge_na] \
         [rounded [pulse_charge::figures $table [list $window_4 $window_31]] charge_na]
-} -result {411.09 411.09} -cleanup {
+} -result {402.34 402.34} -cleanup {
     file delete [file join $cases first.txt]
 }
 
@@ -116,7 +116,7 @@ test pulse-4 {the worst charge in the second pulse is found in either window ord
     set figures [pulse_charge::figures $table [list $window_31 $window_4]]
     list [rounded $figures charge_4_pc] [rounded $figures charge_na] \
         [rounded [pulse_charge::figures $table [list $window_4 $window_31]] charge_na]
-} -result {120.06 522.00 522.00} -cleanup {
+} -result {120.06 510.89 510.89} -cleanup {
     file delete [file join $cases second.txt]
 }
 

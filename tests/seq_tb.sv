@@ -55,6 +55,20 @@ module seq_tb;
     {s5_was, p_cal_was, n_cal_was, eq_was, mf_was} = {s5, p_cal, n_cal, eq, mf_enable};
   end
 
+  // The anodic phase starts from a lead clock in which both DACs run into CAL
+  // with eq closed, as the cathodic phase starts from GAP, and idle runs no DAC.
+  logic p_elec_was, lead_was;
+  always @(posedge clk) begin
+    #1;
+    if (p_elec && !p_elec_was && !n_elec)
+      expect_that(lead_was, "anodic phase entered without a lead clock into CAL");
+    if (ready)
+      expect_that(pbits == 0 && nbits == 0 && !p_cal && !n_cal && !p_elec && !n_elec, "a DAC runs in idle");
+    p_elec_was = p_elec;
+    lead_was   = p_cal && !p_elec && pbits == dut.code_held && n_cal && nbits == trim && eq && !s5
+                 && !mf_enable && !mc_release;
+  end
+
   // Anodic and cathodic clocks of each pulse.
   int anodic_clocks = 0, cathodic_clocks = 0;
   always @(posedge clk) begin
