@@ -219,6 +219,16 @@ module seq_tb;
     expect_that(anodic_clocks == 30 && cathodic_clocks == 30,
                 $sformatf("30-clock pulse gave %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
 
+    // One-clock and two-clock STIM
+    for (int width_clocks = 1; width_clocks <= 2; width_clocks++) begin
+      pulse(width_clocks);
+      clocks(8);
+      wait_ready(80, $sformatf("%0d-clock pulse", width_clocks));
+      expect_that(anodic_clocks == width_clocks && cathodic_clocks == width_clocks,
+                  $sformatf("%0d-clock pulse gave %0d anodic, %0d cathodic", width_clocks, anodic_clocks,
+                            cathodic_clocks));
+    end
+
     // STIM held for 259 clocks: anodic ends at 255
     pulse(259);
     wait_ready(300, "259-clock STIM");
