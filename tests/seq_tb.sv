@@ -92,6 +92,19 @@ module seq_tb;
     expect_that(ready, {what, ": READY within limit"});
   endtask
 
+  // Clocks from now until READY is seen rising after an edge.
+  task automatic clocks_to_ready(output int count);
+    logic seen_low = !ready;
+    count = 0;
+    while (count < 100) begin
+      @(posedge clk);
+      count++;
+      #1;
+      if (!ready) seen_low = 1'b1;
+      else if (seen_low) break;
+    end
+  endtask
+
   task automatic set_code(input logic [4:0] value, input string what);
     code = value;
     clocks(4);
@@ -147,14 +160,24 @@ module seq_tb;
     @(negedge clk) stim = 1'b0;
   endtask
 
+  int latency;
+
   initial begin
     $timeformat(-6, 3, " us", 0);
 
     // RESET AND FIRST CALIBRATION
     code = 5'd17;
     #(3 * PERIOD) rst_n = 1'b1;
+    clocks_to_ready(latency);
+    expect_that(latency == 22, $sformatf("READY %0d clocks after RST_N, not 22", latency));
     wait_ready(40, "reset");
     expect_calibrated("reset");
+
+    // READY after a new CODE written between edges
+    @(negedge clk) code = 5'd9;
+    clocks_to_ready(latency);
+    expect_that(latency == 20, $sformatf("READY %0d clocks after a new CODE, not 20", latency));
+    expect_calibrated("code 9");
 
     // CODE STEPS WITH SKEWED BITS
     // 15 to 16 with bit 4 landing two thirds of a clock after the rest.
