@@ -3,14 +3,16 @@ CONFIG  := signoff/lilstimtrim.toml
 BENCH   ?= residual
 CORNER  ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq_cosim.vvp
+LAYOUT   := build/layout/ncore.gds
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all netlists cosim sim test test-logic test-tcl check reviews clean
+.PHONY: all netlists cosim layout sim test test-logic test-tcl check reviews clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +21,13 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(dir $@) -N $(notdir $@) $< > $@.log 2>&1
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "no netlist of $*: see $@.log"; exit 1; }
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ncore.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $@.log 2>&1
+	@test -s $@ || { echo "no layout of ncore: see $@.log"; exit 1; }
 
 cosim: $(COSIM)
 
