@@ -272,7 +272,6 @@ n_device XMSN $sn_x 0.84 0.5
 p_device XMSP $dn_x 0.84 0.5
 p_device XMDP $sn_x 0.42 0.5
 rect metal1 50.5 [expr {$n_rail - 0.25}] [expr {$sn_x + 1.5}] [expr {$n_rail + 0.25}]
-pin VDD metal1 [expr {$dn_x - 1.5}] [expr {$vdd_rail - 0.25}] 86.0 [expr {$vdd_rail + 0.25}]
 
 # MCG on metal2: one bar through the bottom row, one through the top row
 set n_mid [expr {$n_bot + 0.21}]
@@ -288,7 +287,10 @@ via1 [strip $dn_x 0.5 1 1] $p_mid
 via1 [strip $sn_x 0.5 1 0] $p_mid
 via1 [strip $sn_x 0.5 1 1] $p_mid
 rect metal2 [expr {[strip $dn_x 0.5 1 1] - 0.13}] [expr {$p_mid - 0.16}] [expr {[strip $sn_x 0.5 1 1] + 0.13}] [expr {$p_mid + 0.16}]
-rect metal2 [expr {[strip $dn_x 0.5 1 1] - 0.15}] [expr {$n_mid - 0.16}] [expr {[strip $dn_x 0.5 1 1] + 0.15}] [expr {$p_mid + 0.16}]
+
+# The two bars join midway between the S5 and S5B gate wires, so that both couple equally to MCG
+set mcg_x [expr {($dn_x + $sn_x) / 2.0}]
+rect metal2 [expr {$mcg_x - 0.15}] [expr {$n_mid - 0.16}] [expr {$mcg_x + 0.15}] [expr {$p_mid + 0.16}]
 
 # Gate pairs of S5 and its dummies on metal1
 pin S5B metal1 [expr {$dn_x - 0.23}] [expr {$n_bot + 0.42 + 0.16}] [expr {$dn_x + 0.23}] [expr {$p_bot - 0.16}]
@@ -312,7 +314,6 @@ rect metal1 [expr {$mk_s - 0.115}] $n_rail [expr {$mk_s + 0.115}] $n_bot
 set cs_x 67.0
 set cs_y 47.0
 device XCS cap_mim_m3_1 $cs_x $cs_y w 22.25 l 22.25
-set mcg_x 66.6
 via2 $mcg_x $p_mid
 rect metal3 [expr {$mcg_x - 0.2}] [expr {$p_mid - 0.2}] [expr {$mcg_x + 0.2}] 33.4
 via3 $mcg_x 33.1
@@ -355,6 +356,7 @@ foreach {x1 y1 x2 y2} [list \
 }
 set ring_x [expr {$px + $pw - 0.45}]
 rect metal1 [expr {$ring_x - 0.25}] [expr {$py + $ph - 0.7}] [expr {$ring_x + 0.25}] $vdd_rail
+pin VDD metal1 [expr {$dn_x - 1.5}] [expr {$vdd_rail - 0.25}] [expr {$px + $pw + 0.3}] [expr {$vdd_rail + 0.25}]
 
 set mf_x [expr {$px + $pw / 2.0}]
 set mf_bot [expr {$py + 3.6}]
