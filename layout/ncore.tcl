@@ -62,7 +62,7 @@ proc tap {x1 x2 y} {
     rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
 
-set ports {}
+set ports {VDD VSS VBN XN MCS MFG N0 N1 N2 N3 N4 OF S5 S5B MCRB MFE}
 proc pin {name layer x1 y1 x2 y2} {
     global ports
     rect $layer $x1 $y1 $x2 $y2
@@ -71,7 +71,6 @@ proc pin {name layer x1 y1 x2 y2} {
     set index [lsearch $ports $name]
     if {$index >= 0} { port make [expr {$index + 1}] }
 }
-set ports {VDD VSS VBN XN MCS MFG N0 N1 N2 N3 N4 OF S5 S5B MCRB MFE}
 
 # NDAC ARRAY
 # Ten columns by six rows of unit cells: the 4 by 8 array inside a ring of dummies.
@@ -93,6 +92,8 @@ set map [list \
     {4 3 4 x 4 1 4 3} \
     {3 4 2 4 2 4 3 4}]
 
+# The generated unit has its source and drain metal at 1.03 to 1.26 either side of
+# the centre, diffusion from 1.845 below to 2.155 above, and its gate contact below.
 proc unit_dummy {name c r} {
     set x [cx $c]
     set y [cy $r]
@@ -213,6 +214,7 @@ foreach {name port bus w nf x} $switches {
     pin $port metal1 [expr {[gate $x 0.5 $nf 0] - 0.23}] $pad_y1 [expr {[gate $x 0.5 $nf [expr {$nf - 1}]] + 0.23}] $pad_y2
     if {$bus eq "-"} {
         set offset_source $first
+        set offset_drain [strip $x 0.5 $nf 1]
         continue
     }
     set last [strip $x 0.5 $nf [expr {$nf / 2 * 2}]]
@@ -221,7 +223,7 @@ foreach {name port bus w nf x} $switches {
     via2 $x [bus_y $bus]
 }
 
-# Offset unit drain to its switch, then XN along the row to Mc
+# Offset unit drain to its switch
 rect metal2 [strip $unit_x 8 1 1] [expr {$source_y - 0.16}] $offset_source [expr {$source_y + 0.16}]
 
 # VBN: the column 0 channel down to the offset unit, then metal3 to Mf's bias
@@ -231,7 +233,8 @@ set vbn_y 11.875
 via2 $vbn_x $vbn_y
 
 # HELD NODE CLUSTER
-# Bottom row, substrate devices with gate contacts on top and their rings to VSS
+# Substrate nfets below with gate contacts on top and rings to VSS, pfets above with
+# gate contacts at the bottom and rings to VDD, so each S5 gate pair meets on one wire.
 set n_bot 25.5
 set n_rail 23.85
 set p_bot 29.7
@@ -239,13 +242,7 @@ set vdd_rail 32.25
 
 proc ring_tie {cx y1 y2 rail} {
     rect viali [expr {$cx - 0.3}] $y1 [expr {$cx + 0.3}] $y2
-    set m1 [expr {$y1 - 0.03}]
-    set m2 [expr {$y2 + 0.03}]
-    if {$rail < $y1} {
-        rect metal1 [expr {$cx - 0.36}] [expr {$rail}] [expr {$cx + 0.36}] $m2
-    } else {
-        rect metal1 [expr {$cx - 0.36}] $m1 [expr {$cx + 0.36}] $rail
-    }
+    rect metal1 [expr {$cx - 0.36}] [expr {min($y1 - 0.03, $rail)}] [expr {$cx + 0.36}] [expr {max($y2 + 0.03, $rail)}]
 }
 
 proc n_device {name cx w l} {
@@ -301,7 +298,7 @@ pin MCS metal1 [expr {[strip $mc_x 1 1 1] - 0.115}] $n_bot [expr {[strip $mc_x 1
 # XN from the switch row up to Mc's drain
 set xn_x [strip $mc_x 1 1 0]
 via1 $xn_x $n_mid
-pin XN metal2 [expr {[strip 22.7 0.5 1 1] - 0.13}] [expr {$xn_y - 0.16}] [expr {$xn_x + 0.15}] [expr {$xn_y + 0.16}]
+pin XN metal2 [expr {$offset_drain - 0.13}] [expr {$xn_y - 0.16}] [expr {$xn_x + 0.15}] [expr {$xn_y + 0.16}]
 rect metal2 [expr {$xn_x - 0.15}] [expr {$xn_y - 0.16}] [expr {$xn_x + 0.15}] $n_mid
 
 # Clamp source to VSS
@@ -309,8 +306,8 @@ set mk_s [strip $mk_x 4 1 0]
 rect metal1 [expr {$mk_s - 0.115}] $n_rail [expr {$mk_s + 0.115}] $n_bot
 
 # HOLD CAPACITOR
-# Nothing but the VSS rails runs under Cs. Its top plate comes down on metal4 to
-# the MCG bar of the top row, away from every gate wire.
+# Nothing runs under Cs. Its top plate comes down on metal4 to the MCG bar of the
+# top row, between the two S5 gate wires and crossing neither.
 set cs_x 67.0
 set cs_y 47.0
 device XCS cap_mim_m3_1 $cs_x $cs_y w 22.25 l 22.25
