@@ -394,6 +394,9 @@ via2 $mfb_x $vbn_y
 rect metal3 [expr {$vbn_x - 0.165}] [expr {$vbn_y - 0.175}] [expr {$mfb_x + 0.165}] [expr {$vbn_y + 0.175}]
 
 # MFS on metal3: the pocket tap, the enable, and the drains of S5
+# MFS rises by about 0.25 V while Cs holds, once Mf's bias is off, so every femtofarad
+# from MFS to MCG moves the hold. Both S5 drains leave the cluster sideways, away from
+# the MCG bars, and MFS runs below the cluster.
 set mfs_y [expr {$mf_tap}]
 set mfn_d [strip $mfn_x 0.5 1 1]
 via1 $mfn_d 10.4
@@ -402,15 +405,18 @@ via1 [expr {$px + 3.0}] $mfs_y
 via2 [expr {$px + 3.0}] $mfs_y
 set sn_d [strip $sn_x 0.5 1 1]
 set sp_d [strip $dn_x 0.5 1 0]
+set mfs_right [expr {$sn_x + 1.6}]
+set mfs_left [expr {$mc_x - 1.2}]
 via1 $sn_d $n_mid
-via2 $sn_d $n_mid
+rect metal2 [expr {$sn_d - 0.13}] [expr {$n_mid - 0.16}] [expr {$mfs_right + 0.14}] [expr {$n_mid + 0.16}]
+via2 $mfs_right $n_mid
 via1 $sp_d $p_mid
-via2 $sp_d $p_mid
+rect metal2 [expr {$mfs_left - 0.14}] [expr {$p_mid - 0.16}] [expr {$sp_d + 0.13}] [expr {$p_mid + 0.16}]
+via2 $mfs_left $p_mid
 rect metal3 [expr {$mfn_d - 0.2}] 10.2 [expr {$mfn_d + 0.2}] [expr {$mfs_y + 0.2}]
-rect metal3 [expr {$sn_d - 0.2}] [expr {$mfs_y - 0.2}] [expr {$mfn_d + 0.2}] [expr {$mfs_y + 0.2}]
-rect metal3 [expr {$sn_d - 0.2}] [expr {$mfs_y - 0.2}] [expr {$sn_d + 0.2}] [expr {$n_mid + 0.2}]
-rect metal3 [expr {$sp_d - 0.2}] 24.7 [expr {$sn_d + 0.2}] 25.1
-rect metal3 [expr {$sp_d - 0.2}] 24.7 [expr {$sp_d + 0.2}] [expr {$p_mid + 0.2}]
+rect metal3 [expr {$mfs_left - 0.2}] [expr {$mfs_y - 0.2}] [expr {$mfn_d + 0.2}] [expr {$mfs_y + 0.2}]
+rect metal3 [expr {$mfs_right - 0.2}] [expr {$mfs_y - 0.2}] [expr {$mfs_right + 0.2}] [expr {$n_mid + 0.2}]
+rect metal3 [expr {$mfs_left - 0.2}] [expr {$mfs_y - 0.2}] [expr {$mfs_left + 0.2}] [expr {$p_mid + 0.2}]
 box values [i 72.0] [i $mfs_y] [i 72.0] [i $mfs_y]
 label MFS c metal3
 
