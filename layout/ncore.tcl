@@ -396,27 +396,33 @@ rect metal3 [expr {$vbn_x - 0.165}] [expr {$vbn_y - 0.175}] [expr {$mfb_x + 0.16
 # MFS on metal3: the pocket tap, the enable, and the drains of S5
 # MFS rises by about 0.25 V while Cs holds, once Mf's bias is off, so every femtofarad
 # from MFS to MCG moves the hold. Both S5 drains leave the cluster sideways, away from
-# the MCG bars, and MFS runs below the cluster.
-set mfs_y [expr {$mf_tap}]
+# the MCG bars, and MFS runs well below the cluster.
+set mfs_y 17.0
 set mfn_d [strip $mfn_x 0.5 1 1]
 via1 $mfn_d 10.4
 via2 $mfn_d 10.4
-via1 [expr {$px + 3.0}] $mfs_y
-via2 [expr {$px + 3.0}] $mfs_y
+set tap_x [expr {$px + 3.0}]
+via1 $tap_x $mf_tap
+via2 $tap_x $mf_tap
+rect metal3 [expr {$tap_x - 0.2}] [expr {$mfs_y - 0.2}] [expr {$tap_x + 0.2}] [expr {$mf_tap + 0.2}]
 set sn_d [strip $sn_x 0.5 1 1]
 set sp_d [strip $dn_x 0.5 1 0]
 set mfs_right [expr {$sn_x + 1.6}]
-set mfs_left [expr {$mc_x - 1.2}]
+set mfs_left [expr {$mc_x - 3.2}]
 via1 $sn_d $n_mid
 rect metal2 [expr {$sn_d - 0.13}] [expr {$n_mid - 0.16}] [expr {$mfs_right + 0.14}] [expr {$n_mid + 0.16}]
 via2 $mfs_right $n_mid
+set jog_x [expr {$sp_d - 0.5}]
+set jog_y 31.2
 via1 $sp_d $p_mid
-rect metal2 [expr {$mfs_left - 0.14}] [expr {$p_mid - 0.16}] [expr {$sp_d + 0.13}] [expr {$p_mid + 0.16}]
-via2 $mfs_left $p_mid
+rect metal2 [expr {$jog_x - 0.14}] [expr {$p_mid - 0.16}] [expr {$sp_d + 0.13}] [expr {$p_mid + 0.16}]
+via2 $jog_x $p_mid
+rect metal3 [expr {$jog_x - 0.2}] [expr {$p_mid - 0.2}] [expr {$jog_x + 0.2}] [expr {$jog_y + 0.2}]
+rect metal3 [expr {$mfs_left - 0.2}] [expr {$jog_y - 0.2}] [expr {$jog_x + 0.2}] [expr {$jog_y + 0.2}]
 rect metal3 [expr {$mfn_d - 0.2}] 10.2 [expr {$mfn_d + 0.2}] [expr {$mfs_y + 0.2}]
 rect metal3 [expr {$mfs_left - 0.2}] [expr {$mfs_y - 0.2}] [expr {$mfn_d + 0.2}] [expr {$mfs_y + 0.2}]
 rect metal3 [expr {$mfs_right - 0.2}] [expr {$mfs_y - 0.2}] [expr {$mfs_right + 0.2}] [expr {$n_mid + 0.2}]
-rect metal3 [expr {$mfs_left - 0.2}] [expr {$mfs_y - 0.2}] [expr {$mfs_left + 0.2}] [expr {$p_mid + 0.2}]
+rect metal3 [expr {$mfs_left - 0.2}] [expr {$mfs_y - 0.2}] [expr {$mfs_left + 0.2}] [expr {$jog_y + 0.2}]
 box values [i 72.0] [i $mfs_y] [i 72.0] [i $mfs_y]
 label MFS c metal3
 
