@@ -24,8 +24,10 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: $(LAYOUT)
 
+# Magic exits cleanly after a script error, so an old GDS must not survive a failed run.
 $(LAYOUT): layout/ncore.tcl
 	@mkdir -p $(dir $@)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $@.log 2>&1
 	@test -s $@ || { echo "no layout of ncore: see $@.log"; exit 1; }
 
