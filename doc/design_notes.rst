@@ -3,7 +3,8 @@ Design notes
 
 These notes keep what failed on the way and how it was fixed, and the runs
 behind the design review items. Every figure names its bench, corner and
-netlist. All netlists are schematics; no block is drawn yet. A figure marked
+netlist. ncore is drawn and extracted; every other block is a schematic. A
+figure marked
 "block test" comes from a cell's own test deck during its design, with ideal
 bias and control sources; those decks are not kept in the project.
 
@@ -70,6 +71,38 @@ Sequencer outputs while VDDL is absent
    does, so a power-up run would show logic outputs high with VDDL at 0. Each
    output now leaves through a kit buffer (sky130_fd_sc_hd__buf_1) on VDDL,
    as the synthesised block's pins would.
+
+Late anodic start
+   A train of 20-clock pulses at code 31 left -88 pC a pulse at tt, -113 pC
+   at ss_cold and -67 pC at ff_hot (pulse_charge, schematic, before the
+   fix: 383, 492 and 291 nA against 150 nA). The anodic current crossed half
+   amplitude 450 to 790 ns after its edge and the cathodic in 46 to 49 ns.
+   In idle ota_p's output sits at VDD with XP pulled to VSS, so at the
+   anodic edge it had to slew about 1.4 V before the ELEC cascode conducted.
+   The cathodic phase starts from GAP with ota_n at its working point. A
+   rising STIM now first runs one lead clock with both DACs on CAL and eq
+   closed, and ANODIC only moves the pDAC's steering to ELEC. The anodic
+   start is now 50 to 61 ns after its edge and the cathodic 45 to 48 ns,
+   with -1.2 to -3.2 pC a pulse (pulse_charge, all three corners,
+   schematic). Parking ota_p as a follower on XP was not simulated. It
+   would leave GAP at about VXP, still 1.1 V from its working point.
+
+Hold drift through MFS in the drawn core
+   The first layout drifted Mc's gate by +0.10 mV (+1.25 nA) over the
+   200 us hold (hold, tt, extracted). MFS rises by about 0.24 V when Mf's
+   bias turns off one clock after S5 opens, and 0.44 fF of wiring coupled
+   it to MCG. Both S5 drains now leave the cluster sideways and MFS runs
+   well below the held node, which cut the coupling to 0.31 fF and the
+   drift to +0.07 mV (+0.86 nA).
+
+Uneven S5 and S5B coupling to the held node
+   The MCG link first ran beside the S5B gate wire and coupled 0.32 fF to
+   S5B against 0.11 fF to S5, so the two gate edges did not cancel. The
+   link now runs midway between the two gate wires, at 0.14 and 0.13 fF.
+
+Label moved by Magic
+   A label placed over a via was moved by Magic to the via layer, and MFS
+   lost its metal3 label. Labels now sit on plain metal only.
 
 Review runs
 -----------
