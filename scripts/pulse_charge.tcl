@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
 namespace eval pulse_charge {
     variable columns {time load clock ready}
     # A pulse of 20-clock phases can repeat at the earliest 47 clocks after its
@@ -6,94 +8,9 @@ namespace eval pulse_charge {
     variable repeat_clocks 47
 }
 
-# Table of named columns from a wrdata file written with wr_vecnames and
-# wr_singlescale. Fails on a missing column, a line that is not numbers or
-# time that runs backwards.
 proc pulse_charge::load {path} {
     variable columns
-    set stream [open $path r]
-    set header [gets $stream]
-    set names {}
-    foreach word $header {
-        lappend names [string tolower $word]
-    }
-    foreach name $columns {
-        if {$name ni $names} {
-            close $stream
-            error "pulse_charge: $path has no column '$name' (header: $header)"
-        }
-    }
-    set table [dict create]
-    foreach name $names {
-        dict set table $name {}
-    }
-    set line_number 1
-    set last_time {}
-    while {[gets $stream line] >= 0} {
-        incr line_number
-        if {[string trim $line] eq ""} continue
-        if {[catch {llength $line} count] || $count != [llength $names]} {
-            close $stream
-            error "pulse_charge: $path line $line_number does not hold [llength $names] fields"
-        }
-        foreach name $names value $line {
-            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                close $stream
-                error "pulse_charge: $path line $line_number: '$value' is not a number"
-            }
-        }
-        set time [lindex $line [lsearch -exact $names time]]
-        if {$last_time ne "" && $time < $last_time} {
-            close $stream
-            error "pulse_charge: $path line $line_number: time runs backwards"
-        }
-        set last_time $time
-        foreach name $names value $line {
-            dict lappend table $name $value
-        }
-    }
-    close $stream
-    if {[llength [dict get $table time]] < 2} {
-        error "pulse_charge: $path holds no waveform"
-    }
-    return $table
-}
-
-# Linear interpolation of a column at a time inside the run.
-proc pulse_charge::at {table name when} {
-    set times [dict get $table time]
-    set values [dict get $table $name]
-    if {$when < [lindex $times 0] || $when > [lindex $times end]} {
-        error "pulse_charge: $when s is outside the run"
-    }
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $when} {set low $middle} else {set high $middle}
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} {return $v0}
-    return [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
-}
-
-# Trapezoidal integral of a column between two times inside the run.
-proc pulse_charge::integral {table name from to} {
-    set sum 0.0
-    set previous_time $from
-    set previous_value [pulse_charge::at $table $name $from]
-    foreach time [dict get $table time] value [dict get $table $name] {
-        if {$time <= $from} continue
-        if {$time >= $to} break
-        set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
-        set previous_time $time
-        set previous_value $value
-    }
-    set value [pulse_charge::at $table $name $to]
-    return [expr {$sum + 0.5 * ($value + $previous_value) * ($to - $previous_time)}]
+    return [waveform::load $path $columns pulse_charge]
 }
 
 # Times at which a column crosses a level inside a window, each as
@@ -175,7 +92,7 @@ proc pulse_charge::phase {table sign from to what} {
         if {($sign > 0) != ($start_direction eq "rise")} {
             error "pulse_charge: the $what phase starts with the wrong sign between $from and $to s"
         }
-        set plateau [pulse_charge::at $table load [expr {0.5 * ($start + $stop)}]]
+        set plateau [waveform::at $table load [expr {0.5 * ($start + $stop)}]]
         if {$sign * $plateau <= 0} {
             error "pulse_charge: the $what phase has no plateau between $from and $to s"
         }
@@ -200,12 +117,12 @@ proc pulse_charge::figures {table windows} {
                 || ![string is double -strict $from] || ![string is double -strict $to] || $from >= $to} {
             error "pulse_charge: bad window '$window'"
         }
-        if {[pulse_charge::at $table ready $from] < $high} {
+        if {[waveform::at $table ready $from] < $high} {
             error "pulse_charge: READY is low at $from s, the start of window '$window'"
         }
         lassign [pulse_charge::phase $table 1 $from $to anodic] anodic_start anodic_stop
         lassign [pulse_charge::phase $table -1 $anodic_stop $to cathodic] cathodic_start cathodic_stop
-        set charge [pulse_charge::integral $table load $from $to]
+        set charge [waveform::integral $table load $from $to]
         lappend figures charge_${code}_pc [expr {1e12 * $charge}]
         lappend figures anodic_width_${code}_us [expr {1e6 * ($anodic_stop - $anodic_start)}]
         lappend figures cathodic_width_${code}_us [expr {1e6 * ($cathodic_stop - $cathodic_start)}]

@@ -1,70 +1,13 @@
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
 namespace eval readings {
     variable columns {time s5 load mc source sink trim}
     variable hold 200e-6
 }
 
-# Table of named columns from a wrdata file written with wr_vecnames and
-# wr_singlescale. Fails on a missing column or a line that is not numbers.
 proc readings::load {path} {
     variable columns
-    set stream [open $path r]
-    set header [gets $stream]
-    set names {}
-    foreach word $header {
-        lappend names [string tolower $word]
-    }
-    foreach name $columns {
-        if {$name ni $names} {
-            close $stream
-            error "readings: $path has no column '$name' (header: $header)"
-        }
-    }
-    set table [dict create]
-    foreach name $names {
-        dict set table $name {}
-    }
-    set line_number 1
-    while {[gets $stream line] >= 0} {
-        incr line_number
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != [llength $names]} {
-            close $stream
-            error "readings: $path line $line_number has [llength $line] fields, not [llength $names]"
-        }
-        foreach name $names value $line {
-            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                close $stream
-                error "readings: $path line $line_number: '$value' is not a number"
-            }
-            dict lappend table $name $value
-        }
-    }
-    close $stream
-    if {[llength [dict get $table time]] < 2} {
-        error "readings: $path holds no waveform"
-    }
-    return $table
-}
-
-# Linear interpolation of a column at a time inside the run.
-proc readings::at {table name when} {
-    set times [dict get $table time]
-    set values [dict get $table $name]
-    if {$when < [lindex $times 0] || $when > [lindex $times end]} {
-        error "readings: $when s is outside the run"
-    }
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $when} {set low $middle} else {set high $middle}
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} {return $v0}
-    return [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
+    return [waveform::load $path $columns readings]
 }
 
 # First falling crossing of S5's gate through half its swing inside a window.
@@ -100,15 +43,15 @@ proc readings::figures {table windows} {
             error "readings: bad code in '$window'"
         }
         set when [expr {[readings::opening $table $from $to] + $hold}]
-        set load [readings::at $table load $when]
-        set mc [readings::at $table mc $when]
+        set load [waveform::at $table load $when]
+        set mc [waveform::at $table mc $when]
         set nominal [expr {5e-6 * $code}]
         set residual [expr {1e9 * abs($load)}]
         lappend figures residual_${code}_na [expr {1e9 * $load}]
         lappend figures precal_${code}_ua [expr {1e6 * ($load + $mc)}]
-        lappend figures trim_$code [expr {round([readings::at $table trim $when])}]
+        lappend figures trim_$code [expr {round([waveform::at $table trim $when])}]
         foreach side {source sink} {
-            set current [expr {abs([readings::at $table $side $when])}]
+            set current [expr {abs([waveform::at $table $side $when])}]
             lappend figures ${side}_${code}_ua [expr {1e6 * $current}]
             set error [expr {100.0 * abs($current - $nominal) / $nominal}]
             if {$error > $worst_drive} {set worst_drive $error}
