@@ -38,14 +38,14 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=INM}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=OP}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=TAIL}
-T {W/L 1/0.5: eq switch, about 5 kOhm with MEP at VDD/2} 1620 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 0 0 0 {name=MEN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {W/L 1/2: eq switch, about 20 kOhm with MEP at VDD/2, long so that an uncharged CAL does not pull VMID at power-up} 1620 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 0 0 0 {name=MEN W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l17 lab=INP}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=EQ}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l19 lab=INM}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 lab=VSS}
-T {W/L 2/0.5: eq switch, about 5 kOhm with MEN at VDD/2} 2040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=MEP W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {W/L 2/2: eq switch, about 20 kOhm at VDD/2} 2040 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=MEP W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l21 lab=INM}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=EQB}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l23 lab=INP}
