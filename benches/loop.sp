@@ -32,11 +32,6 @@ vn1 N1S 0 {vdd * bit(ncode, 1)}
 vn2 N2S 0 {vdd * bit(ncode, 2)}
 vn3 N3S 0 {vdd * bit(ncode, 3)}
 vn4 N4S 0 {vdd * bit(ncode, 4)}
-vn0b N0BS 0 {vdd * (1 - bit(ncode, 0))}
-vn1b N1BS 0 {vdd * (1 - bit(ncode, 1))}
-vn2b N2BS 0 {vdd * (1 - bit(ncode, 2))}
-vn3b N3BS 0 {vdd * (1 - bit(ncode, 3))}
-vn4b N4BS 0 {vdd * (1 - bit(ncode, 4))}
 vne NES 0 {vdd * non}
 vneb NEBS 0 {vdd * (1 - non)}
 voff OFFS 0 0
@@ -58,11 +53,6 @@ rn1 N1S N1 1k
 rn2 N2S N2 1k
 rn3 N3S N3 1k
 rn4 N4S N4 1k
-rn0b N0BS N0B 1k
-rn1b N1BS N1B 1k
-rn2b N2BS N2B 1k
-rn3b N3BS N3B 1k
-rn4b N4BS N4B 1k
 rne NES NE 1k
 rneb NEBS NEB 1k
 roff OFFS OFF 1k
@@ -72,8 +62,8 @@ ronb ONBS ONB 1k
 xbias IREF VDD 0 VBP VBN VXP VXN IBOP IBON IBCMP bias
 xpdac VDD 0 VBP XP GAP ELEC CAL P0 P1 P2 P3 P4 P0B P1B P2B P3B P4B PE PEB OFF ONB pdac
 xotap VXP XPS GAP IBOP VDD 0 ota_p
-xncore VDD 0 VBN XN GAN ELEC CAL N0 N1 N2 N3 N4 N0B N1B N2B N3B N4B NE NEB OFF ONB OFF ONB
-+ OFF ONB OFF ONB OFF ONB CAL ncore
+xncore VDD 0 VBN XN 0 CAL N0 N1 N2 N3 N4 OFF OFF ONB ONB OFF ncore
+xnsteer VDD 0 XN GAN ELEC CAL NE NEB OFF ONB nsteer
 xotan VXN XNS GAN IBON VDD 0 ota_n
 xcomp CAL VMID ONB OFF OFF CMP VDD VDDL 0 IBCMP comp
 vlogic VDDL 0 {vddl}
