@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/seq_cosim.vvp
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all netlists cosim sim test test-logic test-tcl check reviews clean
+.PHONY: all netlists cosim sim test test-logic test-tcl check reviews crossings clean
 
 all: netlists cosim
 
@@ -54,3 +54,10 @@ reviews: all
 	signoff sim $(CONFIG) cal_loop --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) power_up --corner tt
 	signoff sim $(CONFIG) hold --corner tt,ff_hot
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ff_hot_lowv,ss_lowrc,ff_highrc,ss_hot,ff_cold
+
+crossings: all
+	signoff sim reviews/crossings.toml dac_dc compliance loop cal_loop quiescent residual31 \
+	  --corner $(CROSSINGS) --samples 0 -j 3
