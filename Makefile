@@ -52,7 +52,7 @@ clean:
 # Runs behind the design review items R1, R3, R5 and R7, outside CI
 reviews: all
 	signoff sim $(CONFIG) cal_loop --corner tt,ss_cold,ff_hot
-	signoff sim $(CONFIG) power_up --corner tt
+	signoff sim $(CONFIG) power_up --corner tt,ss_cold,ff_hot --at vdd_late=0,1
 	signoff sim $(CONFIG) hold --corner tt,ff_hot
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI

@@ -1,13 +1,17 @@
-lilstimtrim power-up with VDDL absent and every level shifter started unsafe
+lilstimtrim power-up with one supply late and every level shifter started unsafe
 .include ../spice/lilstimtrim.spice
 .param vdd=3.3 vddl=1.8
 
-* VDD and IREF are present from the start, VDDL is held at 0 for 500 us.
-* Every shifter output starts in the state that turns its switch on.
-vsup VDD 0 {vdd}
-vlogic VDDL 0 pwl(0 0 500u 0 510u {vddl})
+* SUPPLY ORDER
+* vdd_late=0: VDD and IREF are present from the start, VDDL is held at 0 until tlate.
+* vdd_late=1: VDDL and IREF are present from the start, VDD is held at 0 until tlate.
+* Either late supply then rises in 10 us. VMID follows VDD, as the chip's mid-rail does.
+.param vdd_late=0 tlate=500u
+.param vdd_early={vdd * (1 - vdd_late)} vddl_early={vddl * vdd_late}
+vsup VDD 0 pwl(0 {vdd_early} {tlate} {vdd_early} {tlate + 10u} {vdd})
+vlogic VDDL 0 pwl(0 {vddl_early} {tlate} {vddl_early} {tlate + 10u} {vddl})
 iref 0 IREF 5u
-vmids VMIDS 0 {vdd/2}
+vmids VMIDS 0 pwl(0 {vdd_early / 2} {tlate} {vdd_early / 2} {tlate + 10u} {vdd / 2})
 rmid VMIDS VMID 100
 rload ELEC LOADN 5k
 vload LOADN VMID 0
@@ -17,7 +21,7 @@ vclks CLKS 0 pulse(0 {vddl} 2.5u 5n 5n 2.495u 5u)
 rclk CLKS CLK 1k
 vrsts RSTS 0 0
 rrst RSTS RST_N 1k
-vcode CODES 0 pwl(0 0 500u 0 510u {vddl})
+vcode CODES 0 pwl(0 {vddl_early} {tlate} {vddl_early} {tlate + 10u} {vddl})
 rc0 CODES CODE0 1k
 rc1 CODES CODE1 1k
 rc2 CODES CODE2 1k
@@ -37,33 +41,56 @@ ctrim3 TRIM3 0 20f
 ctrim4 TRIM4 0 20f
 
 * UNSAFE START
-.ic v(xtop.xcore.p0)={vdd} v(xtop.xcore.p0b)=0 v(xtop.xcore.p1)={vdd} v(xtop.xcore.p1b)=0
-+ v(xtop.xcore.p2)={vdd} v(xtop.xcore.p2b)=0 v(xtop.xcore.p3)={vdd} v(xtop.xcore.p3b)=0
-+ v(xtop.xcore.p4)={vdd} v(xtop.xcore.p4b)=0 v(xtop.xcore.pe)={vdd} v(xtop.xcore.peb)=0
-+ v(xtop.xcore.pc)={vdd} v(xtop.xcore.pcb)=0 v(xtop.xcore.n0)={vdd} v(xtop.xcore.n0b)=0
-+ v(xtop.xcore.n1)={vdd} v(xtop.xcore.n1b)=0 v(xtop.xcore.n2)={vdd} v(xtop.xcore.n2b)=0
-+ v(xtop.xcore.n3)={vdd} v(xtop.xcore.n3b)=0 v(xtop.xcore.n4)={vdd} v(xtop.xcore.n4b)=0
-+ v(xtop.xcore.ne)={vdd} v(xtop.xcore.neb)=0 v(xtop.xcore.nc)={vdd} v(xtop.xcore.ncb)=0
-+ v(xtop.xcore.of)={vdd} v(xtop.xcore.ofb)=0 v(xtop.xcore.s5)={vdd} v(xtop.xcore.s5b)=0
-+ v(xtop.xcore.mcr)={vdd} v(xtop.xcore.mcrb)=0 v(xtop.xcore.mfe)={vdd} v(xtop.xcore.mfeb)=0
-+ v(xtop.xcore.eq)={vdd} v(xtop.xcore.eqb)=0 v(xtop.xcore.stb)={vdd} v(xtop.xcore.stbb)=0
+* Every shifter output starts in the state that turns its switch on. With VDD
+* late the latches hold no state before VDD rises, so they start at 0 and take
+* whatever state their inputs and SAFE give them as VDD rises.
+.ic v(xtop.xcore.p0)={vdd_early} v(xtop.xcore.p0b)=0 v(xtop.xcore.p1)={vdd_early} v(xtop.xcore.p1b)=0
++ v(xtop.xcore.p2)={vdd_early} v(xtop.xcore.p2b)=0 v(xtop.xcore.p3)={vdd_early} v(xtop.xcore.p3b)=0
++ v(xtop.xcore.p4)={vdd_early} v(xtop.xcore.p4b)=0 v(xtop.xcore.pe)={vdd_early} v(xtop.xcore.peb)=0
++ v(xtop.xcore.pc)={vdd_early} v(xtop.xcore.pcb)=0 v(xtop.xcore.n0)={vdd_early} v(xtop.xcore.n0b)=0
++ v(xtop.xcore.n1)={vdd_early} v(xtop.xcore.n1b)=0 v(xtop.xcore.n2)={vdd_early} v(xtop.xcore.n2b)=0
++ v(xtop.xcore.n3)={vdd_early} v(xtop.xcore.n3b)=0 v(xtop.xcore.n4)={vdd_early} v(xtop.xcore.n4b)=0
++ v(xtop.xcore.ne)={vdd_early} v(xtop.xcore.neb)=0 v(xtop.xcore.nc)={vdd_early} v(xtop.xcore.ncb)=0
++ v(xtop.xcore.of)={vdd_early} v(xtop.xcore.ofb)=0 v(xtop.xcore.s5)={vdd_early} v(xtop.xcore.s5b)=0
++ v(xtop.xcore.mcr)={vdd_early} v(xtop.xcore.mcrb)=0 v(xtop.xcore.mfe)={vdd_early} v(xtop.xcore.mfeb)=0
++ v(xtop.xcore.eq)={vdd_early} v(xtop.xcore.eqb)=0 v(xtop.xcore.stb)={vdd_early} v(xtop.xcore.stbb)=0
 + v(xtop.xcore.safe)=0
 
+.csparam tstart={tlate * vdd_late} tstop={tlate + 50u} vdd_late={vdd_late}
+
 .control
-save i(vload) v(xtop.xcore.safe) v(xtop.xcore.pe) v(xtop.xcore.ne)
-tran 20n 520u
-meas tran safe_at when v(xtop.xcore.safe)=1.5 rise=1
-meas tran load_peak max i(vload) from=0 to=1u
-meas tran load_trough min i(vload) from=0 to=1u
-meas tran elec_max max i(vload) from=1u to=520u
-meas tran elec_min min i(vload) from=1u to=520u
-meas tran charge_early integ i(vload) from=0 to=1u
-let elec_peak_na = 1e9 * abs(elec_max)
-if abs(elec_min) > abs(elec_max)
-  let elec_peak_na = 1e9 * abs(elec_min)
+save i(vload) v(xtop.xcore.safe)
+tran 20n $&tstop
+
+* FIRST MICROSECOND OF VDD
+let first_end = tstart + 1u
+meas tran first_max max i(vload) from=$&tstart to=$&first_end
+meas tran first_min min i(vload) from=$&tstart to=$&first_end
+meas tran first_charge integ i(vload) from=$&tstart to=$&first_end
+let first_peak_na = 1e9 * max(abs(first_max), abs(first_min))
+let first_charge_pc = 1e12 * first_charge
+
+* EVERYTHING AFTER IT
+meas tran elec_max max i(vload) from=$&first_end to=$&tstop
+meas tran elec_min min i(vload) from=$&first_end to=$&tstop
+meas tran total_charge integ i(vload) from=0 to=$&tstop
+let elec_peak_na = 1e9 * max(abs(elec_max), abs(elec_min))
+let total_charge_pc = 1e12 * total_charge
+print first_peak_na first_charge_pc elec_peak_na total_charge_pc
+
+* VDDL LATE: SAFE'S RISE
+* VDD late: the load current while VDD is still absent, and SAFE's highest level
+if vdd_late = 0
+  meas tran safe_at when v(xtop.xcore.safe)=1.5 rise=1
+  let safe_ns = 1e9 * safe_at
+  print safe_ns
+else
+  meas tran before_max max i(vload) from=0 to=$&tstart
+  meas tran before_min min i(vload) from=0 to=$&tstart
+  meas tran safe_max max v(xtop.xcore.safe) from=0 to=$&tstop
+  let before_peak_na = 1e9 * max(abs(before_max), abs(before_min))
+  let safe_max_v = safe_max
+  print before_peak_na safe_max_v
 end
-let safe_ns = 1e9 * safe_at
-let early_charge_pc = 1e12 * charge_early
-print elec_peak_na safe_ns early_charge_pc
 .endc
 .end
