@@ -53,6 +53,7 @@ clean:
 reviews: all
 	signoff sim $(CONFIG) cal_loop --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) power_up --corner tt,ss_cold,ff_hot --at vdd_late=0,1
+	signoff sim $(CONFIG) power_up --corner tt,ss_cold,ff_hot --at vdd_ramp=1 --out build/signoff/power_up_ramp
 	signoff sim $(CONFIG) hold --corner tt,ff_hot
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI

@@ -1,17 +1,19 @@
-lilstimtrim power-up with one supply late and every level shifter started unsafe
+lilstimtrim power-up with one supply late
 .include ../spice/lilstimtrim.spice
 .param vdd=3.3 vddl=1.8
 
 * SUPPLY ORDER
 * vdd_late=0: VDD and IREF are present from the start, VDDL is held at 0 until tlate.
 * vdd_late=1: VDDL and IREF are present from the start, VDD is held at 0 until tlate.
+* vdd_ramp=1 with vdd_late=0: VDD rises in the first 10 us instead, and the shifters start from 0.
 * Either late supply then rises in 10 us. VMID follows VDD, as the chip's mid-rail does.
-.param vdd_late=0 tlate=500u
-.param vdd_early={vdd * (1 - vdd_late)} vddl_early={vddl * vdd_late}
-vsup VDD 0 pwl(0 {vdd_early} {tlate} {vdd_early} {tlate + 10u} {vdd})
+.param vdd_late=0 vdd_ramp=0 tlate=500u
+.param vdd_early={vdd * (1 - vdd_late)} vdd_start={vdd_early * (1 - vdd_ramp)}
+.param vddl_early={vddl * vdd_late}
+vsup VDD 0 pwl(0 {vdd_early * (1 - vdd_ramp)} 10u {vdd_early} {tlate} {vdd_early} {tlate + 10u} {vdd})
 vlogic VDDL 0 pwl(0 {vddl_early} {tlate} {vddl_early} {tlate + 10u} {vddl})
 iref 0 IREF 5u
-vmids VMIDS 0 pwl(0 {vdd_early / 2} {tlate} {vdd_early / 2} {tlate + 10u} {vdd / 2})
+vmids VMIDS 0 pwl(0 {vdd_early * (1 - vdd_ramp) / 2} 10u {vdd_early / 2} {tlate} {vdd_early / 2} {tlate + 10u} {vdd / 2})
 rmid VMIDS VMID 100
 rload ELEC LOADN 5k
 vload LOADN VMID 0
@@ -42,18 +44,18 @@ ctrim4 TRIM4 0 20f
 
 * UNSAFE START
 * Every shifter output starts in the state that turns its switch on. With VDD
-* late the latches hold no state before VDD rises, so they start at 0 and take
-* whatever state their inputs and SAFE give them as VDD rises.
-.ic v(xtop.xcore.p0)={vdd_early} v(xtop.xcore.p0b)=0 v(xtop.xcore.p1)={vdd_early} v(xtop.xcore.p1b)=0
-+ v(xtop.xcore.p2)={vdd_early} v(xtop.xcore.p2b)=0 v(xtop.xcore.p3)={vdd_early} v(xtop.xcore.p3b)=0
-+ v(xtop.xcore.p4)={vdd_early} v(xtop.xcore.p4b)=0 v(xtop.xcore.pe)={vdd_early} v(xtop.xcore.peb)=0
-+ v(xtop.xcore.pc)={vdd_early} v(xtop.xcore.pcb)=0 v(xtop.xcore.n0)={vdd_early} v(xtop.xcore.n0b)=0
-+ v(xtop.xcore.n1)={vdd_early} v(xtop.xcore.n1b)=0 v(xtop.xcore.n2)={vdd_early} v(xtop.xcore.n2b)=0
-+ v(xtop.xcore.n3)={vdd_early} v(xtop.xcore.n3b)=0 v(xtop.xcore.n4)={vdd_early} v(xtop.xcore.n4b)=0
-+ v(xtop.xcore.ne)={vdd_early} v(xtop.xcore.neb)=0 v(xtop.xcore.nc)={vdd_early} v(xtop.xcore.ncb)=0
-+ v(xtop.xcore.of)={vdd_early} v(xtop.xcore.ofb)=0 v(xtop.xcore.s5)={vdd_early} v(xtop.xcore.s5b)=0
-+ v(xtop.xcore.mcr)={vdd_early} v(xtop.xcore.mcrb)=0 v(xtop.xcore.mfe)={vdd_early} v(xtop.xcore.mfeb)=0
-+ v(xtop.xcore.eq)={vdd_early} v(xtop.xcore.eqb)=0 v(xtop.xcore.stb)={vdd_early} v(xtop.xcore.stbb)=0
+* late or ramped the latches hold no state before VDD rises, so they start at 0
+* and take whatever state their inputs and SAFE give them as VDD rises.
+.ic v(xtop.xcore.p0)={vdd_start} v(xtop.xcore.p0b)=0 v(xtop.xcore.p1)={vdd_start} v(xtop.xcore.p1b)=0
++ v(xtop.xcore.p2)={vdd_start} v(xtop.xcore.p2b)=0 v(xtop.xcore.p3)={vdd_start} v(xtop.xcore.p3b)=0
++ v(xtop.xcore.p4)={vdd_start} v(xtop.xcore.p4b)=0 v(xtop.xcore.pe)={vdd_start} v(xtop.xcore.peb)=0
++ v(xtop.xcore.pc)={vdd_start} v(xtop.xcore.pcb)=0 v(xtop.xcore.n0)={vdd_start} v(xtop.xcore.n0b)=0
++ v(xtop.xcore.n1)={vdd_start} v(xtop.xcore.n1b)=0 v(xtop.xcore.n2)={vdd_start} v(xtop.xcore.n2b)=0
++ v(xtop.xcore.n3)={vdd_start} v(xtop.xcore.n3b)=0 v(xtop.xcore.n4)={vdd_start} v(xtop.xcore.n4b)=0
++ v(xtop.xcore.ne)={vdd_start} v(xtop.xcore.neb)=0 v(xtop.xcore.nc)={vdd_start} v(xtop.xcore.ncb)=0
++ v(xtop.xcore.of)={vdd_start} v(xtop.xcore.ofb)=0 v(xtop.xcore.s5)={vdd_start} v(xtop.xcore.s5b)=0
++ v(xtop.xcore.mcr)={vdd_start} v(xtop.xcore.mcrb)=0 v(xtop.xcore.mfe)={vdd_start} v(xtop.xcore.mfeb)=0
++ v(xtop.xcore.eq)={vdd_start} v(xtop.xcore.eqb)=0 v(xtop.xcore.stb)={vdd_start} v(xtop.xcore.stbb)=0
 + v(xtop.xcore.safe)=0
 
 .csparam tstart={tlate * vdd_late} tstop={tlate + 50u} vdd_late={vdd_late}
