@@ -88,12 +88,70 @@ R1, CAL and Mc at the ends of Mc's range (cal_loop, schematic)
    CAL stays inside 0.5 V to VDD - 0.5 V and Mc's gm below 20 uS at every
    corner. The loop is broken at Mf's gate, where CAL's load does not change.
 
-R3, power-up with VDDL absent (power_up, tt, schematic)
-   VDD and IREF are present from the start, VDDL is held at 0 for 500 us and
-   every level shifter starts in its unsafe state by ``.ic``. SAFE rises
-   within 1 ns. The load current stays within 9.8 nA from 1 us to
-   520 us, and the first microsecond moves -0.90 pC. The reversed
-   supply order and the ss_cold and ff_hot runs are not done yet.
+R3, power-up with one supply late (power_up, schematic)
+   In the first order VDD and IREF are present from the start, VDDL is held
+   at 0 for 500 us and every level shifter starts in its unsafe state by
+   ``.ic``. The second order (``--at vdd_late=1``) has VDDL and IREF present
+   from the start and VDD held at 0 for 500 us, with VMID following it. The
+   third case (``--at vdd_ramp=1``) is the first order with VDD rising from 0
+   in the first 10 us and no ``.ic``, so each shifter starts from 0 and takes
+   whatever state SAFE and its input give it. The late supply then rises in
+   10 us, and each run ends 50 us after it starts to rise. RST_N is low
+   throughout. The first microsecond is counted from the moment VDD appears
+   or starts to rise, which is time 0 in the first and third cases and
+   500 us in the second. The requirement is a load current below 150 nA
+   after that microsecond.
+
+   ===========  =========  ========  ============  ============  ==========  ============  ===============
+   Late supply  VDD        Corner    Peak, first   Charge,       Worst       Charge,       SAFE
+                                     microsecond   first         after       whole run
+                                                   microsecond
+   ===========  =========  ========  ============  ============  ==========  ============  ===============
+   VDDL         instant    tt        16.7 uA       -0.881 pC     9.67 nA     -0.881 pC     high at 0.86 ns
+   VDDL         instant    ss_cold   17.7 uA       -0.938 pC     8.65 nA     -0.938 pC     high at 1.07 ns
+   VDDL         instant    ff_hot    16.8 uA       -0.878 pC     10.5 nA     -0.890 pC     high at 0.73 ns
+   VDD          10 us      tt        13.5 nA       -0.013 pC     39.4 nA     -0.134 pC     at most 0.053 V
+   VDD          10 us      ss_cold   12.1 nA       -0.011 pC     41.4 nA     -0.121 pC     at most 0.067 V
+   VDD          10 us      ff_hot    16.3 nA       -0.015 pC     32.5 nA     -0.152 pC     at most 0.041 V
+   VDDL         10 us      tt        13.5 nA       -0.013 pC     174.9 nA    -0.134 pC     high at 4.55 us
+   VDDL         10 us      ss_cold   12.0 nA       -0.011 pC     145.4 nA    -0.121 pC     high at 5.00 us
+   VDDL         10 us      ff_hot    16.3 nA       -0.015 pC     199.1 nA    -0.163 pC     high at 4.17 us
+   ===========  =========  ========  ============  ============  ==========  ============  ===============
+
+   Both supply orders meet the requirement. With VDDL late and VDD instant,
+   the peak of the first microsecond is the charge of the switches that
+   ``.ic`` turned on, which SAFE clears within about 1 ns. With VDD late,
+   SAFE stays low because VDDL is already present, and each shifter takes
+   the state of its input as VDD rises. While VDD was still absent the load
+   carried at most 1.06 nA (tt), 0.51 nA (ss_cold) and 1.34 nA (ff_hot).
+
+   During the ramp of VDD the load carries about 14 nA, because VMID follows
+   VDD and charges ELEC's own capacitance through the 5 kOhm load. With VDD
+   late, the worst reading is a blip of about 0.1 us at VDD = 0.92 V, 2.8 us
+   into the ramp, when the pull-downs on XP (gates PEB and PCB) discharge XP
+   from 0.69 V and the step couples into ELEC through the off cascode
+   (power_up deck rerun by hand with XP, ELEC and the shifter outputs saved,
+   tt, vdd_late=1, schematic).
+
+   The third case misses the requirement at tt and ff_hot. The worst reading
+   comes 7 us into the rise of VDDL, where SAFE falls and the eq shifter
+   takes its input, which the sequencer holds high in reset. Nothing has
+   driven CAL before, so it sits near 0.1 V, and eq joins it (about 4 pF,
+   mostly CCAL) to VMID. The charge is drawn through VMID's 100 Ohm source,
+   so VMID dips and ELEC follows it down by about 30 mV, while CAL rises to
+   VMID within about 0.2 us. The load carries the part of that step that
+   ELEC's own capacitance holds back. In the first case ``.ic`` had already
+   pulled CAL to 1.56 V, which hides the step (power_up deck rerun by hand
+   with CAL, ELEC and the shifter outputs saved, tt, first and third cases,
+   schematic). We tried, by hand, an eq shifter whose safe state is on (its SAFE
+   pull-down moved from OUT to OUTB), so that CAL follows VMID while VDDL is
+   absent. The step then moves into the ramp of VDD, and the worst reading
+   falls to 139.8 nA at tt and 129.8 nA at ff_hot (power_up, vdd_ramp=1, tt
+   and ff_hot, schematic with that variant of lshift). Its margin is thin, it
+   goes against the rule that every shifter rests with its switch off, and it
+   is not taken into the design. Taking the comparator's reference from a
+   node of its own, apart from the load's return, would keep CAL's charge out
+   of the load altogether. The case stays in ``make reviews`` as a miss.
 
 R5, S5 opening (hold, schematic)
    An ACAL with S5 closed, S5 opening alone, and one clock later both DACs on

@@ -43,9 +43,12 @@ stands in ``signoff/pending``.
      - ``vddl_sense`` holds every shifter in its safe state below about
        1.2 V of VDDL. The sequencer's outputs leave through kit buffers on
        VDDL, so they fall with it.
-     - ``benches/power_up.sp`` at tt (every shifter started unsafe by
-       ``.ic``, VDDL at 0 for 500 us). The reversed supply order and the
-       ss_cold and ff_hot runs are not done yet (pending).
+     - ``benches/power_up.sp`` at tt, ss_cold and ff_hot in both supply
+       orders: VDDL at 0 for 500 us with every shifter started unsafe by
+       ``.ic``, and VDD at 0 for 500 us with VDDL present. A third case
+       ramps VDD from 0 with VDDL late and misses 150 nA at tt and ff_hot
+       when eq first joins CAL to VMID (pending). Run outside CI, figures in
+       ``doc/design_notes.rst``.
    * - R4
      - A stuck or long STIM, CHECK during a pulse, or a reset ends a pulse
        without its cathodic phase.
