@@ -1,8 +1,8 @@
 Design notes
 ============
 
-These notes keep what failed on the way and how it was fixed, and the runs
-behind the design review items. Every figure names its bench, corner and
+These notes keep what failed on the way and how it was fixed, the runs
+behind the design review items and the runs at the crossing corners. Every figure names its bench, corner and
 netlist. All netlists are schematics; no block is drawn yet. A figure marked
 "block test" comes from a cell's own test deck during its design, with ideal
 bias and control sources; those decks are not kept in the project.
@@ -205,3 +205,62 @@ Simulator tolerance
    the code-31 residual of one mismatch sample from 2.7953 nA to 2.7941 nA
    and cut the run from 5.1 to 3.0 minutes of CPU time (residual31, tt,
    schematic, sample 1), so the residual benches use 500 ns.
+
+Crossing corners
+----------------
+
+The three sign-off corners leave out the crossings of the specification's
+ranges. We ran each block's shortest bench once at five of them, outside CI,
+with ``make crossings`` (configuration ``reviews/crossings.toml``, which
+includes the sign-off configuration and adds these corners). Slow and cold at
+3.0 V is ss_cold, which CI runs.
+
+============  =======  =====  ===========  ============  =======
+Corner        MOS      VDD    Temperature  Res and cap   VDDL
+============  =======  =====  ===========  ============  =======
+ff_hot_lowv   ff       3.0 V  85 C         low           1.62 V
+ss_lowrc      ss       3.0 V  -20 C        low           1.62 V
+ff_highrc     ff       3.6 V  85 C         high          1.98 V
+ss_hot        ss       3.0 V  85 C         high          1.62 V
+ff_cold       ff       3.6 V  -20 C        low           1.98 V
+============  =======  =====  ===========  ============  =======
+
+Every figure below is from the schematic netlists, one run of each bench at
+each corner. The residual is one run of the residual31 deck without mismatch
+(``--samples 0``). The compliance row sets VDD to 3.0 V at every corner, so
+ff_highrc and ff_cold were judged there at 3.0 V. The quiescent limit holds at
+tt only, and its figures are given for comparison.
+
+============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
+Corner        anodic    pDAC        nDAC        pDAC       nDAC       ACAL       CAL at Mc 0.5     Mc's gm   Residual
+              current   compliance  compliance  phase      phase      phase      and 9 uA          at 9 uA   at code 31
+              (uA)      (%)         (%)         margin     margin     margin                                 (nA)
+============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
+Limit         145-165   1           1           50 deg     50 deg     50 deg     0.5 to VDD-0.5 V            150
+ff_hot_lowv   157.17    0.0022      0.0008      83.7 deg   79.6 deg   88.7 deg   1.291, 2.163 V    10.3 uS   6.41
+ss_lowrc      155.99    0.0008      0.0008      82.0 deg   78.9 deg   86.1 deg   1.789, 2.486 V    13.1 uS   4.78
+ff_highrc     157.87    0.0006      0.0003      84.3 deg   80.6 deg   86.1 deg   1.269, 1.972 V    14.2 uS   4.96
+ss_hot        156.84    0.0006      0.0004      84.1 deg   80.8 deg   86.4 deg   1.510, 2.392 V    10.5 uS   3.79
+ff_cold       157.67    0.0008      0.0006      82.5 deg   78.4 deg   87.0 deg   1.559, 2.113 V    17.6 uS   5.79
+============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
+
+The benches are dac_dc (anodic current), compliance, loop (worst of codes 1
+and 31), cal_loop (worst of Mc at 0.5 and 9 uA), quiescent and residual31.
+The supply current with outputs idle read 71.6, 72.4, 73.3, 72.2 and 74.0 uA
+in the order of the table. In the residual runs the SAR chose trim 25 at
+every corner, and both DACs drove ELEC within 1.9 % of 155 uA.
+
+No block stopped working and every figure is inside its limit. The thin one
+is CAL at ss_lowrc, 2.486 V with 9 uA in Mc, 14 mV below the 2.5 V edge,
+where ss_cold leaves 138 mV. The cause is VXN, which is 5 uA through a
+50 kOhm poly resistor and so follows the resistor corner. It reads 0.201 V at
+ss_lowrc against 0.268 V at ss_cold, Mc's drain sits at that level and Mc runs
+deeper in triode, and its gate needs 1.687 V for 9 uA instead of 1.569 V.
+Mf adds about 0.80 V in both cases (cal_loop deck rerun by hand with XN, VXN
+and Mc's gate printed, ss_lowrc and ss_cold, schematic). Mismatch has not been
+run at this corner, and a sample with a high threshold in Mc or Mf can cross
+the edge. The fix we propose is to make VXN independent of the resistor
+corner, for example by lengthening R2 in bias so that VXN stays at or above
+0.25 V at res low. That takes headroom from the nDAC at the low end of the
+output range, so compliance, residual and cal_loop would be rerun at tt,
+ss_cold, ff_hot and ss_lowrc. It is not made here.

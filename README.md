@@ -75,9 +75,11 @@ make test                             # sequencer testbench and Tcl tests
 ```
 
 `make check` runs the whole sign-off, as `.ci/run` does after installing Tcl
-and make. `make reviews` repeats the runs behind the design review items
-(outside CI). Tools used: xschem (netlists), ngspice with its Icarus Verilog
-cosimulation (`d_cosim`), Icarus Verilog, Tcl with tcllib, and `signoff`.
+and make. `make reviews` repeats the runs behind the design review items, and
+`make crossings` runs each block's shortest bench at the crossing corners of
+`reviews/crossings.toml` (both outside CI). Tools used: xschem (netlists),
+ngspice with its Icarus Verilog cosimulation (`d_cosim`), Icarus Verilog, Tcl
+with tcllib, and `signoff`.
 
 ## Contents
 
@@ -91,6 +93,7 @@ cosimulation (`d_cosim`), Icarus Verilog, Tcl with tcllib, and `signoff`.
 | `tests/` | Sequencer testbench and tcltest cases |
 | `doc/` | Design review table and design notes |
 | `signoff/` | Sign-off configuration, locked limits and open items |
+| `reviews/` | Review configuration with the crossing corners, run by hand |
 
 ## Ports
 
