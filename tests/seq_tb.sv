@@ -55,6 +55,20 @@ module seq_tb;
     {s5_was, p_cal_was, n_cal_was, eq_was, mf_was} = {s5, p_cal, n_cal, eq, mf_enable};
   end
 
+  // The anodic phase starts from a lead clock in which both DACs run into CAL
+  // with eq closed, as the cathodic phase starts from GAP, and idle runs no DAC.
+  logic p_elec_was, lead_was;
+  always @(posedge clk) begin
+    #1;
+    if (p_elec && !p_elec_was && !n_elec)
+      expect_that(lead_was, "anodic phase entered without a lead clock into CAL");
+    if (ready)
+      expect_that(pbits == 0 && nbits == 0 && !p_cal && !n_cal && !p_elec && !n_elec, "a DAC runs in idle");
+    p_elec_was = p_elec;
+    lead_was   = p_cal && !p_elec && pbits == dut.code_held && n_cal && nbits == trim && eq && !s5
+                 && !mf_enable && !mc_release;
+  end
+
   // Anodic and cathodic clocks of each pulse.
   int anodic_clocks = 0, cathodic_clocks = 0;
   always @(posedge clk) begin
@@ -76,6 +90,19 @@ module seq_tb;
     end
     #100;
     expect_that(ready, {what, ": READY within limit"});
+  endtask
+
+  // Clocks from now until READY is seen rising after an edge.
+  task automatic clocks_to_ready(output int count);
+    logic seen_low = !ready;
+    count = 0;
+    while (count < 100) begin
+      @(posedge clk);
+      count++;
+      #1;
+      if (!ready) seen_low = 1'b1;
+      else if (seen_low) break;
+    end
   endtask
 
   task automatic set_code(input logic [4:0] value, input string what);
@@ -133,14 +160,24 @@ module seq_tb;
     @(negedge clk) stim = 1'b0;
   endtask
 
+  int latency;
+
   initial begin
     $timeformat(-6, 3, " us", 0);
 
     // RESET AND FIRST CALIBRATION
     code = 5'd17;
     #(3 * PERIOD) rst_n = 1'b1;
+    clocks_to_ready(latency);
+    expect_that(latency == 22, $sformatf("READY %0d clocks after RST_N, not 22", latency));
     wait_ready(40, "reset");
     expect_calibrated("reset");
+
+    // READY after a new CODE written between edges
+    @(negedge clk) code = 5'd9;
+    clocks_to_ready(latency);
+    expect_that(latency == 20, $sformatf("READY %0d clocks after a new CODE, not 20", latency));
+    expect_calibrated("code 9");
 
     // CODE STEPS WITH SKEWED BITS
     // 15 to 16 with bit 4 landing two thirds of a clock after the rest.
@@ -204,6 +241,16 @@ module seq_tb;
     wait_ready(80, "30-clock pulse");
     expect_that(anodic_clocks == 30 && cathodic_clocks == 30,
                 $sformatf("30-clock pulse gave %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
+
+    // One-clock and two-clock STIM
+    for (int width_clocks = 1; width_clocks <= 2; width_clocks++) begin
+      pulse(width_clocks);
+      clocks(8);
+      wait_ready(80, $sformatf("%0d-clock pulse", width_clocks));
+      expect_that(anodic_clocks == width_clocks && cathodic_clocks == width_clocks,
+                  $sformatf("%0d-clock pulse gave %0d anodic, %0d cathodic", width_clocks, anodic_clocks,
+                            cathodic_clocks));
+    end
 
     // STIM held for 259 clocks: anodic ends at 255
     pulse(259);
