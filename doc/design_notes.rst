@@ -121,7 +121,7 @@ R1, CAL and Mc at the ends of Mc's range (cal_loop, schematic)
    CAL stays inside 0.5 V to VDD - 0.5 V and Mc's gm below 20 uS at every
    corner. The loop is broken at Mf's gate, where CAL's load does not change.
 
-R3, power-up with one supply late (power_up, schematic)
+R3, power-up with one supply late (power_up, ncore extracted)
    In the first order VDD and IREF are present from the start, VDDL is held
    at 0 for 500 us and every level shifter starts in its unsafe state by
    ``.ic``. The second order (``--at vdd_late=1``) has VDDL and IREF present
@@ -140,15 +140,15 @@ R3, power-up with one supply late (power_up, schematic)
                                      microsecond   first         after       whole run
                                                    microsecond
    ===========  =========  ========  ============  ============  ==========  ============  ===============
-   VDDL         instant    tt        16.7 uA       -0.881 pC     9.67 nA     -0.881 pC     high at 0.86 ns
-   VDDL         instant    ss_cold   17.7 uA       -0.938 pC     8.65 nA     -0.938 pC     high at 1.07 ns
-   VDDL         instant    ff_hot    16.8 uA       -0.878 pC     10.5 nA     -0.890 pC     high at 0.73 ns
-   VDD          10 us      tt        13.5 nA       -0.013 pC     39.4 nA     -0.134 pC     at most 0.053 V
-   VDD          10 us      ss_cold   12.1 nA       -0.011 pC     41.4 nA     -0.121 pC     at most 0.067 V
-   VDD          10 us      ff_hot    16.3 nA       -0.015 pC     32.5 nA     -0.152 pC     at most 0.041 V
-   VDDL         10 us      tt        13.5 nA       -0.013 pC     174.9 nA    -0.134 pC     high at 4.55 us
-   VDDL         10 us      ss_cold   12.0 nA       -0.011 pC     145.4 nA    -0.121 pC     high at 5.00 us
-   VDDL         10 us      ff_hot    16.3 nA       -0.015 pC     199.1 nA    -0.163 pC     high at 4.17 us
+   VDDL         instant    tt        16.6 uA       -0.873 pC     9.49 nA     -0.873 pC     high at 0.86 ns
+   VDDL         instant    ss_cold   17.5 uA       -0.931 pC     8.59 nA     -0.931 pC     high at 1.07 ns
+   VDDL         instant    ff_hot    16.6 uA       -0.868 pC     10.2 nA     -0.880 pC     high at 0.73 ns
+   VDD          10 us      tt        13.5 nA       -0.013 pC     39.6 nA     -0.134 pC     at most 0.053 V
+   VDD          10 us      ss_cold   12.1 nA       -0.011 pC     40.8 nA     -0.121 pC     at most 0.067 V
+   VDD          10 us      ff_hot    16.3 nA       -0.015 pC     32.8 nA     -0.152 pC     at most 0.041 V
+   VDDL         10 us      tt        13.5 nA       -0.013 pC     174.4 nA    -0.134 pC     high at 4.55 us
+   VDDL         10 us      ss_cold   12.0 nA       -0.011 pC     145.2 nA    -0.121 pC     high at 5.00 us
+   VDDL         10 us      ff_hot    16.3 nA       -0.015 pC     199.0 nA    -0.163 pC     high at 4.17 us
    ===========  =========  ========  ============  ============  ==========  ============  ===============
 
    Both supply orders meet the requirement. With VDDL late and VDD instant,
@@ -164,7 +164,7 @@ R3, power-up with one supply late (power_up, schematic)
    into the ramp, when the pull-downs on XP (gates PEB and PCB) discharge XP
    from 0.69 V and the step couples into ELEC through the off cascode
    (power_up deck rerun by hand with XP, ELEC and the shifter outputs saved,
-   tt, vdd_late=1, schematic).
+   tt, vdd_late=1, ncore schematic).
 
    The third case misses the requirement at tt and ff_hot. The worst reading
    comes 7 us into the rise of VDDL, where SAFE falls and the eq shifter
@@ -176,13 +176,13 @@ R3, power-up with one supply late (power_up, schematic)
    ELEC's own capacitance holds back. In the first case ``.ic`` had already
    pulled CAL to 1.56 V, which hides the step (power_up deck rerun by hand
    with CAL, ELEC and the shifter outputs saved, tt, first and third cases,
-   schematic). We tried, by hand, an eq shifter whose safe state is on (its SAFE
-   pull-down moved from OUT to OUTB), so that CAL follows VMID while VDDL is
-   absent. The step then moves into the ramp of VDD, and the worst reading
-   falls to 139.8 nA at tt and 129.8 nA at ff_hot (power_up, vdd_ramp=1, tt
-   and ff_hot, schematic with that variant of lshift). Its margin is thin, it
-   goes against the rule that every shifter rests with its switch off, and it
-   is not taken into the design. Taking the comparator's reference from a
+   ncore schematic). We tried, by hand, an eq shifter whose safe state is on
+   (its SAFE pull-down moved from OUT to OUTB), so that CAL follows VMID
+   while VDDL is absent. The step then moves into the ramp of VDD, and the
+   worst reading falls to 139.8 nA at tt and 129.8 nA at ff_hot (power_up,
+   vdd_ramp=1, tt and ff_hot, ncore schematic, that variant of lshift for
+   eq). Its margin is thin, it goes against the rule that every shifter
+   rests with its switch off, and it is not taken into the design. Taking the comparator's reference from a
    node of its own, apart from the load's return, would keep CAL's charge out
    of the load altogether. The case stays in ``make reviews`` as a miss.
 
@@ -258,11 +258,12 @@ ss_hot        ss       3.0 V  85 C         high          1.62 V
 ff_cold       ff       3.6 V  -20 C        low           1.98 V
 ============  =======  =====  ===========  ============  =======
 
-Every figure below is from the schematic netlists, one run of each bench at
-each corner. The residual is one run of the residual31 deck without mismatch
-(``--samples 0``). The compliance row sets VDD to 3.0 V at every corner, so
-ff_highrc and ff_cold were judged there at 3.0 V. The quiescent limit holds at
-tt only, and its figures are given for comparison.
+Every figure below is from one run of each bench at each corner, with ncore
+extracted and every other block a schematic. The residual is one run of the
+residual31 deck without mismatch (``--samples 0``). The compliance row sets
+VDD to 3.0 V at every corner, so ff_highrc and ff_cold were judged there at
+3.0 V. The quiescent limit holds at tt only, and its figures are given for
+comparison.
 
 ============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
 Corner        anodic    pDAC        nDAC        pDAC       nDAC       ACAL       CAL at Mc 0.5     Mc's gm   Residual
@@ -270,11 +271,11 @@ Corner        anodic    pDAC        nDAC        pDAC       nDAC       ACAL      
               (uA)      (%)         (%)         margin     margin     margin                                 (nA)
 ============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
 Limit         145-165   1           1           50 deg     50 deg     50 deg     0.5 to VDD-0.5 V            150
-ff_hot_lowv   157.17    0.0022      0.0008      83.7 deg   79.6 deg   88.7 deg   1.291, 2.163 V    10.3 uS   6.41
-ss_lowrc      155.99    0.0008      0.0008      82.0 deg   78.9 deg   86.1 deg   1.789, 2.486 V    13.1 uS   4.78
-ff_highrc     157.87    0.0006      0.0003      84.3 deg   80.6 deg   86.1 deg   1.269, 1.972 V    14.2 uS   4.96
-ss_hot        156.84    0.0006      0.0004      84.1 deg   80.8 deg   86.4 deg   1.510, 2.392 V    10.5 uS   3.79
-ff_cold       157.67    0.0008      0.0006      82.5 deg   78.4 deg   87.0 deg   1.559, 2.113 V    17.6 uS   5.79
+ff_hot_lowv   157.17    0.0022      0.0009      83.8 deg   78.9 deg   88.6 deg   1.273, 2.158 V    9.8 uS    5.20
+ss_lowrc      155.99    0.0008      0.0008      82.1 deg   78.3 deg   85.9 deg   1.781, 2.489 V    12.7 uS   4.49
+ff_highrc     157.87    0.0006      0.0003      84.4 deg   79.9 deg   85.9 deg   1.251, 1.961 V    13.8 uS   1.71
+ss_hot        156.84    0.0006      0.0004      84.2 deg   80.3 deg   86.2 deg   1.501, 2.393 V    10.2 uS   3.42
+ff_cold       157.67    0.0008      0.0006      82.6 deg   77.7 deg   86.8 deg   1.545, 2.106 V    16.9 uS   0.94
 ============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
 
 The benches are dac_dc (anodic current), compliance, loop (worst of codes 1
@@ -284,16 +285,17 @@ in the order of the table. In the residual runs the SAR chose trim 25 at
 every corner, and both DACs drove ELEC within 1.9 % of 155 uA.
 
 No block stopped working and every figure is inside its limit. The thin one
-is CAL at ss_lowrc, 2.486 V with 9 uA in Mc, 14 mV below the 2.5 V edge,
-where ss_cold leaves 138 mV. The cause is VXN, which is 5 uA through a
+is CAL at ss_lowrc, 2.488 V with 9 uA in Mc, 12 mV below the 2.5 V edge,
+where ss_cold leaves 140 mV. The cause is VXN, which is 5 uA through a
 50 kOhm poly resistor and so follows the resistor corner. It reads 0.201 V at
-ss_lowrc against 0.268 V at ss_cold, Mc's drain sits at that level and Mc runs
-deeper in triode, and its gate needs 1.687 V for 9 uA instead of 1.569 V.
-Mf adds about 0.80 V in both cases (cal_loop deck rerun by hand with XN, VXN
-and Mc's gate printed, ss_lowrc and ss_cold, schematic). Mismatch has not been
-run at this corner, and a sample with a high threshold in Mc or Mf can cross
-the edge. The fix we propose is to make VXN independent of the resistor
-corner, for example by lengthening R2 in bias so that VXN stays at or above
-0.25 V at res low. That takes headroom from the nDAC at the low end of the
-output range, so compliance, residual and cal_loop would be rerun at tt,
-ss_cold, ff_hot and ss_lowrc. It is not made here.
+ss_lowrc against 0.268 V at ss_cold. Mc's drain sits at that level, so Mc
+runs deeper in triode and its gate needs 1.698 V for 9 uA instead of
+1.575 V. Mf adds about 0.79 V in both cases (cal_loop deck rerun by hand
+with XN, VXN and Mc's gate printed, ss_lowrc and ss_cold, ncore extracted).
+Mismatch has not been run at this corner, and a sample with a high threshold
+in Mc or Mf can cross the edge. The fix we propose is to make VXN
+independent of the resistor corner, for example by lengthening R2 in bias so
+that VXN stays at or above 0.25 V at res low. That takes headroom from the
+nDAC at the low end of the output range, so compliance, residual and
+cal_loop would be rerun at tt, ss_cold, ff_hot and ss_lowrc. It is not made
+here. Power-up was not run at the crossings.
