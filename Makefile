@@ -10,7 +10,7 @@ COSIM    := build/seq_cosim.vvp
 LAYOUT   := build/layout/ncore.gds
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all netlists cosim layout sim test test-logic test-tcl check reviews clean
+.PHONY: all netlists cosim layout sim test test-logic test-tcl check reviews crossings clean
 
 all: netlists cosim layout
 
@@ -63,5 +63,13 @@ clean:
 # Runs behind the design review items R1, R3, R5 and R7, outside CI
 reviews: all
 	signoff sim $(CONFIG) cal_loop --corner tt,ss_cold,ff_hot
-	signoff sim $(CONFIG) power_up --corner tt
+	signoff sim $(CONFIG) power_up --corner tt,ss_cold,ff_hot --at vdd_late=0,1
+	signoff sim $(CONFIG) power_up --corner tt,ss_cold,ff_hot --at vdd_ramp=1 --out build/signoff/power_up_ramp
 	signoff sim $(CONFIG) hold --corner tt,ff_hot
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ff_hot_lowv,ss_lowrc,ff_highrc,ss_hot,ff_cold
+
+crossings: all
+	signoff sim reviews/crossings.toml dac_dc compliance loop cal_loop quiescent residual31 \
+	  --corner $(CROSSINGS) --samples 0 -j 3

@@ -1,10 +1,10 @@
 Design notes
 ============
 
-These notes keep what failed on the way and how it was fixed, and the runs
-behind the design review items. Every figure names its bench, corner and
-netlist. ncore is drawn and extracted; every other block is a schematic. A
-figure marked
+These notes keep what failed on the way and how it was fixed, the runs
+behind the design review items and the runs at the crossing corners. Every
+figure names its bench, corner and netlist. ncore is drawn and extracted;
+every other block is a schematic. A figure marked
 "block test" comes from a cell's own test deck during its design, with ideal
 bias and control sources; those decks are not kept in the project.
 
@@ -121,12 +121,70 @@ R1, CAL and Mc at the ends of Mc's range (cal_loop, schematic)
    CAL stays inside 0.5 V to VDD - 0.5 V and Mc's gm below 20 uS at every
    corner. The loop is broken at Mf's gate, where CAL's load does not change.
 
-R3, power-up with VDDL absent (power_up, tt, schematic)
-   VDD and IREF are present from the start, VDDL is held at 0 for 500 us and
-   every level shifter starts in its unsafe state by ``.ic``. SAFE rises
-   within 1 ns. The load current stays within 9.8 nA from 1 us to
-   520 us, and the first microsecond moves -0.90 pC. The reversed
-   supply order and the ss_cold and ff_hot runs are not done yet.
+R3, power-up with one supply late (power_up, ncore extracted)
+   In the first order VDD and IREF are present from the start, VDDL is held
+   at 0 for 500 us and every level shifter starts in its unsafe state by
+   ``.ic``. The second order (``--at vdd_late=1``) has VDDL and IREF present
+   from the start and VDD held at 0 for 500 us, with VMID following it. The
+   third case (``--at vdd_ramp=1``) is the first order with VDD rising from 0
+   in the first 10 us and no ``.ic``, so each shifter starts from 0 and takes
+   whatever state SAFE and its input give it. The late supply then rises in
+   10 us, and each run ends 50 us after it starts to rise. RST_N is low
+   throughout. The first microsecond is counted from the moment VDD appears
+   or starts to rise, which is time 0 in the first and third cases and
+   500 us in the second. The requirement is a load current below 150 nA
+   after that microsecond.
+
+   ===========  =========  ========  ============  ============  ==========  ============  ===============
+   Late supply  VDD        Corner    Peak, first   Charge,       Worst       Charge,       SAFE
+                                     microsecond   first         after       whole run
+                                                   microsecond
+   ===========  =========  ========  ============  ============  ==========  ============  ===============
+   VDDL         instant    tt        16.6 uA       -0.873 pC     9.49 nA     -0.873 pC     high at 0.86 ns
+   VDDL         instant    ss_cold   17.5 uA       -0.931 pC     8.59 nA     -0.931 pC     high at 1.07 ns
+   VDDL         instant    ff_hot    16.6 uA       -0.868 pC     10.2 nA     -0.880 pC     high at 0.73 ns
+   VDD          10 us      tt        13.5 nA       -0.013 pC     39.6 nA     -0.134 pC     at most 0.053 V
+   VDD          10 us      ss_cold   12.1 nA       -0.011 pC     40.8 nA     -0.121 pC     at most 0.067 V
+   VDD          10 us      ff_hot    16.3 nA       -0.015 pC     32.8 nA     -0.152 pC     at most 0.041 V
+   VDDL         10 us      tt        13.5 nA       -0.013 pC     174.4 nA    -0.134 pC     high at 4.55 us
+   VDDL         10 us      ss_cold   12.0 nA       -0.011 pC     145.2 nA    -0.121 pC     high at 5.00 us
+   VDDL         10 us      ff_hot    16.3 nA       -0.015 pC     199.0 nA    -0.163 pC     high at 4.17 us
+   ===========  =========  ========  ============  ============  ==========  ============  ===============
+
+   Both supply orders meet the requirement. With VDDL late and VDD instant,
+   the peak of the first microsecond is the charge of the switches that
+   ``.ic`` turned on, which SAFE clears within about 1 ns. With VDD late,
+   SAFE stays low because VDDL is already present, and each shifter takes
+   the state of its input as VDD rises. While VDD was still absent the load
+   carried at most 1.06 nA (tt), 0.51 nA (ss_cold) and 1.34 nA (ff_hot).
+
+   During the ramp of VDD the load carries about 14 nA, because VMID follows
+   VDD and charges ELEC's own capacitance through the 5 kOhm load. With VDD
+   late, the worst reading is a blip of about 0.1 us at VDD = 0.92 V, 2.8 us
+   into the ramp, when the pull-downs on XP (gates PEB and PCB) discharge XP
+   from 0.69 V and the step couples into ELEC through the off cascode
+   (power_up deck rerun by hand with XP, ELEC and the shifter outputs saved,
+   tt, vdd_late=1, ncore schematic).
+
+   The third case misses the requirement at tt and ff_hot. The worst reading
+   comes 7 us into the rise of VDDL, where SAFE falls and the eq shifter
+   takes its input, which the sequencer holds high in reset. Nothing has
+   driven CAL before, so it sits near 0.1 V, and eq joins it (about 4 pF,
+   mostly CCAL) to VMID. The charge is drawn through VMID's 100 Ohm source,
+   so VMID dips and ELEC follows it down by about 30 mV, while CAL rises to
+   VMID within about 0.2 us. The load carries the part of that step that
+   ELEC's own capacitance holds back. In the first case ``.ic`` had already
+   pulled CAL to 1.56 V, which hides the step (power_up deck rerun by hand
+   with CAL, ELEC and the shifter outputs saved, tt, first and third cases,
+   ncore schematic). We tried, by hand, an eq shifter whose safe state is on
+   (its SAFE pull-down moved from OUT to OUTB), so that CAL follows VMID
+   while VDDL is absent. The step then moves into the ramp of VDD, and the
+   worst reading falls to 139.8 nA at tt and 129.8 nA at ff_hot (power_up,
+   vdd_ramp=1, tt and ff_hot, ncore schematic, that variant of lshift for
+   eq). Its margin is thin, it goes against the rule that every shifter
+   rests with its switch off, and it is not taken into the design. Taking the comparator's reference from a
+   node of its own, apart from the load's return, would keep CAL's charge out
+   of the load altogether. The case stays in ``make reviews`` as a miss.
 
 R5, S5 opening (hold, schematic)
    An ACAL with S5 closed, S5 opening alone, and one clock later both DACs on
@@ -180,3 +238,64 @@ Simulator tolerance
    the code-31 residual of one mismatch sample from 2.7953 nA to 2.7941 nA
    and cut the run from 5.1 to 3.0 minutes of CPU time (residual31, tt,
    schematic, sample 1), so the residual benches use 500 ns.
+
+Crossing corners
+----------------
+
+The three sign-off corners leave out the crossings of the specification's
+ranges. We ran each block's shortest bench once at five of them, outside CI,
+with ``make crossings`` (configuration ``reviews/crossings.toml``, which
+includes the sign-off configuration and adds these corners). Slow and cold at
+3.0 V is ss_cold, which CI runs.
+
+============  =======  =====  ===========  ============  =======
+Corner        MOS      VDD    Temperature  Res and cap   VDDL
+============  =======  =====  ===========  ============  =======
+ff_hot_lowv   ff       3.0 V  85 C         low           1.62 V
+ss_lowrc      ss       3.0 V  -20 C        low           1.62 V
+ff_highrc     ff       3.6 V  85 C         high          1.98 V
+ss_hot        ss       3.0 V  85 C         high          1.62 V
+ff_cold       ff       3.6 V  -20 C        low           1.98 V
+============  =======  =====  ===========  ============  =======
+
+Every figure below is from one run of each bench at each corner, with ncore
+extracted and every other block a schematic. The residual is one run of the
+residual31 deck without mismatch (``--samples 0``). The compliance row sets
+VDD to 3.0 V at every corner, so ff_highrc and ff_cold were judged there at
+3.0 V. The quiescent limit holds at tt only, and its figures are given for
+comparison.
+
+============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
+Corner        anodic    pDAC        nDAC        pDAC       nDAC       ACAL       CAL at Mc 0.5     Mc's gm   Residual
+              current   compliance  compliance  phase      phase      phase      and 9 uA          at 9 uA   at code 31
+              (uA)      (%)         (%)         margin     margin     margin                                 (nA)
+============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
+Limit         145-165   1           1           50 deg     50 deg     50 deg     0.5 to VDD-0.5 V            150
+ff_hot_lowv   157.17    0.0022      0.0009      83.8 deg   78.9 deg   88.6 deg   1.273, 2.158 V    9.8 uS    5.20
+ss_lowrc      155.99    0.0008      0.0008      82.1 deg   78.3 deg   85.9 deg   1.781, 2.489 V    12.7 uS   4.49
+ff_highrc     157.87    0.0006      0.0003      84.4 deg   79.9 deg   85.9 deg   1.251, 1.961 V    13.8 uS   1.71
+ss_hot        156.84    0.0006      0.0004      84.2 deg   80.3 deg   86.2 deg   1.501, 2.393 V    10.2 uS   3.42
+ff_cold       157.67    0.0008      0.0006      82.6 deg   77.7 deg   86.8 deg   1.545, 2.106 V    16.9 uS   0.94
+============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
+
+The benches are dac_dc (anodic current), compliance, loop (worst of codes 1
+and 31), cal_loop (worst of Mc at 0.5 and 9 uA), quiescent and residual31.
+The supply current with outputs idle read 71.6, 72.4, 73.3, 72.2 and 74.0 uA
+in the order of the table. In the residual runs the SAR chose trim 25 at
+every corner, and both DACs drove ELEC within 1.9 % of 155 uA.
+
+No block stopped working and every figure is inside its limit. The thin one
+is CAL at ss_lowrc, 2.488 V with 9 uA in Mc, 12 mV below the 2.5 V edge,
+where ss_cold leaves 140 mV. The cause is VXN, which is 5 uA through a
+50 kOhm poly resistor and so follows the resistor corner. It reads 0.201 V at
+ss_lowrc against 0.268 V at ss_cold. Mc's drain sits at that level, so Mc
+runs deeper in triode and its gate needs 1.698 V for 9 uA instead of
+1.575 V. Mf adds about 0.79 V in both cases (cal_loop deck rerun by hand
+with XN, VXN and Mc's gate printed, ss_lowrc and ss_cold, ncore extracted).
+Mismatch has not been run at this corner, and a sample with a high threshold
+in Mc or Mf can cross the edge. The fix we propose is to make VXN
+independent of the resistor corner, for example by lengthening R2 in bias so
+that VXN stays at or above 0.25 V at res low. That takes headroom from the
+nDAC at the low end of the output range, so compliance, residual and
+cal_loop would be rerun at tt, ss_cold, ff_hot and ss_lowrc. It is not made
+here. Power-up was not run at the crossings.
