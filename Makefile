@@ -10,7 +10,7 @@ COSIM    := build/seq_cosim.vvp
 LAYOUT   := build/layout/ncore.gds
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all netlists cosim layout sim test test-logic test-tcl check reviews crossings clean
+.PHONY: all netlists cosim layout sim test test-logic test-tcl check reviews crossings figures clean
 
 all: netlists cosim layout
 
@@ -73,3 +73,10 @@ CROSSINGS := ff_hot_lowv,ss_lowrc,ff_highrc,ss_hot,ff_cold
 crossings: all
 	signoff sim reviews/crossings.toml dac_dc compliance loop cal_loop quiescent residual31 \
 	  --corner $(CROSSINGS) --samples 0 -j 3
+
+# Plots for the documents, committed with this generator
+figures: doc/figures/ncore_layout.png
+
+doc/figures/ncore_layout.png: $(LAYOUT) scripts/plot_layout.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
