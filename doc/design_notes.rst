@@ -140,51 +140,46 @@ R3, power-up with one supply late (power_up, ncore extracted)
                                      microsecond   first         after       whole run
                                                    microsecond
    ===========  =========  ========  ============  ============  ==========  ============  ===============
-   VDDL         instant    tt        16.6 uA       -0.873 pC     9.49 nA     -0.873 pC     high at 0.86 ns
-   VDDL         instant    ss_cold   17.5 uA       -0.931 pC     8.59 nA     -0.931 pC     high at 1.07 ns
-   VDDL         instant    ff_hot    16.6 uA       -0.868 pC     10.2 nA     -0.880 pC     high at 0.73 ns
-   VDD          10 us      tt        13.5 nA       -0.013 pC     39.6 nA     -0.134 pC     at most 0.053 V
-   VDD          10 us      ss_cold   12.1 nA       -0.011 pC     40.8 nA     -0.121 pC     at most 0.067 V
-   VDD          10 us      ff_hot    16.3 nA       -0.015 pC     32.8 nA     -0.152 pC     at most 0.041 V
-   VDDL         10 us      tt        13.5 nA       -0.013 pC     174.4 nA    -0.134 pC     high at 4.55 us
-   VDDL         10 us      ss_cold   12.0 nA       -0.011 pC     145.2 nA    -0.121 pC     high at 5.00 us
-   VDDL         10 us      ff_hot    16.3 nA       -0.015 pC     199.0 nA    -0.163 pC     high at 4.17 us
+   VDDL         instant    tt        23.0 uA       -1.215 pC     5.36 nA     -1.215 pC     high at 0.86 ns
+   VDDL         instant    ss_cold   24.1 uA       -1.281 pC     4.46 nA     -1.281 pC     high at 1.07 ns
+   VDDL         instant    ff_hot    22.5 uA       -1.177 pC     6.16 nA     -1.189 pC     high at 0.73 ns
+   VDD          10 us      tt        13.5 nA       -0.013 pC     39.0 nA     -0.134 pC     at most 0.053 V
+   VDD          10 us      ss_cold   12.1 nA       -0.011 pC     41.7 nA     -0.121 pC     at most 0.067 V
+   VDD          10 us      ff_hot    16.3 nA       -0.015 pC     33.0 nA     -0.152 pC     at most 0.041 V
+   VDDL         10 us      tt        13.5 nA       -0.013 pC     131.1 nA    -0.134 pC     high at 4.55 us
+   VDDL         10 us      ss_cold   12.0 nA       -0.011 pC     117.5 nA    -0.121 pC     high at 5.00 us
+   VDDL         10 us      ff_hot    16.3 nA       -0.015 pC     121.7 nA    -0.163 pC     high at 4.17 us
    ===========  =========  ========  ============  ============  ==========  ============  ===============
 
-   Both supply orders meet the requirement. With VDDL late and VDD instant,
-   the peak of the first microsecond is the charge of the switches that
-   ``.ic`` turned on, which SAFE clears within about 1 ns. With VDD late,
-   SAFE stays low because VDDL is already present, and each shifter takes
-   the state of its input as VDD rises. While VDD was still absent the load
-   carried at most 1.06 nA (tt), 0.51 nA (ss_cold) and 1.34 nA (ff_hot).
+   Every case meets the requirement. With VDDL late and VDD instant, the
+   peak of the first microsecond is the charge of the switches that ``.ic``
+   turned on, which SAFE clears within about 1 ns. With VDD late, SAFE
+   stays low because VDDL is already present, and each shifter takes the
+   state of its input as VDD rises. While VDD was still absent the load
+   carried at most 0.68 nA (tt), 0.33 nA (ss_cold) and 0.99 nA (ff_hot).
 
    During the ramp of VDD the load carries about 14 nA, because VMID follows
-   VDD and charges ELEC's own capacitance through the 5 kOhm load. With VDD
-   late, the worst reading is a blip of about 0.1 us at VDD = 0.92 V, 2.8 us
-   into the ramp, when the pull-downs on XP (gates PEB and PCB) discharge XP
-   from 0.69 V and the step couples into ELEC through the off cascode
-   (power_up deck rerun by hand with XP, ELEC and the shifter outputs saved,
-   tt, vdd_late=1, ncore schematic).
+   VDD and charges ELEC's own capacitance through the 5 kOhm load. The worst
+   reading of the second and third cases is a blip of about 0.1 us as SAFE
+   or the shifters settle at a VDD of 0.9 to 1.2 V. The pull-downs on XP
+   (gates PEB and PCB) then discharge XP from 0.7 to 0.9 V in about 30 ns,
+   and the step couples into ELEC through the off cascode (power_up deck
+   rerun by hand with XP, ELEC and the shifter outputs saved, tt, both
+   cases).
 
-   The third case misses the requirement at tt and ff_hot. The worst reading
-   comes 7 us into the rise of VDDL, where SAFE falls and the eq shifter
-   takes its input, which the sequencer holds high in reset. Nothing has
-   driven CAL before, so it sits near 0.1 V, and eq joins it (about 4 pF,
-   mostly CCAL) to VMID. The charge is drawn through VMID's 100 Ohm source,
-   so VMID dips and ELEC follows it down by about 30 mV, while CAL rises to
-   VMID within about 0.2 us. The load carries the part of that step that
-   ELEC's own capacitance holds back. In the first case ``.ic`` had already
-   pulled CAL to 1.56 V, which hides the step (power_up deck rerun by hand
-   with CAL, ELEC and the shifter outputs saved, tt, first and third cases,
-   ncore schematic). We tried, by hand, an eq shifter whose safe state is on
-   (its SAFE pull-down moved from OUT to OUTB), so that CAL follows VMID
-   while VDDL is absent. The step then moves into the ramp of VDD, and the
-   worst reading falls to 139.8 nA at tt and 129.8 nA at ff_hot (power_up,
-   vdd_ramp=1, tt and ff_hot, ncore schematic, that variant of lshift for
-   eq). Its margin is thin, it goes against the rule that every shifter
-   rests with its switch off, and it is not taken into the design. Taking the comparator's reference from a
-   node of its own, apart from the load's return, would keep CAL's charge out
-   of the load altogether. The case stays in ``make reviews`` as a miss.
+   The third case first missed the requirement, with 174 nA at tt and
+   199 nA at ff_hot (same bench and corners, eq switch 1/0.5 and 2/0.5).
+   When SAFE fell, 7 us into the rise of VDDL, the eq shifter took the
+   sequencer's reset value and joined CAL, still near 0.1 V with about
+   4 pF, to VMID. The charge was drawn through VMID's 100 Ohm source, so
+   VMID dipped by about 30 mV and the load carried the part of that step
+   that ELEC's own capacitance held back. In the first case ``.ic`` had
+   already pulled CAL to 1.56 V, which hid the step. An eq shifter whose
+   safe state is on was tried by hand and gave 139.8 and 129.8 nA, but it
+   breaks the rule that every shifter rests with its switch off. The eq
+   switch is now 1/2 and 2/2, about 20 kOhm at VMID, so CAL's first charge
+   flows over about 80 ns and VMID no longer dips. The eq event is now below
+   the XP blip above, which sets the figures of the third case.
 
 R5, S5 opening (hold, schematic)
    An ACAL with S5 closed, S5 opening alone, and one clock later both DACs on
