@@ -71,7 +71,7 @@ reviews: all
 CROSSINGS := ff_hot_lowv,ss_lowrc,ff_highrc,ss_hot,ff_cold
 
 crossings: all
-	signoff sim reviews/crossings.toml dac_dc compliance loop cal_loop quiescent residual31 \
+	signoff sim reviews/crossings.toml dac_dc compliance loop cal_loop quiescent residual31 settling \
 	  --corner $(CROSSINGS) --samples 0 -j 3
 
 # Plots for the documents, committed with this generator

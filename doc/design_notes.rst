@@ -178,7 +178,8 @@ R3, power-up with one supply late (power_up, ncore extracted)
    safe state is on was tried by hand and gave 139.8 and 129.8 nA, but it
    breaks the rule that every shifter rests with its switch off. The eq
    switch is now 1/2 and 2/2, about 20 kOhm at VMID, so CAL's first charge
-   flows over about 80 ns and VMID no longer dips. The eq event is now below
+   is spread over a time constant of about 80 ns (4 pF and 20 kOhm, an
+   estimate) and VMID no longer dips. The eq event is now below
    the XP blip above, which sets the figures of the third case.
 
 R5, S5 opening (hold, schematic)
@@ -267,20 +268,24 @@ Corner        anodic    pDAC        nDAC        pDAC       nDAC       ACAL      
 ============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
 Limit         145-165   1           1           50 deg     50 deg     50 deg     0.5 to VDD-0.5 V            150
 ff_hot_lowv   157.17    0.0022      0.0009      83.8 deg   78.9 deg   88.6 deg   1.273, 2.158 V    9.8 uS    5.20
-ss_lowrc      155.99    0.0008      0.0008      82.1 deg   78.3 deg   85.9 deg   1.781, 2.489 V    12.7 uS   4.49
+ss_lowrc      155.99    0.0008      0.0008      82.1 deg   78.3 deg   85.9 deg   1.781, 2.489 V    12.7 uS   4.45
 ff_highrc     157.87    0.0006      0.0003      84.4 deg   79.9 deg   85.9 deg   1.251, 1.961 V    13.8 uS   1.71
 ss_hot        156.84    0.0006      0.0004      84.2 deg   80.3 deg   86.2 deg   1.501, 2.393 V    10.2 uS   3.42
 ff_cold       157.67    0.0008      0.0006      82.6 deg   77.7 deg   86.8 deg   1.545, 2.106 V    16.9 uS   0.94
 ============  ========  ==========  ==========  =========  =========  =========  ================  ========  ==========
 
 The benches are dac_dc (anodic current), compliance, loop (worst of codes 1
-and 31), cal_loop (worst of Mc at 0.5 and 9 uA), quiescent and residual31.
+and 31), cal_loop (worst of Mc at 0.5 and 9 uA), quiescent, residual31 and
+settling. The residual and settling runs were made after the eq switch was
+made weaker (see R3); the other benches do not depend on it. Anodic
+settling read 0.38, 0.30, 0.33, 0.36 and 0.28 us and cathodic settling
+0.26, 0.25, 0.23, 0.24 and 0.23 us, against 5 us.
 The supply current with outputs idle read 71.6, 72.4, 73.3, 72.2 and 74.0 uA
 in the order of the table. In the residual runs the SAR chose trim 25 at
 every corner, and both DACs drove ELEC within 1.9 % of 155 uA.
 
 No block stopped working and every figure is inside its limit. The thin one
-is CAL at ss_lowrc, 2.488 V with 9 uA in Mc, 12 mV below the 2.5 V edge,
+is CAL at ss_lowrc, 2.489 V with 9 uA in Mc, 11 mV below the 2.5 V edge,
 where ss_cold leaves 140 mV. The cause is VXN, which is 5 uA through a
 50 kOhm poly resistor and so follows the resistor corner. It reads 0.201 V at
 ss_lowrc against 0.268 V at ss_cold. Mc's drain sits at that level, so Mc
