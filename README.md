@@ -21,8 +21,9 @@ a 5 uA reference current.
                              │                         CAL ─┼─ comp ─► CMP (VDDL)
                              │   ┌─ n-cascode to CAL ──┘    │    ▲ eq: CAL to VMID
                              │   ├─ n-cascode to ELEC ──────┘
-         bias ─ VBN, VXN ──► ncore ◄── ota_n  (cathodic)
-                             nDAC units, offset unit, Mc, Mf, S5 + dummies, Cs, CAL cap
+         bias ─ VBN, VXN ──► ncore ── nsteer ◄── ota_n  (cathodic)
+                             ncore (drawn): nDAC units, offset unit, Mc, Mf, S5 + dummies, Cs
+                             nsteer: n-cascodes to ELEC and CAL, CAL cap
    CLK, RST_N, CODE[4:0], STIM, CHECK ─► seq (SystemVerilog) ─► lshift ×20 ─► switch gates
                                           READY, TRIM[4:0] ◄──┘        ▲ SAFE
                                                  VDDL ─► vddl_sense ───┘
@@ -58,10 +59,14 @@ The rows that are not met or not built yet are listed, with their reasons, in
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine.
-It runs every bench at the typical, slow-cold and fast-hot corners, and the
-code-31 residual over 30 fixed-seed mismatch samples, and holds each figure to
-the specification's limits in `signoff/lilstimtrim.limits.toml` (a locked
-copy). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
+It runs two configurations. `signoff/lilstimtrim.toml` runs every channel
+bench at the typical, slow-cold and fast-hot corners, and the code-31
+residual over 30 fixed-seed mismatch samples, with ncore extracted from its
+layout and every other block as a schematic. `signoff/ncore.toml` checks the
+drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS
+against the ncore schematic, and the hold of Mc's gate on the extracted core.
+Each holds its figures to the specification's limits in a locked copy
+(`signoff/*.limits.toml`). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
 ends `SIGNOFF OPEN` has failed only on rows that stand in `signoff/pending`.
 
 ## Set-up and use
@@ -85,13 +90,14 @@ with tcllib, and `signoff`.
 
 | Path | What it holds |
 |---|---|
-| `xschem/` | Leaf cells: bias, pdac, ota_p, ncore, ota_n, comp, lshift, vddl_sense |
+| `xschem/` | Leaf cells: bias, pdac, ota_p, ncore, nsteer, ota_n, comp, lshift, vddl_sense |
+| `layout/ncore.tcl` | Magic script that draws ncore from the kit's device generators (`make layout`) |
 | `spice/lilstimtrim.spice` | The analog core with its level shifters, and the channel with its sequencer |
 | `rtl/` | `seq.sv`, the SAR and mode control, and its cosimulation wrapper |
 | `benches/` | ngspice benches, one a row group |
-| `scripts/readings.tcl` | Residual readings from a channel transient |
-| `tests/` | Sequencer testbench and tcltest cases |
-| `doc/` | Design review table and design notes |
+| `scripts/` | Residual and pulse-charge readings from channel transients, and the layout plot |
+| `tests/` | Sequencer testbench, tcltest cases and the planted layout fault |
+| `doc/` | Design review table, design notes and figures |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `reviews/` | Review configuration with the crossing corners, run by hand |
 
@@ -104,6 +110,7 @@ with tcllib, and `signoff`.
 | IREF | input | analog | 5 uA reference, sourced into the pin |
 | VMID | input | analog | Mid-supply: the load's return and the comparator's reference |
 | ELEC | output | analog | Electrode |
+| MCS | output | analog | Source of the auxiliary sink Mc, tied to VSS on the chip |
 | CLK | input | VDDL | 200 kHz clock |
 | RST_N | input | VDDL | Asynchronous reset, active low |
 | CODE[4:0] | input | VDDL | Anodic amplitude, 5 uA a step |
@@ -112,7 +119,10 @@ with tcllib, and `signoff`.
 | READY | output | VDDL | Calibrated and idle |
 | TRIM[4:0] | output | VDDL | Sink code found by the SAR |
 
-READY falls within 4 clocks of a CODE change and rises again about 80 us
-later. A STIM or CHECK raised before READY has fallen and risen again may be
-ignored. A pulse never runs at an older code than the one present when STIM
+READY rises 22 clocks (110 us) after RST_N is released. It falls within 4
+clocks of a CODE change and rises again 20 clocks (100 us) after the new
+CODE. A STIM or CHECK raised before READY has fallen and risen again may be
+ignored. A rising STIM starts the anodic phase after one lead clock, in which
+both DACs settle into CAL. Pulses of 20-clock phases can repeat every 47
+clocks (235 us). A pulse never runs at an older code than the one present when STIM
 rose. Charge delivered before a reset is not returned.
