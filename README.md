@@ -31,27 +31,44 @@ a 5 uA reference current.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet)
-in one sign-off run, `signoff run signoff/lilstimtrim.toml`, as CI makes it.
-The bench is named in each row. The worst corner is taken over tt (3.3 V,
-27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C).
+Every figure below comes from one clean-clone CI run of `.ci/run`, that is
+`signoff run` on both configurations. In every channel bench ncore is the
+netlist that Magic extracted from its layout and every other block is a
+schematic ("ncore extracted" below). signoff's own table marks such rows
+"met on the schematic", because most blocks are schematics. The worst corner
+is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
+85 C).
 
 | Row | Limit | Typical | Worst corner | Bench, netlist |
 |---|---|---|---|---|
-| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 4.2 nA (2.4, 2.0, 4.2) | 5.6 nA, ff_hot | residual, schematic |
-| Residual before calibration, codes 4, 17, 31 | reported only | 2.1, 1.5, 6.0 uA | | residual, schematic |
-| Trim codes found at 4, 17, 31 | | 3, 14, 25 | | residual, schematic |
-| Residual at code 31, 30 mismatch samples | at most 150 nA | 1.9 to 4.6 nA | | residual31, schematic |
-| Anodic current at code 31 | 145 to 165 uA | 157.2 uA | 155.8 to 158.1 uA | dac_dc, schematic |
-| pDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0007% | 0.0022%, ff_hot | compliance, schematic |
-| nDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0005% | 0.0008%, ff_hot | compliance, schematic |
-| pDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 83.4 deg | 83.2 deg, ss_cold | loop, schematic |
-| nDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 79.7 deg | 79.4 deg, ff_hot | loop, schematic |
-| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 87.0 deg | 84.1 deg, ss_cold | cal_loop, schematic |
-| Anodic settling to 1% | at most 5 us | 0.85 us | 1.06 us, ff_hot | settling, schematic |
-| Cathodic settling to 1% | at most 5 us | 0.24 us | 0.25 us, ff_hot | settling, schematic |
-| Supply current, outputs idle | at most 130 uA | 72.8 uA | typical only | quiescent, schematic |
+| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.6 nA (-0.7, -0.9, 1.6) | 3.0 nA, ss_cold | residual, ncore extracted |
+| Residual before calibration, codes 4, 17, 31 | reported only | 2.2, 1.6, 6.2 uA | | residual, ncore extracted |
+| Trim codes found at 4, 17, 31 | | 3, 14, 25 | same at every corner | residual, ncore extracted |
+| Residual at code 31, 30 mismatch samples | at most 150 nA | 0.03 to 2.4 nA | | residual31, ncore extracted |
+| Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 9.0 nA | 14.4 nA, ff_hot | pulse_charge, ncore extracted |
+| Anodic current at code 31 | 145 to 165 uA | 157.2 uA | 155.8 to 158.1 uA | dac_dc, ncore extracted |
+| pDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0007% | 0.0022%, ff_hot | compliance, ncore extracted |
+| nDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0005% | 0.0009%, ff_hot | compliance, ncore extracted |
+| pDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 83.5 deg | 83.3 deg, ss_cold | loop, ncore extracted |
+| nDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 79.1 deg | 78.7 deg, ff_hot | loop, ncore extracted |
+| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 83.9 deg, ss_cold | cal_loop, ncore extracted |
+| Anodic settling to 1% | at most 5 us | 0.31 us | 0.37 us, ff_hot | settling, ncore extracted |
+| Cathodic settling to 1% | at most 5 us | 0.24 us | 0.25 us, ff_hot | settling, ncore extracted |
+| Supply current, outputs idle | at most 130 uA | 72.8 uA | typical only | quiescent, ncore extracted |
+| Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | core_hold, extracted |
+| ncore DRC, LVS | zero errors, match | clean, 48 devices and 16 ports match | | signoff/ncore.toml |
+| ncore area | | 5486 um2 (95.3 by 57.6 um) | | signoff/ncore.toml |
 | Model residual, model agreement | at most 150 nA, 40 nA | not built | | |
+
+The pulse_charge bench also reads each phase's current edges. At code 31 the
+anodic current crosses half amplitude 50 to 60 ns after its clock edge and
+the cathodic 45 to 49 ns after its edge, and both stop 40 to 44 ns after
+theirs, at every corner.
+
+![Drawn ncore](doc/figures/ncore_layout.png)
+
+The plot is made by `make figures` (scripts/plot_layout.py) from the layout
+that `make layout` draws.
 
 The rows that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
