@@ -215,6 +215,30 @@ R7, droop of Mc's gate over 200 us at code 4 (hold, schematic)
    The meas values have a resolution of 1 uV on the gate and 1 pA on Mc's
    current.
 
+Drawn core (signoff/ncore.toml, extracted)
+   ncore is 95.3 by 57.6 um (5486 um2). The 31 units and the free slot sit
+   in a 4 by 8 common-centroid array inside a ring of dummies, ten columns
+   by six rows of W/L 4/2 cells at a 5.0 by 7.0 um pitch, with bit 4 in a
+   checkerboard and bits 3 to 0 placed symmetrically about the centre. Each
+   column carries the five drain tracks D0 to D4 on metal2. The bit switches
+   and the offset unit with its two dummies form one row below the array.
+   Mc, its clamp, S5 and S5's dummies sit in one cluster beside Cs, and Mf
+   is alone in a deep-n-well pocket whose p-well tap is MFS. The extracted
+   core has 453.8 fF of wiring capacitance. DRC is clean in the kit's
+   KLayout deck and in Magic's full rules, and LVS matches 48 devices and 16
+   ports, after signoff drops the 31 dummies whose terminals are all on VSS.
+
+   Magic's extraction adds about 49 fF from MCG to VSS for the metal4 over
+   metal3 overlap under Cs's top plate, although the MIM device already
+   models the plate, and it gives the S5 dummies (source on drain) the held
+   node's whole diffusion area. The extracted hold therefore reads a step
+   about 5 % small and a junction leakage high. The schematic run of the
+   same bench (``signoff sim signoff/ncore.toml core_hold --schematic``)
+   reads 2.0 nA at tt and 3.8 nA at ff_hot, against 0.58 and 1.57 nA
+   extracted (tt, ff_hot). The gap is larger than those 5 % and has not been
+   analysed. Both are far inside 150 nA, and the item stays in
+   ``signoff/pending`` as a tool row.
+
 Residual run around S5's openings (residual deck rerun by hand, tt, schematic)
    The residual deck was rerun with CAL and Mc's gate also saved and a 20 ns
    print step. The SAR found trims 3, 14 and 25 for codes 4, 17 and 31. In

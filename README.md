@@ -62,7 +62,7 @@ is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
 
 The pulse_charge bench also reads each phase's current edges. At code 31 the
 anodic current crosses half amplitude 50 to 60 ns after its clock edge and
-the cathodic 45 to 49 ns after its edge, and both stop 40 to 44 ns after
+the cathodic 45 to 49 ns after its edge, and both stop 39.9 to 44.2 ns after
 theirs, at every corner.
 
 ![Drawn ncore](doc/figures/ncore_layout.png)
