@@ -137,19 +137,6 @@ proc pulse_charge::figures {table windows} {
     return $figures
 }
 
-proc pulse_charge::main {arguments} {
-    if {[llength $arguments] < 2} {
-        error "usage: pulse_charge.tcl FILE CODE:FROM:TO ..."
-    }
-    set table [pulse_charge::load [lindex $arguments 0]]
-    foreach {name value} [pulse_charge::figures $table [lrange $arguments 1 end]] {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
 if {[info exists argv0] && [file tail $argv0] eq "pulse_charge.tcl"} {
-    if {[catch {pulse_charge::main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    waveform::main pulse_charge $argv
 }

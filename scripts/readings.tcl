@@ -62,19 +62,6 @@ proc readings::figures {table windows} {
     return $figures
 }
 
-proc readings::main {arguments} {
-    if {[llength $arguments] < 2} {
-        error "usage: readings.tcl FILE CODE:FROM:TO ..."
-    }
-    set table [readings::load [lindex $arguments 0]]
-    foreach {name value} [readings::figures $table [lrange $arguments 1 end]] {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-
 if {[info exists argv0] && [file tail $argv0] eq "readings.tcl"} {
-    if {[catch {readings::main $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
+    waveform::main readings $argv
 }

@@ -88,3 +88,20 @@ proc waveform::integral {table name from to {who waveform}} {
     set value [waveform::at $table $name $to $who]
     return [expr {$sum + 0.5 * ($value + $previous_value) * ($to - $previous_time)}]
 }
+
+# Command line of a reading script: FILE CODE:FROM:TO ..., one figure a line.
+# Any failure leaves a message and a non-zero exit.
+proc waveform::main {who arguments} {
+    if {[catch {
+        if {[llength $arguments] < 2} {
+            error "usage: $who.tcl FILE CODE:FROM:TO ..."
+        }
+        set table [${who}::load [lindex $arguments 0]]
+        foreach {name value} [${who}::figures $table [lrange $arguments 1 end]] {
+            puts [format "%s = %.6g" $name $value]
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}
