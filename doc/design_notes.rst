@@ -80,11 +80,11 @@ Late anodic start
    In idle ota_p's output sits at VDD with XP pulled to VSS, so at the
    anodic edge it had to slew about 1.4 V before the ELEC cascode conducted.
    The cathodic phase starts from GAP with ota_n at its working point. A
-   rising STIM now first runs one lead clock with both DACs on CAL and eq
+   rising STIM now first runs one priming clock with both DACs on CAL and eq
    closed, and ANODIC only moves the pDAC's steering to ELEC. The anodic
-   start is now 50 to 61 ns after its edge and the cathodic 45 to 48 ns,
-   with -1.2 to -3.2 pC a pulse (pulse_charge, all three corners,
-   schematic). Parking ota_p as a follower on XP was not simulated. It
+   start is now 50 to 60 ns after its edge and the cathodic 45 to 49 ns,
+   with -0.9 to -3.4 pC a pulse at code 31 (pulse_charge, all three
+   corners, ncore extracted, with the eq switch of the R3 entry below). Parking ota_p as a follower on XP was not simulated. It
    would leave GAP at about VXP, still 1.1 V from its working point.
 
 Hold drift through MFS in the drawn core
@@ -179,8 +179,9 @@ R3, power-up with one supply late (power_up, ncore extracted)
    breaks the rule that every shifter rests with its switch off. The eq
    switch is now 1/2 and 2/2, about 20 kOhm at VMID, so CAL's first charge
    is spread over a time constant of about 80 ns (4 pF and 20 kOhm, an
-   estimate) and VMID no longer dips. The eq event is now below
-   the XP blip above, which sets the figures of the third case.
+   estimate) and VMID no longer dips. In the hand rerun at tt the worst
+   reading of the third case is the XP blip above, 3.7 us into the ramp.
+   This was not checked by hand at ss_cold and ff_hot.
 
 R5, S5 opening (hold, schematic)
    An ACAL with S5 closed, S5 opening alone, and one clock later both DACs on

@@ -174,7 +174,7 @@ stands in ``signoff/pending``.
        an idle pDAC with ota_p at a rail, so each pulse leaves about -88 pC
        and a train carries about 350 nA of DC.
      - high
-     - A rising STIM first runs one lead clock in which both DACs drive CAL
+     - A rising STIM first runs one priming clock in which both DACs drive CAL
        with eq closed, so ota_p is at its working point. ANODIC then only
        steers the pDAC from CAL to ELEC, as CATHODIC enters from GAP.
      - The own row ``pulse_charge`` at every corner.

@@ -33,7 +33,7 @@ module seq (
     GAP      = 3'd4,
     CATHODIC = 3'd5,
     CHECKING = 3'd6,
-    LEAD     = 3'd7
+    PRIME    = 3'd7
   } state_t;
 
   localparam int ACAL_CLOCKS = 5;
@@ -126,7 +126,7 @@ module seq (
             state       <= SAR;
           end else if (!code_pending && stim_rise) begin
             width <= '0;
-            state <= LEAD;
+            state <= PRIME;
           end else if (!code_pending && check_rise) begin
             check_acal <= 1'b1;
             state      <= CHECKING;
@@ -162,7 +162,7 @@ module seq (
         // Both DACs run into CAL for one clock with eq closed, so that the anodic
         // phase starts from a settled ota_p as the cathodic one starts from GAP.
         // ANODIC then reads STIM one clock later, which keeps its width.
-        LEAD: state <= ANODIC;
+        PRIME: state <= ANODIC;
 
         ANODIC: begin
           width <= width + 8'd1;
@@ -233,7 +233,7 @@ module seq (
         mc_release = 1'b1;
         s5         = (step < ACAL_CLOCKS - 1);
       end
-      state == LEAD: begin
+      state == PRIME: begin
         pbits = code_held;
         p_cal = 1'b1;
         nbits = trim;

@@ -4,7 +4,7 @@ namespace eval pulse_charge {
     variable columns {time load clock ready}
     # A pulse of 20-clock phases can repeat at the earliest 47 clocks after its
     # anodic start: 20 anodic, 5 of GAP, 20 cathodic, the IDLE clock that takes
-    # the next rising STIM and the lead clock into CAL.
+    # the next rising STIM and the priming clock into CAL.
     variable repeat_clocks 47
 }
 
@@ -120,9 +120,20 @@ proc pulse_charge::figures {table windows} {
         if {[waveform::at $table ready $from] < $high} {
             error "pulse_charge: READY is low at $from s, the start of window '$window'"
         }
-        lassign [pulse_charge::phase $table 1 $from $to anodic] anodic_start anodic_stop
-        lassign [pulse_charge::phase $table -1 $anodic_stop $to cathodic] cathodic_start cathodic_stop
+        lassign [pulse_charge::phase $table 1 $from $to anodic] anodic_start anodic_stop anodic_level
+        lassign [pulse_charge::phase $table -1 $anodic_stop $to cathodic] cathodic_start cathodic_stop cathodic_level
+
+        # A pulse at the wrong amplitude, or with one DAC off, must not pass as balanced.
+        set nominal [expr {5e-6 * $code}]
+        foreach what {anodic cathodic} level [list $anodic_level $cathodic_level] {
+            if {abs(abs($level) - $nominal) > 0.1 * $nominal} {
+                error [format "pulse_charge: the %s plateau of window '%s' is %.2f uA, not within 10 %% of %.2f uA" \
+                           $what $window [expr {1e6 * abs($level)}] [expr {1e6 * $nominal}]]
+            }
+        }
+
         set charge [waveform::integral $table load $from $to]
+        lappend figures anodic_${code}_ua [expr {1e6 * $anodic_level}] cathodic_${code}_ua [expr {-1e6 * $cathodic_level}]
         lappend figures charge_${code}_pc [expr {1e12 * $charge}]
         lappend figures anodic_width_${code}_us [expr {1e6 * ($anodic_stop - $anodic_start)}]
         lappend figures cathodic_width_${code}_us [expr {1e6 * ($cathodic_stop - $cathodic_start)}]

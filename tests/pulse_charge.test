@@ -141,6 +141,20 @@ test pulse-7 {a window with no pulse fails} -body {
     file delete [file join $cases empty.txt]
 }
 
+test pulse-13 {a pulse at another code's amplitude fails} -body {
+    set table [pulse_charge::load [two_pulses amplitude.txt 19.8e-6]]
+    pulse_charge::figures $table {31:395e-6:640e-6}
+} -returnCodes error -match glob -result {*anodic plateau*20.00 uA, not within 10 % of 155.00 uA*} -cleanup {
+    file delete [file join $cases amplitude.txt]
+}
+
+test pulse-14 {a sink far from the source fails} -body {
+    set table [pulse_charge::load [two_pulses weak.txt 15e-6]]
+    pulse_charge::figures $table [list $window_4]
+} -returnCodes error -match glob -result {*cathodic plateau*15.00 uA, not within 10 % of 20.00 uA*} -cleanup {
+    file delete [file join $cases weak.txt]
+}
+
 test pulse-8 {a missing file fails} -body {
     pulse_charge::load [file join $cases absent.txt]
 } -returnCodes error -match glob -result {*couldn't open*}

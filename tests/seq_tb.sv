@@ -55,17 +55,17 @@ module seq_tb;
     {s5_was, p_cal_was, n_cal_was, eq_was, mf_was} = {s5, p_cal, n_cal, eq, mf_enable};
   end
 
-  // The anodic phase starts from a lead clock in which both DACs run into CAL
+  // The anodic phase starts from a priming clock in which both DACs run into CAL
   // with eq closed, as the cathodic phase starts from GAP, and idle runs no DAC.
-  logic p_elec_was, lead_was;
+  logic p_elec_was, prime_was;
   always @(posedge clk) begin
     #1;
     if (p_elec && !p_elec_was && !n_elec)
-      expect_that(lead_was, "anodic phase entered without a lead clock into CAL");
+      expect_that(prime_was, "anodic phase entered without a priming clock into CAL");
     if (ready)
       expect_that(pbits == 0 && nbits == 0 && !p_cal && !n_cal && !p_elec && !n_elec, "a DAC runs in idle");
     p_elec_was = p_elec;
-    lead_was   = p_cal && !p_elec && pbits == dut.code_held && n_cal && nbits == trim && eq && !s5
+    prime_was   = p_cal && !p_elec && pbits == dut.code_held && n_cal && nbits == trim && eq && !s5
                  && !mf_enable && !mc_release;
   end
 
@@ -135,12 +135,12 @@ module seq_tb;
 
   // Raises STIM, writes a new CODE some clocks later, and checks that any
   // anodic phase runs at the code held when STIM rose.
-  task automatic stim_ahead_of_code(input int lead_clocks, input logic [4:0] value);
+  task automatic stim_ahead_of_code(input int ahead_clocks, input logic [4:0] value);
     logic [4:0] old_code = code;
     anodic_clocks = 0;
     cathodic_clocks = 0;
     @(negedge clk) stim = 1'b1;
-    clocks(lead_clocks);
+    clocks(ahead_clocks);
     code = value;
     repeat (12) begin
       @(posedge clk);

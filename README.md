@@ -139,7 +139,7 @@ with tcllib, and `signoff`.
 READY rises 22 clocks (110 us) after RST_N is released. It falls within 4
 clocks of a CODE change and rises again 20 clocks (100 us) after the new
 CODE. A STIM or CHECK raised before READY has fallen and risen again may be
-ignored. A rising STIM starts the anodic phase after one lead clock, in which
+ignored. A rising STIM starts the anodic phase after one priming clock, in which
 both DACs settle into CAL. Pulses of 20-clock phases can repeat every 47
 clocks (235 us). A pulse never runs at an older code than the one present when STIM
 rose. Charge delivered before a reset is not returned.
