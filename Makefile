@@ -10,7 +10,7 @@ COSIM    := build/seq_cosim.vvp
 LAYOUT   := build/layout/ncore.gds
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all netlists cosim layout sim test test-logic test-tcl check reviews crossings figures clean
+.PHONY: all netlists cosim layout sim flow test test-logic test-tcl check reviews crossings figures clean
 
 all: netlists cosim layout
 
@@ -40,6 +40,10 @@ $(COSIM): $(RTL)
 # One bench at one corner, while designing
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/flow.tcl
 
 test: test-logic test-tcl
 

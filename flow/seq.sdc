@@ -1,0 +1,20 @@
+current_design seq
+
+# CLOCK
+create_clock -name clk -period 5000 [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+# DERATES
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# PORTS
+# CODE, STIM and CHECK are asynchronous and meet synchronisers. cmp settles within
+# a clock of the strobe. The switches drive level shifters.
+set inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $inputs
+set_input_delay -clock clk -max 1000 $inputs
+set_input_delay -clock clk -min 0 $inputs
+set_output_delay -clock clk -max 1000 [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]
+set_load 0.02 [all_outputs]

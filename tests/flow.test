@@ -1,0 +1,78 @@
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. flow flow.tcl]
+set cases [file join $here cases]
+
+# UNREGISTERED OUTPUTS
+test flow-1 {outputs through buffers, through an AND gate, straight from a flip-flop, by assign and through an inverter} -body {
+    set netlist [flow::read_netlist [file join $cases flow_netlist.v]]
+    list [dict get $netlist outputs] \
+        [flow::unregistered $netlist [flow::read_kinds [file join $cases flow_kinds.rpt]]]
+} -result {{held gated direct {pair[1]} {pair[0]}} {gated {pair[1]}}}
+
+test flow-2 {a cell with no kind fails} -body {
+    set netlist [flow::read_netlist [file join $cases flow_netlist.v]]
+    set kinds [flow::read_kinds [file join $cases flow_kinds.rpt]]
+    flow::unregistered $netlist [dict remove $kinds sky130_fd_sc_hd__and2_1]
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__and2_1*has no kind}
+
+test flow-3 {a garbled cell kind fails} -body {
+    flow::read_kinds [file join $cases flow_kinds_garbled.rpt]
+} -returnCodes error -match glob -result {*line 2 is not a cell kind*}
+
+test flow-4 {a garbled netlist fails} -body {
+    flow::read_netlist [file join $cases flow_netlist_garbled.v]
+} -returnCodes error -match glob -result {*cannot read*output1*}
+
+test flow-5 {a missing netlist fails} -body {
+    flow::read_netlist [file join $cases no_such_netlist.v]
+} -returnCodes error -match glob -result {*no report*}
+
+# SLACK
+test flow-6 {worst slack over both corners, negative hold kept} -body {
+    set figures [flow::slack [file join $cases flow_slack.rpt]]
+    lmap name {setup_slack_ns hold_slack_ns setup_slack_fast_ns hold_slack_slow_ns core_area_um2} {
+        dict get $figures $name
+    }
+} -result {3995.2548 -0.0769 3998.3457 0.3090 7887.6}
+
+test flow-7 {the worst corner is found in either order} -body {
+    set figures [flow::slack [file join $cases flow_slack_swapped.rpt]]
+    list [dict get $figures setup_slack_ns] [dict get $figures hold_slack_ns]
+} -result {3995.2548 -0.0769}
+
+test flow-8 {a slack that is not a number fails} -body {
+    flow::slack [file join $cases flow_slack_garbled.rpt]
+} -returnCodes error -match glob -result {*no finite slack*}
+
+test flow-9 {an unconstrained corner fails} -body {
+    flow::slack [file join $cases flow_slack_unconstrained.rpt]
+} -returnCodes error -match glob -result {*no finite slack*}
+
+test flow-10 {a missing corner fails} -body {
+    flow::slack [file join $cases flow_slack_one_corner.rpt]
+} -returnCodes error -match glob -result {*no setup slack at corner fast}
+
+test flow-11 {a missing slack report fails} -body {
+    flow::slack [file join $cases no_such_report.rpt]
+} -returnCodes error -match glob -result {*no report*}
+
+# ROUTING VIOLATIONS
+test flow-12 {violations are counted} -body {
+    flow::route_violations [file join $cases flow_drc.rpt]
+} -result 3
+
+test flow-13 {an empty report is a clean layout} -body {
+    flow::route_violations [file join $cases flow_drc_clean.rpt]
+} -result 0
+
+test flow-14 {a garbled report fails} -body {
+    flow::route_violations [file join $cases flow_drc_garbled.rpt]
+} -returnCodes error -match glob -result {*is not a violation*}
+
+test flow-15 {a missing report fails} -body {
+    flow::route_violations [file join $cases no_such_report.rpt]
+} -returnCodes error -match glob -result {*no report*}
+
+cleanupTests
