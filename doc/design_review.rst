@@ -166,9 +166,11 @@ stands in ``signoff/pending``.
      - GAP to CATHODIC: a decoded S5 can glitch closed while the state and
        step registers change on one edge, just as Cs takes over.
      - medium
-     - Every output that reaches a shifter or a pin is to come straight from
-       a flip-flop.
-     - Not built yet: the registered outputs and the flow's row are pending.
+     - Every output that reaches a shifter or a pin comes straight from a
+       flip-flop, decoded from the next state and step. S5 still opens alone
+       on its edge, with the steering, eq and Mf's bias one clock later.
+     - ``tests/seq_tb.sv`` keeps every timing. The flow's row on outputs not
+       driven by a flip-flop is pending with the flow.
    * - R19
      - Code 31, 20-clock phases: the anodic current starts 0.6 us late from
        an idle pDAC with ota_p at a rail, so each pulse leaves about -88 pC

@@ -88,20 +88,115 @@ module seq (
   assign code_pending = code_forced | (code_sync != code_held);
 
   // SEQUENCE
-  state_t     state;
-  logic [3:0] step;
-  logic [7:0] width;
-  logic [4:0] trial;
-  logic [2:0] bit_index;
-  logic       check_acal;
+  state_t     state, state_next;
+  logic [3:0] step, step_next;
+  logic [7:0] width, width_next;
+  logic [4:0] trial, trial_next;
+  logic [4:0] trim_next;
+  logic [2:0] bit_index, bit_index_next;
+  logic [4:0] code_held_next;
+  logic       code_forced_next;
+  logic       check_acal, check_acal_next;
 
   // A bit is tried for two clocks, CAL held at VMID and then free. The comparator
   // is strobed at the end of the free clock and read one clock later, while the
   // next bit's first clock holds CAL at VMID again. cmp needs no synchroniser
   // because the strobe comes from this clock.
-  logic step_odd, decide;
-  assign step_odd = step[0];
-  assign decide   = (state == SAR) && !step_odd && (step != 4'd0);
+  function automatic logic deciding(input state_t s, input logic [3:0] n);
+    return (s == SAR) && !n[0] && (n != 4'd0);
+  endfunction
+
+  logic decide;
+  assign decide = deciding(state, step);
+
+  always_comb begin
+    state_next       = state;
+    step_next        = step;
+    width_next       = width;
+    trial_next       = trial;
+    trim_next        = trim;
+    bit_index_next   = bit_index;
+    code_held_next   = code_held;
+    code_forced_next = code_forced;
+    check_acal_next  = check_acal;
+
+    case (state)
+      IDLE: begin
+        step_next = '0;
+        if (code_pending && code_stable) begin
+          code_held_next   = code_sync;
+          code_forced_next = 1'b0;
+          trial_next       = 5'b10000;
+          bit_index_next   = 3'd4;
+          state_next       = SAR;
+        end else if (!code_pending && stim_rise) begin
+          width_next = '0;
+          state_next = PRIME;
+        end else if (!code_pending && check_rise) begin
+          check_acal_next = 1'b1;
+          state_next      = CHECKING;
+        end
+      end
+
+      // steps 2, 4, 6, 8 and 10 decide bits 4 to 0
+      SAR: begin
+        step_next = step + 4'd1;
+        if (decide) begin
+          if (!cmp) trial_next[bit_index] = 1'b0;
+          if (bit_index != 3'd0) begin
+            trial_next[bit_index - 3'd1] = 1'b1;
+            bit_index_next = bit_index - 3'd1;
+          end
+        end
+        if (step == SAR_CLOCKS - 1) begin
+          trim_next  = cmp ? trial : (trial & ~5'b00001);
+          step_next  = '0;
+          state_next = ACAL;
+        end
+      end
+
+      ACAL, GAP: begin
+        step_next = step + 4'd1;
+        if (step == ACAL_CLOCKS - 1) begin
+          step_next  = '0;
+          if (state == GAP) state_next = CATHODIC;
+          else state_next = IDLE;
+        end
+      end
+
+      // Both DACs run into CAL for one clock with eq closed, so that the anodic
+      // phase starts from a settled ota_p as the cathodic one starts from GAP.
+      // ANODIC then reads STIM one clock later, which keeps its width.
+      PRIME: state_next = ANODIC;
+
+      ANODIC: begin
+        width_next = width + 8'd1;
+        if (!stim_last || width == WIDTH_MAX - 8'd1) begin
+          step_next  = '0;
+          state_next = GAP;
+        end
+      end
+
+      CATHODIC: begin
+        width_next = width - 8'd1;
+        if (width == 8'd1 || width == 8'd0) state_next = IDLE;
+      end
+
+      CHECKING: begin
+        if (check_acal) begin
+          step_next = step + 4'd1;
+          if (step == ACAL_CLOCKS - 1) begin
+            step_next       = '0;
+            check_acal_next = 1'b0;
+          end
+        end else if (!check_level) begin
+          state_next = IDLE;
+        end
+      end
+
+      default: state_next = IDLE;
+    endcase
+  end
 
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
@@ -115,145 +210,103 @@ module seq (
       code_forced <= 1'b1;
       check_acal  <= 1'b0;
     end else begin
-      case (state)
-        IDLE: begin
-          step <= '0;
-          if (code_pending && code_stable) begin
-            code_held   <= code_sync;
-            code_forced <= 1'b0;
-            trial       <= 5'b10000;
-            bit_index   <= 3'd4;
-            state       <= SAR;
-          end else if (!code_pending && stim_rise) begin
-            width <= '0;
-            state <= PRIME;
-          end else if (!code_pending && check_rise) begin
-            check_acal <= 1'b1;
-            state      <= CHECKING;
-          end
-        end
-
-        SAR: begin
-          step <= step + 4'd1;
-          // steps 2, 4, 6, 8 and 10 decide bits 4 to 0
-          if (decide) begin
-            if (!cmp) trial[bit_index] <= 1'b0;
-            if (bit_index != 3'd0) begin
-              trial[bit_index - 3'd1] <= 1'b1;
-              bit_index <= bit_index - 3'd1;
-            end
-          end
-          if (step == SAR_CLOCKS - 1) begin
-            trim  <= cmp ? trial : (trial & ~5'b00001);
-            step  <= '0;
-            state <= ACAL;
-          end
-        end
-
-        ACAL, GAP: begin
-          step <= step + 4'd1;
-          if (step == ACAL_CLOCKS - 1) begin
-            step  <= '0;
-            if (state == GAP) state <= CATHODIC;
-            else state <= IDLE;
-          end
-        end
-
-        // Both DACs run into CAL for one clock with eq closed, so that the anodic
-        // phase starts from a settled ota_p as the cathodic one starts from GAP.
-        // ANODIC then reads STIM one clock later, which keeps its width.
-        PRIME: state <= ANODIC;
-
-        ANODIC: begin
-          width <= width + 8'd1;
-          if (!stim_last || width == WIDTH_MAX - 8'd1) begin
-            step  <= '0;
-            state <= GAP;
-          end
-        end
-
-        CATHODIC: begin
-          width <= width - 8'd1;
-          if (width == 8'd1 || width == 8'd0) state <= IDLE;
-        end
-
-        CHECKING: begin
-          if (check_acal) begin
-            step <= step + 4'd1;
-            if (step == ACAL_CLOCKS - 1) begin
-              step       <= '0;
-              check_acal <= 1'b0;
-            end
-          end else if (!check_level) begin
-            state <= IDLE;
-          end
-        end
-
-        default: state <= IDLE;
-      endcase
+      state       <= state_next;
+      step        <= step_next;
+      width       <= width_next;
+      trial       <= trial_next;
+      trim        <= trim_next;
+      bit_index   <= bit_index_next;
+      code_held   <= code_held_next;
+      code_forced <= code_forced_next;
+      check_acal  <= check_acal_next;
     end
 
   // OUTPUTS
-  logic calibrating, holding;
-  assign calibrating = (state == ACAL) || (state == GAP) || (state == CHECKING && check_acal);
-  assign holding     = (state == CATHODIC) || (state == CHECKING && !check_acal);
+  // Each switch is decoded from the next state and registered, so that no decode
+  // glitch reaches a level shifter while state and step change on one edge.
+  typedef struct packed {
+    logic       ready;
+    logic [4:0] pbits;
+    logic       p_elec;
+    logic       p_cal;
+    logic [4:0] nbits;
+    logic       n_elec;
+    logic       n_cal;
+    logic       offset;
+    logic       s5;
+    logic       mc_release;
+    logic       mf_enable;
+    logic       eq;
+    logic       strobe;
+  } switches_t;
 
-  always_comb begin
-    ready      = (state == IDLE) && !code_pending;
-    pbits      = '0;
-    p_elec     = 1'b0;
-    p_cal      = 1'b0;
-    nbits      = '0;
-    n_elec     = 1'b0;
-    n_cal      = 1'b0;
-    offset     = 1'b0;
-    s5         = 1'b0;
-    mc_release = 1'b0;
-    mf_enable  = 1'b0;
-    eq         = 1'b1;
-    strobe     = 1'b0;
+  function automatic switches_t decode(input state_t s, input logic [3:0] n, input logic acal,
+                                       input logic [4:0] held, input logic [4:0] tried,
+                                       input logic [4:0] trimmed, input logic pending);
+    switches_t out;
+    logic calibrating, holding;
+    calibrating = (s == ACAL) || (s == GAP) || (s == CHECKING && acal);
+    holding     = (s == CATHODIC) || (s == CHECKING && !acal);
+
+    out       = '0;
+    out.ready = (s == IDLE) && !pending;
+    out.eq    = 1'b1;
     case (1'b1)
-      state == SAR: begin
-        pbits     = code_held;
-        p_cal     = 1'b1;
-        nbits     = trial;
-        n_cal     = 1'b1;
-        offset    = 1'b1;
-        mf_enable = 1'b1;
-        eq        = ~step_odd;
-        strobe    = decide;
+      s == SAR: begin
+        out.pbits     = held;
+        out.p_cal     = 1'b1;
+        out.nbits     = tried;
+        out.n_cal     = 1'b1;
+        out.offset    = 1'b1;
+        out.mf_enable = 1'b1;
+        out.eq        = ~n[0];
+        out.strobe    = deciding(s, n);
       end
       calibrating: begin
-        pbits      = code_held;
-        p_cal      = 1'b1;
-        nbits      = trim;
-        n_cal      = 1'b1;
-        mf_enable  = 1'b1;
-        eq         = 1'b0;
-        mc_release = 1'b1;
-        s5         = (step < ACAL_CLOCKS - 1);
+        out.pbits      = held;
+        out.p_cal      = 1'b1;
+        out.nbits      = trimmed;
+        out.n_cal      = 1'b1;
+        out.mf_enable  = 1'b1;
+        out.eq         = 1'b0;
+        out.mc_release = 1'b1;
+        out.s5         = (n < ACAL_CLOCKS - 1);
       end
-      state == PRIME: begin
-        pbits = code_held;
-        p_cal = 1'b1;
-        nbits = trim;
-        n_cal = 1'b1;
+      s == PRIME: begin
+        out.pbits = held;
+        out.p_cal = 1'b1;
+        out.nbits = trimmed;
+        out.n_cal = 1'b1;
       end
-      state == ANODIC: begin
-        pbits  = code_held;
-        p_elec = 1'b1;
+      s == ANODIC: begin
+        out.pbits  = held;
+        out.p_elec = 1'b1;
       end
       holding: begin
-        nbits      = trim;
-        n_elec     = 1'b1;
-        mc_release = 1'b1;
-        if (state == CHECKING) begin
-          pbits  = code_held;
-          p_elec = 1'b1;
+        out.nbits      = trimmed;
+        out.n_elec     = 1'b1;
+        out.mc_release = 1'b1;
+        if (s == CHECKING) begin
+          out.pbits  = held;
+          out.p_elec = 1'b1;
         end
       end
       default: ;
     endcase
-  end
+    return out;
+  endfunction
+
+  // code_sync takes code_meta on the same edge, so READY is decoded against that value.
+  logic      pending_next;
+  switches_t switches;
+  assign pending_next = code_forced_next | (code_meta != code_held_next);
+
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) switches <= decode(IDLE, '0, 1'b0, '0, '0, '0, 1'b1);
+    else switches <= decode(state_next, step_next, check_acal_next, code_held_next, trial_next,
+                            trim_next, pending_next);
+
+  assign {ready, pbits, p_elec, p_cal, nbits, n_elec, n_cal, offset, s5, mc_release, mf_enable,
+          eq, strobe} = switches;
 
 endmodule

@@ -136,6 +136,8 @@ with tcllib, and `signoff`.
 | READY | output | VDDL | Calibrated and idle |
 | TRIM[4:0] | output | VDDL | Sink code found by the SAR |
 
+Every switch and READY comes straight from a flip-flop, decoded from the next
+state, so it changes on the clock edge with the state. The SAR takes 11 clocks.
 READY rises 22 clocks (110 us) after RST_N is released. It falls within 4
 clocks of a CODE change and rises again 20 clocks (100 us) after the new
 CODE. A STIM or CHECK raised before READY has fallen and risen again may be
