@@ -247,7 +247,9 @@ if {[info exists argv0] && [file tail $argv0] eq "flow.tcl"} {
         exit 1
     }
     lassign $result figures unregistered
-    puts "unregistered: [join $unregistered { }]"
+    if {[llength $unregistered] > 0} {
+        puts "unregistered: [join $unregistered { }]"
+    }
     dict for {name value} $figures {
         puts "$name = $value"
     }
