@@ -25,5 +25,42 @@ reset
 op
 let cathodic_ua = -1e6 * i(velec)
 print cathodic_ua
+
+* CURRENTS AT EVERY CODE
+* They go to dac_codes.txt and are never printed, because every value printed
+* under a row's name is judged. The bits are set by alter, since a reset for
+* each code would reload the kit's models. The nDAC runs without its offset unit.
+setplot new
+set codes_plot = $curplot
+let high = @vleq[dc]
+let code = vector(32)
+let pdac = vector(32)
+let ndac = vector(32)
+setscale code
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  setplot $codes_plot
+  foreach bit 0 1 2 3 4
+    alter vlp$bit dc = high * (floor($step / 2^$bit) - 2 * floor($step / 2^($bit + 1)))
+    alter vln$bit dc = 0
+  end
+  alter vlpe dc = high
+  alter vlne dc = 0
+  op
+  let {$codes_plot}.pdac[$step] = i(velec)
+
+  setplot $codes_plot
+  foreach bit 0 1 2 3 4
+    alter vlp$bit dc = 0
+    alter vln$bit dc = high * (floor($step / 2^$bit) - 2 * floor($step / 2^($bit + 1)))
+  end
+  alter vlpe dc = 0
+  alter vlne dc = high
+  op
+  let {$codes_plot}.ndac[$step] = -i(velec)
+end
+setplot $codes_plot
+set wr_vecnames
+set wr_singlescale
+wrdata dac_codes.txt pdac ndac
 .endc
 .end

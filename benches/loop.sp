@@ -22,6 +22,9 @@ vinjn INJN 0 dc 0 ac {nelec}
 
 .control
 * Each code's margin is printed under the row's name, so the worst one is judged.
+* Each loop's gain and phase go to loop_p_CODE.txt and loop_n_CODE.txt.
+set wr_vecnames
+set wr_singlescale
 foreach code 1 31
   alterparam pcode = $code
   alterparam pelec = 1
@@ -36,6 +39,7 @@ foreach code 1 31
   meas ac phase_unity_p find phase at=f_unity_p
   let pm_p_deg = 180 + phase_unity_p
   print pm_p_deg
+  wrdata loop_p_{$code}.txt gain_db phase
 
   alterparam pcode = 0
   alterparam pelec = 0
@@ -50,6 +54,7 @@ foreach code 1 31
   meas ac phase_unity_n find phase at=f_unity_n
   let pm_n_deg = 180 + phase_unity_n
   print pm_n_deg
+  wrdata loop_n_{$code}.txt gain_db phase
 end
 .endc
 .end

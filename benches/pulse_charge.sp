@@ -17,15 +17,18 @@ vstims STIMS 0 pwl(0 0 150u 0 150.005u {vddl} 250u {vddl} 250.005u 0
 vchks CHKS 0 0
 
 .control
-save i(vload) v(CLK) v(READY)
+save i(vload) v(CLK) v(READY) v(xtop.CAL) i(vmcs)
 tran 500n 810u
 
 * WAVEFORMS FOR THE READINGS
+* CAL and Mc's current serve the datasheet's calibration plot only.
 let load = i(vload)
 let clock = v(CLK)
 let ready = v(READY)
+let cal = v(xtop.CAL)
+let mc = i(vmcs)
 set wr_vecnames
 set wr_singlescale
-wrdata pulses.txt load clock ready
+wrdata pulses.txt load clock ready cal mc
 .endc
 .end
