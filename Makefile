@@ -74,9 +74,38 @@ crossings: all
 	signoff sim reviews/crossings.toml dac_dc compliance loop cal_loop quiescent residual31 settling \
 	  --corner $(CROSSINGS) --samples 0 -j 3
 
-# Plots for the documents, committed with this generator
-figures: doc/figures/ncore_layout.png
+# Plots for the documents, committed with their generators
+PLOTS := doc/figures/ncore_layout.png doc/figures/dac_codes.png doc/figures/loop_p.png \
+         doc/figures/loop_n.png doc/figures/pulse_31.png
+
+figures: $(PLOTS)
 
 doc/figures/ncore_layout.png: $(LAYOUT) scripts/plot_layout.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+# The datasheet's plots read the files that the benches leave in their run
+# folders. By default the three benches are run once at tt into FIGURE_RUN.
+# RUNS=build/signoff/lilstimtrim/spec takes them from a whole signoff run instead.
+FIGURE_RUN := build/signoff/figures/spec
+RUNS ?= $(FIGURE_RUN)
+FIGURE_DATA := $(FIGURE_RUN)/dac_dc/tt/dac_codes.txt $(FIGURE_RUN)/loop/tt/loop_p_1.txt \
+               $(FIGURE_RUN)/loop/tt/loop_p_31.txt $(FIGURE_RUN)/loop/tt/loop_n_1.txt \
+               $(FIGURE_RUN)/loop/tt/loop_n_31.txt $(FIGURE_RUN)/pulse_charge/tt/pulses.txt
+
+# One run for all three, because each signoff sim empties its output folder first.
+FIGURE_BENCHES := benches/dac_dc.sp benches/loop.sp benches/pulse_charge.sp \
+                  benches/core_fixture.spice benches/channel_fixture.spice spice/lilstimtrim.spice
+
+$(FIGURE_DATA) &: $(FIGURE_BENCHES) $(NETLISTS) $(COSIM) $(LAYOUT)
+	signoff sim $(CONFIG) dac_dc loop pulse_charge --corner tt --out $(dir $(FIGURE_RUN)) -j 2
+
+doc/figures/dac_codes.png: $(RUNS)/dac_dc/tt/dac_codes.txt scripts/plot_datasheet.tcl
+	tclsh scripts/plot_datasheet.tcl dac $(dir $<) $@
+
+doc/figures/loop_%.png: $(RUNS)/loop/tt/loop_%_1.txt $(RUNS)/loop/tt/loop_%_31.txt scripts/plot_datasheet.tcl
+	tclsh scripts/plot_datasheet.tcl loop $* $(dir $<) $@
+
+# The code-31 window runs from the CODE change at 420 us to the end of the run.
+doc/figures/pulse_31.png: $(RUNS)/pulse_charge/tt/pulses.txt scripts/plot_datasheet.tcl
+	tclsh scripts/plot_datasheet.tcl pulse $(dir $<) 415e-6 810e-6 $@
