@@ -96,12 +96,14 @@ make sim BENCH=residual CORNER=tt     # netlists, cosimulation build, residual b
 make test                             # sequencer testbench and Tcl tests
 ```
 
-`make check` runs the whole sign-off, as `.ci/run` does after installing Tcl
-and make. `make reviews` repeats the runs behind the design review items, and
+`make check` runs the whole sign-off, as `.ci/run` does after installing Tcl,
+make and gnuplot. `make reviews` repeats the runs behind the design review items, and
 `make crossings` runs each block's shortest bench at the crossing corners of
-`reviews/crossings.toml` (both outside CI). Tools used: xschem (netlists),
-ngspice with its Icarus Verilog cosimulation (`d_cosim`), Icarus Verilog, Tcl
-with tcllib, and `signoff`.
+`reviews/crossings.toml` (both outside CI). `make figures` runs dac_dc, loop
+and pulse_charge at tt and draws the datasheet's plots from their run
+folders. Tools used: xschem (netlists), ngspice with its Icarus Verilog
+cosimulation (`d_cosim`), Icarus Verilog, Tcl with tcllib, gnuplot (Debian's
+gnuplot-nox) and `signoff`.
 
 ## Contents
 
@@ -112,9 +114,9 @@ with tcllib, and `signoff`.
 | `spice/lilstimtrim.spice` | The analog core with its level shifters, and the channel with its sequencer |
 | `rtl/` | `seq.sv`, the SAR and mode control, and its cosimulation wrapper |
 | `benches/` | ngspice benches, one a row group |
-| `scripts/` | Residual and pulse-charge readings from channel transients, and the layout plot |
+| `scripts/` | Residual and pulse-charge readings from channel transients, the datasheet's plots and the layout plot |
 | `tests/` | Sequencer testbench, tcltest cases and the planted layout fault |
-| `doc/` | Design review table, design notes and figures |
+| `doc/` | Datasheet, design review table, design notes and figures |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `reviews/` | Review configuration with the crossing corners, run by hand |
 

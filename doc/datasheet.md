@@ -1,0 +1,187 @@
+# lilstimtrim datasheet
+
+lilstimtrim is one monopolar, self-calibrating biphasic current stimulator
+channel for an implantable neurostimulator on SKY130. A 5-bit PMOS DAC
+sources the anodic phase into the electrode (5 uA a step, 155 uA full scale)
+and a 5-bit NMOS DAC sinks the cathodic phase (6 uA a step, 186 uA full
+scale), each through a regulated-cascode output. After reset, and again
+whenever the anodic code changes, a SAR search trims the sink code against
+the source on an internal calibration node (CAL). In every interphase gap an
+auxiliary sink Mc, driven through a source follower and held on a 1 pF MIM
+capacitor, removes what the SAR left. The electrode never carries
+calibration current, and the DC current left in the electrode after
+calibration stays below 150 nA.
+
+The channel runs from a 3.0 to 3.6 V supply over -20 to 85 C, with a 1.8 V
+logic supply, a 200 kHz clock and a 5 uA reference current. The analog blocks
+use the kit's 5 V MOS (g5v0d10v5), its MIM capacitor (cap_mim_m3_1) and its
+poly resistor (res_high_po_0p35). The sequencer is synthesisable
+SystemVerilog for sky130_fd_sc_hd.
+
+## Figures
+
+Each figure names its run. Two runs are quoted:
+
+- **CI**: the clean-clone CI run whose figures the project overview gives in
+  its Results section, that is `signoff run` on both configurations at tt
+  (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C).
+- **Plot run**: `signoff sim signoff/lilstimtrim.toml dac_dc loop pulse_charge
+  --corner tt`, made by `make figures`, which also drew the plots below.
+
+In both runs ncore is the netlist that Magic extracted from its layout and
+every other block is a schematic ("ncore extracted" below). The core's hold
+is simulated on ncore alone, extracted.
+
+| Parameter | Limit | Typical (tt) | Worst corner | Run, bench, netlist |
+|---|---|---|---|---|
+| Anodic current at code 31, ELEC at VMID | 145 to 165 uA | 157.2 uA | 155.8 to 158.1 uA | CI and plot run, dac_dc, ncore extracted |
+| pDAC LSB, endpoint fit | | 5.071 uA | | Plot run, dac_dc, ncore extracted |
+| nDAC current at code 31, no offset unit | | 187.3 uA (LSB 6.042 uA) | | Plot run, dac_dc, ncore extracted |
+| Worst DNL over all codes, no mismatch | | 0.0021 LSB (pDAC), 0.0004 LSB (nDAC) | | Plot run, dac_dc, ncore extracted |
+| pDAC code-31 deviation, ELEC 0.5 V to VDD - 0.5 V at 3.0 V | at most 1 % | 0.0007 % | 0.0022 %, ff_hot | CI, compliance, ncore extracted |
+| nDAC code-31 deviation, same sweep | at most 1 % | 0.0005 % | 0.0009 %, ff_hot | CI, compliance, ncore extracted |
+| pDAC loop phase margin, codes 1 and 31 | at least 50 deg | 83.5 deg (2.32 MHz), 87.1 deg (2.14 MHz) | 83.3 deg, ss_cold | Plot run and CI, loop, ncore extracted |
+| nDAC loop phase margin, codes 1 and 31 | at least 50 deg | 79.1 deg (4.75 MHz), 83.0 deg (4.46 MHz) | 78.7 deg, ff_hot | Plot run and CI, loop, ncore extracted |
+| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 83.9 deg, ss_cold | CI, cal_loop, ncore extracted |
+| Anodic settling to 1 % | at most 5 us | 0.31 us | 0.37 us, ff_hot | CI, settling, ncore extracted |
+| Cathodic settling to 1 % | at most 5 us | 0.24 us | 0.25 us, ff_hot | CI, settling, ncore extracted |
+| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.6 nA | 3.0 nA, ss_cold | CI, residual, ncore extracted |
+| Residual after calibration, code 31, 30 mismatch samples | at most 150 nA | 0.03 to 2.4 nA | | CI, residual31, ncore extracted |
+| Residual before calibration, codes 4, 17, 31 | reported only | 2.2, 1.6, 6.2 uA | | CI, residual, ncore extracted |
+| Trim codes found at codes 4, 17, 31 | | 3, 14, 25 | same at every corner | CI, residual, ncore extracted |
+| Net charge of a pulse, 20-clock phases, code 4 and code 31 | | -0.29 pC, -2.12 pC | | Plot run, pulse_charge, ncore extracted |
+| Net charge of a pulse over its shortest period (235 us) | at most 150 nA | 9.0 nA | 14.4 nA, ff_hot | CI and plot run, pulse_charge, ncore extracted |
+| Code-31 phase widths at 20 clocks, anodic and cathodic | | 99.986 us, 99.995 us | | Plot run, pulse_charge, ncore extracted |
+| Half-amplitude start after the clock edge, code 31, anodic and cathodic | | 54.1 ns, 46.3 ns | 50 to 60 ns, 45 to 49 ns over the corners | Plot run and CI, pulse_charge, ncore extracted |
+| Mc's current and CAL in the code-31 ACAL (Mc's range 0 to 9 uA, CAL's window 0.5 V to VDD - 0.5 V) | | 6.16 uA, 2.017 V | | Plot run, pulse_charge (its waveform file), ncore extracted |
+| Supply current, outputs idle, 3.3 V, 27 C | at most 130 uA | 72.8 uA | typical only | CI, quiescent, ncore extracted |
+| Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | CI, core_hold, ncore alone, extracted |
+| ncore area | | 5486 um2 (95.3 by 57.6 um) | | CI, drawn core configuration |
+
+The DNL comes from one nominal run with no mismatch, so it shows only the
+systematic steps of the two arrays. The mismatch DNL has not been run.
+
+Magic's extraction of ncore adds a plate overlap on the held node and gives
+S5's dummies the held node's whole diffusion area, so the extracted hold reads its step
+low and its leakage high. This stands as an open tool item. The same
+core_hold bench on the ncore schematic reads 2.0 nA at tt and 3.8 nA at
+ff_hot (Design notes, Drawn core).
+
+## Plots
+
+Every plot is drawn by `make figures` with `scripts/plot_datasheet.tcl` from
+the files that the benches leave in their run folders, here the plot run at
+tt with ncore extracted. `make figures RUNS=build/signoff/lilstimtrim/spec`
+draws them from a whole `signoff run` instead.
+
+![DAC currents and DNL against code](figures/dac_codes.png)
+
+Both DACs' currents into ELEC held at VMID at every code, and their DNL in
+LSB of the endpoint fit (dac_dc, tt, ncore extracted). The nDAC is shown
+without its 0.25 LSB offset unit, which is on only during the SAR.
+
+![pDAC loop gain](figures/loop_p.png)
+
+![nDAC loop gain](figures/loop_n.png)
+
+Gain and phase of each regulated-cascode loop, broken at its booster's sense
+input, at codes 1 and 31 (loop, tt, ncore extracted).
+
+![Calibration and pulse at code 31](figures/pulse_31.png)
+
+One calibration and one biphasic pulse at code 31 (pulse_charge, tt, ncore
+extracted). CODE changes from 4 to 31 at 420 us and READY falls at 427.5 us.
+The SAR then drives CAL above or below VMID as it tries each bit, and the
+comparator reads the side. In the ACAL that follows, Mc settles at 6.16 uA with
+CAL at 2.017 V, S5 opens and READY rises at 517.5 us. STIM rises at 530 us,
+READY falls at 552.5 us for the priming clock, and the anodic phase starts
+one clock later. The gap repeats the ACAL, and Mc carries its held current
+through the cathodic phase. READY rises again at 782.5 us.
+
+![Drawn ncore](figures/ncore_layout.png)
+
+The drawn cathodic core, plotted by `make figures` with
+`scripts/plot_layout.py` from the layout that `make layout` draws.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | Analog supply |
+| VDDL | supply | 1.8 V | Logic supply |
+| IREF | input | analog | 5 uA reference, sourced into the pin |
+| VMID | input | analog | Mid-supply: the load's return and the comparator's reference |
+| ELEC | output | analog | Electrode |
+| MCS | output | analog | Source of the auxiliary sink Mc, tied to VSS on the chip |
+| CLK | input | VDDL | 200 kHz clock |
+| RST_N | input | VDDL | Asynchronous reset, active low, released synchronously |
+| CODE[4:0] | input | VDDL | Anodic amplitude, 5 uA a step |
+| STIM | input | VDDL | A rising edge in IDLE starts a pulse, and its high level sets the anodic width |
+| CHECK | input | VDDL | Balance check: source and sink both on ELEC after a fresh calibration |
+| READY | output | VDDL | High when the channel is calibrated and idle |
+| TRIM[4:0] | output | VDDL | Sink code found by the SAR |
+
+## Operating modes
+
+The sequencer steps on the rising clock edge. CODE passes two synchronising
+flip-flops, and STIM and CHECK two more, so that a CODE written with a rising
+STIM is taken first. A new CODE is taken only when two consecutive
+synchronised samples agree.
+
+| Mode | ELEC | CAL | S5 and Mc | Length |
+|---|---|---|---|---|
+| SAR | off | Both DACs, the offset unit and the comparator, eq closed in the first clock of each bit | S5 open, Mc off | 11 clocks |
+| ACAL | off | Both DACs and Mc, loop closed | S5 closed for 4 clocks, then open | 5 clocks |
+| IDLE (READY high) | off | eq to VMID | S5 open, Mc off | until STIM, CHECK or a new CODE |
+| PRIME | off | Both DACs, eq closed | S5 open, Mc off | 1 clock |
+| ANODIC | pDAC | eq to VMID | S5 open, Mc off | while STIM is high, at most 255 clocks |
+| GAP | off | Both DACs and Mc, an ACAL | as ACAL | 5 clocks |
+| CATHODIC | nDAC and Mc | eq to VMID | S5 open, Mc held | the anodic count |
+| CHECK | pDAC, nDAC and Mc | an ACAL on entry, then eq | as ACAL, then held | while CHECK is high |
+
+Reset or a new CODE runs SAR then ACAL before READY rises: 22 clocks
+(110 us) after RST_N is released, and 20 clocks (100 us) after a new CODE.
+READY falls within 4 clocks of a CODE change. A CODE change that arrives
+before READY or during a pulse is queued, and the SAR runs as soon as the
+channel is idle. A pulse never runs at an older code than the one present
+when STIM rose. STIM and CHECK are taken only in IDLE, on a rising edge. An
+edge that the sequencer sees outside IDLE is ignored, and the pin must fall
+and rise again.
+
+## Pulse limits
+
+- The widest phase is 255 clocks, 1.275 ms at the 5 us clock. ANODIC ends
+  there even if STIM stays high, and the cathodic phase always runs the same
+  count as the anodic one.
+- Pulses of 20-clock phases can repeat every 47 clocks (235 us) at the
+  earliest: 20 anodic clocks, 5 of GAP, 20 cathodic, the IDLE clock that
+  takes the next rising STIM and the priming clock. The pulse_charge bench
+  divides each pulse's net charge by that period, and its row holds the
+  result to 150 nA.
+- ANODIC, GAP and CATHODIC run as one sequence that only reset interrupts.
+  Charge delivered before a reset cannot be returned: a reset during a pulse
+  ends it, and what the anodic phase has delivered stays on the electrode,
+  up to about 200 nC for a full 255-clock phase at code 31.
+
+## Supply order
+
+The channel was powered up in both supply orders at tt, ss_cold and ff_hot
+(power_up bench, ncore extracted, outside CI; Design notes, Review runs,
+R3). RST_N was held low throughout, VMID followed VDD, and the late supply
+rose in 10 us. The load current was held to 150 nA from 1 us after VDD
+appeared or started to rise. From these runs the rules are:
+
+- VDD and VDDL may come up in either order. While VDDL is below about 1.2 V,
+  vddl_sense holds every level shifter in the off state of its switch.
+- Hold RST_N low until both supplies and IREF are up. Release with the
+  supplies still rising was not simulated.
+- When VDD appears before VDDL, a peak of up to 24.1 uA (ss_cold) and up
+  to -1.28 pC flow in the first microsecond. In those runs every shifter was
+  started in its unsafe state, and SAFE rose within about 1 ns.
+- After the first microsecond the load carries less than 150 nA in every
+  case. The worst reading was 131.1 nA (tt), with VDD ramped from 0 and
+  VDDL late. With VDD late and VDDL present it was 41.7 nA (ss_cold), and
+  with VDD instant and VDDL late 6.16 nA (ff_hot).
+
+Ramps other than 10 us, the crossing corners and mismatch have not been run
+at power-up.
