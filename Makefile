@@ -10,9 +10,9 @@ COSIM    := build/seq_cosim.vvp
 LAYOUT   := build/layout/ncore.gds
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all netlists cosim layout sim test test-logic test-tcl check reviews crossings figures clean
+.PHONY: all netlists cosim layout model model-ideal sim test test-logic test-tcl check reviews crossings figures clean
 
-all: netlists cosim layout
+all: netlists cosim layout model
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,21 @@ cosim: $(COSIM)
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# Real-number model of the channel, and its run on the ideal parameters
+MODEL := build/model_run.vvp
+
+model: $(MODEL)
+
+$(MODEL): model/lilstimtrim_model.sv model/model_run.sv rtl/seq.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+model-ideal: $(MODEL)
+	vvp -n $< +params=tests/cases/model_ideal.txt +out=build/model_ideal.txt
+
+tests/cases/model_ideal.txt: scripts/model.tcl
+	tclsh scripts/model.tcl ideal $@
 
 # One bench at one corner, while designing
 sim: all
