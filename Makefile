@@ -102,7 +102,7 @@ crossings: all
 
 # Plots for the documents, committed with their generators
 PLOTS := doc/figures/ncore_layout.png doc/figures/dac_codes.png doc/figures/loop_p.png \
-         doc/figures/loop_n.png doc/figures/pulse_31.png
+         doc/figures/loop_n.png doc/figures/pulse_31.png doc/figures/model_residual.png
 
 figures: $(PLOTS)
 
@@ -135,3 +135,15 @@ doc/figures/loop_%.png: $(RUNS)/loop/tt/loop_%_1.txt $(RUNS)/loop/tt/loop_%_31.t
 # The code-31 window runs from the CODE change at 420 us to the end of the run.
 doc/figures/pulse_31.png: $(RUNS)/pulse_charge/tt/pulses.txt scripts/plot_datasheet.tcl
 	tclsh scripts/plot_datasheet.tcl pulse $(dir $<) 415e-6 810e-6 $@
+
+# The model at the three corners, in its own run folder.
+MODEL_RUN := build/signoff/figures_model/spec
+MODEL_RUNS ?= $(MODEL_RUN)
+MODEL_DATA := $(foreach corner,tt ss_cold ff_hot,$(MODEL_RUN)/model/$(corner)/residual.txt)
+
+$(MODEL_DATA) &: $(MODEL) model/benches/*.sp scripts/model.tcl $(NETLISTS) $(LAYOUT)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(dir $(MODEL_RUN)) -j 3
+
+doc/figures/model_residual.png: $(foreach corner,tt ss_cold ff_hot,$(MODEL_RUNS)/model/$(corner)/residual.txt) \
+                                scripts/plot_datasheet.tcl
+	tclsh scripts/plot_datasheet.tcl residual $(MODEL_RUNS)/model $@

@@ -74,8 +74,10 @@ stands in ``signoff/pending``.
      - CHECK long after READY runs on a drooped hold.
      - medium
      - CHECK enters through an ACAL.
-     - ``tests/seq_tb.sv`` (ACAL before ELEC is driven). The model run of
-       CHECK 5 ms after READY at ff_hot is not built yet (pending).
+     - ``tests/seq_tb.sv`` (ACAL before ELEC is driven) and the logic bench
+       (CHECK 5 ms after READY). The model bench raises CHECK 5 ms after
+       READY at code 31 and prints ``check_late_na`` at every corner, 4.25 nA
+       at ff_hot, the same as straight after READY.
    * - R7
      - ngspice's default gmin droops Cs by about 1 mV in 200 us.
      - medium
@@ -85,9 +87,11 @@ stands in ``signoff/pending``.
    * - R8
      - A model blind to CAL's window passes codes that fail on transistors.
      - medium
-     - The model will read CAL against Mc's gate and flag codes that leave
-       the window.
-     - Not built yet (pending, with its tcltest case).
+     - The model reads CAL against Mc's gate. A code whose ACAL point leaves
+       the window counts as failed, and Mc is held off for it, so it shows
+       its whole SAR residual of at least 1.5 uA.
+     - ``tests/model.test``: a window narrowed to 1.62 to 1.77 V flags
+       exactly the codes it excludes. model_residual at every corner.
    * - R9
      - No mode reads the residual before calibration.
      - low
@@ -99,8 +103,9 @@ stands in ``signoff/pending``.
      - The stretch residual had no budget.
      - low
      - A stretch column in the budget.
-     - ``residual_stretch`` prints; the model's injection and droop benches
-       are not built yet (pending).
+     - ``residual_stretch`` prints. The model's hold deck measures S5's
+       step and the droop at Mc 0.5 and 9 uA at each corner, at most
+       0.23 mV and 0.12 mV over 200 us.
    * - R11
      - CODE changed and STIM raised in the same clock: STIM's edge is taken
        from IDLE before CODE's second sample, so the pulse runs at the old
@@ -145,9 +150,11 @@ stands in ``signoff/pending``.
      - After the split, "ncore with ota_n and bias" leaves the nDAC with no
        cascode, so the model's nDAC and Mc tables cannot be measured.
      - medium
-     - The nDAC table is to be measured through nsteer's cascodes, and Mc
-       with CAL from ncore alone with Mf's gate swept.
-     - Not built yet: the model is pending.
+     - The nDAC table is measured through nsteer's cascodes, and Mc with CAL
+       from ncore alone with Mf's gate swept, S5 closed and XN at the
+       corner's VXN.
+     - model_residual at every corner, and the planted fault
+       ``nsteer_park_polarity``, which the model's nDAC table must see.
    * - R16
      - The SAR takes 11 clocks, and READY rises 22 clocks after RST_N and
        20 after a new CODE, not at about 85 us as first written.
@@ -160,8 +167,11 @@ stands in ``signoff/pending``.
      - The stock flow buffers every port, so a count of outputs not driven by
        a flip-flop reads all of them on correct RTL.
      - low
-     - The flow's count is to trace each output through buffers.
-     - Not built yet: the flow is pending.
+     - The flow bench traces each output of the routed netlist back through
+       buffers, which it finds from Liberty, to its driver. The flow's port
+       and hold buffers are delay cells, so names alone would miss them.
+     - The own row ``unregistered_outputs``. It read 20 of 26 on the decoded
+       outputs and reads 0 now.
    * - R18
      - GAP to CATHODIC: a decoded S5 can glitch closed while the state and
        step registers change on one edge, just as Cs takes over.
@@ -169,8 +179,9 @@ stands in ``signoff/pending``.
      - Every output that reaches a shifter or a pin comes straight from a
        flip-flop, decoded from the next state and step. S5 still opens alone
        on its edge, with the steering, eq and Mf's bias one clock later.
-     - ``tests/seq_tb.sv`` keeps every timing. The flow's row on outputs not
-       driven by a flip-flop is pending with the flow.
+     - ``tests/seq_tb.sv`` and the logic bench keep every timing. The own
+       row ``unregistered_outputs`` counts the outputs of the routed block
+       whose driver is not a flip-flop.
    * - R19
      - Code 31, 20-clock phases: the anodic current starts 0.6 us late from
        an idle pDAC with ota_p at a rail, so each pulse leaves about -88 pC

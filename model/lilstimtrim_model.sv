@@ -313,10 +313,10 @@ module lilstimtrim_model (
   endfunction
 
   // SETTLED OUTPUTS
-  // The sequencer's outputs can glitch in zero time while its registers
-  // change on an edge, and a glitch on S5 would start a false hold. The model
-  // reads them 1 ps after each edge, data before enables, and times every
-  // phase from the edge itself.
+  // The model reads the sequencer's outputs 1 ps after each edge, once every
+  // register has taken its new value, data before enables, and times every
+  // phase from the edge itself. Watching the outputs directly would let a
+  // process wake between two registers' updates in zero time.
   localparam real SETTLE_NS = 0.001;
   logic [4:0] pbits_s, nbits_s;
   logic       p_elec_s, n_elec_s, offset_s, s5_s, mc_release_s, strobe_s;

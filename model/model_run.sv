@@ -6,6 +6,7 @@ module model_run;
   localparam real CLOCK_NS = 5000.0;   // 200 kHz
   localparam real HOLD_NS = 200000.0;  // residual read 200 us after S5 opens
   localparam int WAIT_CLOCKS = 100;
+  localparam int LATE_CLOCKS = 1000;  // 5 ms
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -42,6 +43,22 @@ module model_run;
     end
   endtask
 
+  // CHECK
+  // The residual is read 200 us after S5 opens in the ACAL that CHECK starts with.
+  task automatic check_residual(input integer fd, input string kind, input integer value);
+    @(negedge clk) check = 1'b1;
+    @(posedge u_model.s5_s);
+    @(negedge u_model.s5_s);
+    #(HOLD_NS);
+    u_model.update();
+    if (kind == "residual")
+      $fdisplay(fd, "acal %0d %0d %.9e %.9e %.9e %0d", value, trim, u_model.acal_cal_v,
+                u_model.acal_gate_v, u_model.acal_mc_a, u_model.acal_in_window);
+    $fdisplay(fd, "%s %0d %.9e %0d", kind, value, i_elec, u_model.acal_in_window);
+    @(negedge clk) check = 1'b0;
+    wait_ready();
+  endtask
+
   // PULSE
   // STIM is held for the width, or past the 255-clock limit. The charge is
   // read once both phases have stopped.
@@ -67,7 +84,6 @@ module model_run;
 
   string params_path, out_path;
   integer fd;
-  real opened_ns;
 
   initial begin
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model_run: no +params=FILE");
@@ -83,24 +99,19 @@ module model_run;
       @(negedge clk) code = value;
       wait_ready();
 
-      // CHECK
-      @(negedge clk) check = 1'b1;
-      @(posedge u_model.s5_s);
-      @(negedge u_model.s5_s);
-      opened_ns = $realtime;
-      #(HOLD_NS);
-      u_model.update();
-      $fdisplay(fd, "acal %0d %0d %.9e %.9e %.9e %0d", value, trim, u_model.acal_cal_v,
-                u_model.acal_gate_v, u_model.acal_mc_a, u_model.acal_in_window);
-      $fdisplay(fd, "residual %0d %.9e %0d", value, i_elec, u_model.acal_in_window);
-      @(negedge clk) check = 1'b0;
-      wait_ready();
+      check_residual(fd, "residual", value);
 
       // PULSES
       pulse(fd, 1);
       pulse(fd, 20);
       pulse(fd, 255);
     end
+
+    // CHECK 5 ms after READY, at full scale
+    @(negedge clk) code = 5'd31;
+    wait_ready();
+    repeat (LATE_CLOCKS) @(negedge clk);
+    check_residual(fd, "late", 31);
 
     $fdisplay(fd, "end");
     $fclose(fd);

@@ -356,6 +356,10 @@ proc model::results {path} {
                 dict set results $code residual_a $amps
                 dict set results $code in_window $window
             }
+            late {
+                lassign $fields - code amps window
+                dict set results late_a $amps
+            }
             charge {
                 lassign $fields - code width coulombs anodic cathodic
                 if {$anodic != $width || $cathodic != $width} {
@@ -369,6 +373,9 @@ proc model::results {path} {
     }
     if {!$ended} {
         error "model: $path ends early"
+    }
+    if {![dict exists $results late_a]} {
+        error "model: $path has no late CHECK"
     }
     for {set code 0} {$code < 32} {incr code} {
         foreach key [concat {trim cal_v residual_a in_window} [lmap width $widths {string cat charge_ $width}]] {
@@ -397,6 +404,7 @@ proc model::figures {results} {
         if {![dict get $results $code in_window]} {incr failures}
     }
     lappend figures residual_na $worst worst_code $worst_code window_failures $failures
+    lappend figures check_late_na [expr {1e9 * [dict get $results late_a]}]
     foreach width $widths {
         set worst_charge -1.0
         for {set code 0} {$code < 32} {incr code} {

@@ -320,8 +320,8 @@ proc datasheet::plot_residual {bench output} {
     variable corners
     variable limit_na
     set blocks {}
-    set plots [list "$limit_na with lines lc rgb 'red' dt 2 title 'limit'" \
-                   "-$limit_na with lines lc rgb 'red' dt 2 notitle"]
+    set plots {}
+    set largest 0.0
     set style 0
     foreach corner $corners {
         set rows [datasheet::residuals [file join $bench $corner residual.txt]]
@@ -333,6 +333,7 @@ proc datasheet::plot_residual {bench output} {
             lassign $row code residual inside
             lappend codes $code
             lappend values $residual
+            set largest [expr {max($largest, abs($residual))}]
             if {!$inside} {
                 lappend outside_codes $code
                 lappend outside_values $residual
@@ -348,16 +349,24 @@ proc datasheet::plot_residual {bench output} {
             lappend plots "\$${corner}_outside using 1:2 with points lt $style pt 6 ps 1.8 notitle"
         }
     }
-    set program [join [list {*}$blocks [string map [list @LIMIT@ $limit_na] {
+
+    # Residuals far inside the limit are drawn at their own scale, with the limit named.
+    if {$largest > 0.1 * $limit_na} {
+        lappend plots "$limit_na with lines lc rgb 'red' dt 2 title 'limit'" \
+            "-$limit_na with lines lc rgb 'red' dt 2 notitle"
+        set scale "set yrange \[-1.2 * $limit_na:1.2 * $limit_na\]"
+    } else {
+        set scale "set label 2 \"limit +/-$limit_na nA, off this scale\" at graph 0.98, graph 0.95 right"
+    }
+    set program [join [list {*}$blocks {
 set grid
 set key top left
 set xrange [0.5:31.5]
 set xtics 1,2,31
 set xlabel "code"
 set ylabel "residual after calibration (nA)"
-set yrange [-1.2 * @LIMIT@:1.2 * @LIMIT@]
-set label 1 "open circles: ACAL point outside CAL's window" at graph 0.98, graph 0.05 right
-}] "plot [join $plots {, }]"] \n]
+set title "open circles: ACAL point outside CAL's window" font ",10"
+} $scale "plot [join $plots {, }]"] \n]
     datasheet::draw $output $program
 }
 

@@ -94,7 +94,7 @@ proc write_lines {name lines} {
 }
 
 proc synthetic {residuals} {
-    set results [dict create]
+    set results [dict create late_a 0.0]
     for {set code 0} {$code < 32} {incr code} {
         dict set results $code residual_a 0.0
         dict set results $code in_window 1
