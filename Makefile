@@ -52,9 +52,9 @@ model-ideal: $(MODEL)
 # Logic testbench around the model, on the ideal parameters
 logic: build/logic_tb.vvp
 
-build/logic_tb.vvp: rtl/seq.sv model/lilstimtrim_model.sv tests/logic_tb.sv
+build/logic_tb.vvp: rtl/seq.sv model/lilstimtrim_model.sv tests/logic_tb.sv tests/bench_common.svh
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I tests -o $@ rtl/seq.sv model/lilstimtrim_model.sv tests/logic_tb.sv
 
 tests/cases/model_ideal.txt: scripts/model.tcl
 	tclsh scripts/model.tcl ideal $@
@@ -73,9 +73,9 @@ test-logic: build/seq_tb.vvp
 	vvp -n $< | tee build/seq_tb.log
 	@grep -q '^seq_tb: [0-9]* checks, 0 failures' build/seq_tb.log
 
-build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv
+build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv tests/bench_common.svh
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/seq.sv tests/seq_tb.sv
+	iverilog -g2012 -I tests -o $@ rtl/seq.sv tests/seq_tb.sv
 
 test-tcl:
 	tclsh tests/all.tcl

@@ -104,6 +104,55 @@ Label moved by Magic
    A label placed over a via was moved by Magic to the via layer, and MFS
    lost its metal3 label. Labels now sit on plain metal only.
 
+Decoded sequencer outputs
+   The flow's trace of the routed sequencer found 20 of its 26 output bits
+   driven by logic, not by a flip-flop: every switch was decoded from the
+   state and step registers, so S5 could glitch closed at GAP to CATHODIC
+   (flow bench, before the change). Each switch is now decoded from the next
+   state and step and registered, and the count reads 0 with the same clock
+   timing (flow bench, seq_tb, pulse_charge at tt unchanged at 9.011 nA,
+   ncore extracted).
+
+Flow port buffers
+   The stock flow buffers every port with clkdlybuf4s15_1 and repairs hold
+   with dlygate cells. A trace that knew buffers by their names missed
+   them, so the flow bench now takes each cell's function from Liberty and
+   counts delay cells as buffers.
+
+Model DAC tables from DC sweeps
+   A DC sweep of the pDAC over its codes fell back to gmin stepping at every
+   point in ngspice's hsa mode and took about 4 minutes a corner. The pDAC
+   and nDAC tables now come from one transient of 5 us stairs across the 32
+   codes, read mid-stair with Gear integration, in 19 s and 40 s.
+   Trapezoidal integration rang by about 0.26 uA at each stair.
+
+False holds in the model
+   Before the outputs were registered, the model saw S5 glitch in zero time
+   on clock edges in Icarus and started a hold that did not exist. The model
+   now reads the sequencer's outputs 1 ps after each edge and times each
+   phase from the edge.
+
+Negative phase delays
+   The model's phase delays are the edges of ideal steps that carry each
+   phase's charge. At codes 1 and 4 some read negative, down to -129 ns for
+   the cathodic start at ss_cold, and a delay cannot run before its edge.
+   A negative delay is moved to the other end of its phase, which keeps the
+   phase's charge.
+
+Model readings at six digits
+   ngspice's meas and echo values kept about six digits, too few for the
+   hold step. The hold and DAC tables are read from wrdata files.
+
+CAL during the SAR's eq clocks
+   The code-31 pulse run shows CAL near 3.05 V through the first SAR bits
+   (pulse_charge, tt, ncore extracted). The eq switch, about 20 kOhm since
+   the R3 runs, cannot hold tens of microamps of DAC difference at VMID, so
+   CAL does not return to VMID in each bit's first clock. The SAR still
+   ends on the same trims at every corner (3, 14 and 25 for codes 4, 17 and
+   31, residual bench, ncore extracted), and the model, whose comparator
+   reads the DAC currents alone, finds the same trims at tt. Nothing was
+   changed.
+
 Review runs
 -----------
 

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
 namespace eval datasheet {
     variable terminal {png font "DejaVu Sans,9"}
     variable corners {tt ss_cold ff_hot}
@@ -5,49 +7,6 @@ namespace eval datasheet {
 }
 
 # READERS
-
-# Named columns of a wrdata file written with wr_vecnames and wr_singlescale,
-# as a dict of lists. Fails on a missing column, a line of the wrong length, a
-# field that is not a finite number, or fewer than two rows.
-proc datasheet::columns {path names} {
-    set stream [open $path r]
-    set header [gets $stream]
-    set found {}
-    foreach word $header {
-        lappend found [string tolower $word]
-    }
-    foreach name $names {
-        if {$name ni $found} {
-            close $stream
-            error "datasheet: $path has no column '$name' (header: $header)"
-        }
-    }
-    set table [dict create]
-    foreach name $found {
-        dict set table $name {}
-    }
-    set line_number 1
-    while {[gets $stream line] >= 0} {
-        incr line_number
-        if {[string trim $line] eq ""} continue
-        if {[catch {llength $line} count] || $count != [llength $found]} {
-            close $stream
-            error "datasheet: $path line $line_number does not hold [llength $found] fields"
-        }
-        foreach name $found value $line {
-            if {![datasheet::is_number $value]} {
-                close $stream
-                error "datasheet: $path line $line_number: '$value' is not a number"
-            }
-            dict lappend table $name $value
-        }
-    }
-    close $stream
-    if {[llength [dict get $table [lindex $found 0]]] < 2} {
-        error "datasheet: $path holds fewer than two rows"
-    }
-    return $table
-}
 
 proc datasheet::is_number {value} {
     return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]}]
@@ -66,7 +25,7 @@ proc datasheet::rising {table name path} {
 
 # DAC currents at consecutive codes from 0, as written by the dac_dc bench.
 proc datasheet::dac_codes {path} {
-    set table [datasheet::columns $path {code pdac ndac}]
+    set table [waveform::load $path {code pdac ndac} datasheet]
     set expected 0
     foreach code [dict get $table code] {
         if {$code != $expected} {
@@ -98,7 +57,7 @@ proc datasheet::dnl {currents} {
 
 # Loop gain in dB and phase in degrees against a rising frequency.
 proc datasheet::loop_gain {path} {
-    set table [datasheet::columns $path {frequency gain_db phase}]
+    set table [waveform::load $path {frequency gain_db phase} datasheet]
     datasheet::rising $table frequency $path
     if {[lindex [dict get $table frequency] 0] <= 0} {
         error "datasheet: $path: frequency must be positive"
@@ -111,7 +70,7 @@ proc datasheet::pulse {path from to} {
     if {![datasheet::is_number $from] || ![datasheet::is_number $to] || $from >= $to} {
         error "datasheet: bad window $from to $to s"
     }
-    set table [datasheet::columns $path {time load ready cal mc}]
+    set table [waveform::load $path {time load ready cal mc} datasheet]
     set window [dict create]
     foreach name {time load ready cal mc} {
         dict set window $name {}

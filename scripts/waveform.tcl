@@ -35,19 +35,21 @@ proc waveform::load {path columns who} {
                 error "$who: $path line $line_number: '$value' is not a number"
             }
         }
-        set time [lindex $line [lsearch -exact $names time]]
-        if {$last_time ne "" && $time < $last_time} {
-            close $stream
-            error "$who: $path line $line_number: time runs backwards"
+        if {"time" in $names} {
+            set time [lindex $line [lsearch -exact $names time]]
+            if {$last_time ne "" && $time < $last_time} {
+                close $stream
+                error "$who: $path line $line_number: time runs backwards"
+            }
+            set last_time $time
         }
-        set last_time $time
         foreach name $names value $line {
             dict lappend table $name $value
         }
     }
     close $stream
-    if {[llength [dict get $table time]] < 2} {
-        error "$who: $path holds no waveform"
+    if {[llength [dict get $table [lindex $names 0]]] < 2} {
+        error "$who: $path holds fewer than two rows"
     }
     return $table
 }

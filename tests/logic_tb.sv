@@ -17,15 +17,7 @@ module logic_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // BOOKKEEPING
-  int checks = 0, failures = 0;
-  task automatic expect_that(input logic condition, input string what);
-    checks++;
-    if (condition !== 1'b1) begin
-      failures++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "bench_common.svh"
 
   // RESET WITH UNKNOWN INPUTS
   // Every input is X before and during reset; any X or Z on an output after the
@@ -165,23 +157,6 @@ module logic_tb;
   endtask
 
   // SEQUENCES
-  task automatic clocks(input int count);
-    repeat (count) @(posedge clk);
-    #100;
-  endtask
-
-  task automatic clocks_to_ready(output int count);
-    logic seen_low = !ready;
-    count = 0;
-    while (count < 200) begin
-      @(posedge clk);
-      count++;
-      #1;
-      if (!ready) seen_low = 1'b1;
-      else if (seen_low) break;
-    end
-  endtask
-
   task automatic wait_ready(input string what);
     int waited = 0;
     while (!ready && waited < 400) begin

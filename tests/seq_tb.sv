@@ -30,15 +30,7 @@ module seq_tb;
     return best;
   endfunction
 
-  // BOOKKEEPING
-  int checks = 0, failures = 0;
-  task automatic expect_that(input logic condition, input string what);
-    checks++;
-    if (condition !== 1'b1) begin
-      failures++;
-      $display("FAIL at %0t: %s", $realtime, what);
-    end
-  endtask
+  `include "bench_common.svh"
 
   // Every code the pDAC is driven with must be one that was written.
   logic [31:0] written = '0;
@@ -77,11 +69,6 @@ module seq_tb;
     if (n_elec && !p_elec) cathodic_clocks++;
   end
 
-  task automatic clocks(input int count);
-    repeat (count) @(posedge clk);
-    #100;
-  endtask
-
   task automatic wait_ready(input int limit, input string what);
     int waited = 0;
     while (!ready && waited < limit) begin
@@ -90,19 +77,6 @@ module seq_tb;
     end
     #100;
     expect_that(ready, {what, ": READY within limit"});
-  endtask
-
-  // Clocks from now until READY is seen rising after an edge.
-  task automatic clocks_to_ready(output int count);
-    logic seen_low = !ready;
-    count = 0;
-    while (count < 100) begin
-      @(posedge clk);
-      count++;
-      #1;
-      if (!ready) seen_low = 1'b1;
-      else if (seen_low) break;
-    end
   endtask
 
   task automatic set_code(input logic [4:0] value, input string what);

@@ -79,7 +79,12 @@ The project needs `signoff`, the sign-off command installed on the machine.
 It runs two configurations. `signoff/lilstimtrim.toml` runs every channel
 bench at the typical, slow-cold and fast-hot corners, and the code-31
 residual over 30 fixed-seed mismatch samples, with ncore extracted from its
-layout and every other block as a schematic. `signoff/ncore.toml` checks the
+layout and every other block as a schematic. The same configuration runs the
+real-number model at each corner from block benches (`model`), compares it
+with the transistors at tt (`agreement`), runs the sequencer's directed
+testbench (`sequences`) and the logic testbench around the model (`logic`),
+puts the sequencer through the kit's stock OpenROAD flow (`flow`), and plants
+three faults that the rows must catch. `signoff/ncore.toml` checks the
 drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS
 against the ncore schematic, and the hold of Mc's gate on the extracted core.
 Each holds its figures to the specification's limits in a locked copy
@@ -100,9 +105,11 @@ make test                             # sequencer testbench and Tcl tests
 make and gnuplot. `make reviews` repeats the runs behind the design review items, and
 `make crossings` runs each block's shortest bench at the crossing corners of
 `reviews/crossings.toml` (both outside CI). `make figures` runs dac_dc, loop
-and pulse_charge at tt and draws the datasheet's plots from their run
-folders. Tools used: xschem (netlists), ngspice with its Icarus Verilog
-cosimulation (`d_cosim`), Icarus Verilog, Tcl with tcllib, gnuplot (Debian's
+and pulse_charge at tt and the model at the three corners, and draws the
+datasheet's plots from their run folders. `make flow` runs the OpenROAD flow
+alone. Tools used: xschem (netlists), ngspice with its Icarus Verilog
+cosimulation (`d_cosim`), Icarus Verilog, Magic, KLayout, Yosys and OpenROAD
+with the flow scripts under `$FLOW_HOME`, Tcl with tcllib, gnuplot (Debian's
 gnuplot-nox) and `signoff`.
 
 ## Contents
@@ -113,9 +120,11 @@ gnuplot-nox) and `signoff`.
 | `layout/ncore.tcl` | Magic script that draws ncore from the kit's device generators (`make layout`) |
 | `spice/lilstimtrim.spice` | The analog core with its level shifters, and the channel with its sequencer |
 | `rtl/` | `seq.sv`, the SAR and mode control, and its cosimulation wrapper |
+| `model/` | Real-number model of the channel around `seq.sv`, its run over every code and width, and its block benches |
+| `flow/` | Stock OpenROAD flow settings, constraints and driver for `seq` |
 | `benches/` | ngspice benches, one a row group |
-| `scripts/` | Residual and pulse-charge readings from channel transients, the datasheet's plots and the layout plot |
-| `tests/` | Sequencer testbench, tcltest cases and the planted layout fault |
+| `scripts/` | Residual and pulse-charge readings from channel transients, the model's driver, the datasheet's plots and the layout plot |
+| `tests/` | Sequencer and logic testbenches, tcltest cases, and the planted faults |
 | `doc/` | Datasheet, design review table, design notes and figures |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `reviews/` | Review configuration with the crossing corners, run by hand |

@@ -20,13 +20,17 @@ SystemVerilog for sky130_fd_sc_hd.
 
 ## Figures
 
-Each figure names its run. Two runs are quoted:
+Each figure names its run. Three runs are quoted:
 
 - **CI**: the clean-clone CI run whose figures the project overview gives in
   its Results section, that is `signoff run` on both configurations at tt
   (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C).
 - **Plot run**: `signoff sim signoff/lilstimtrim.toml dac_dc loop pulse_charge
   --corner tt`, made by `make figures`, which also drew the plots below.
+- **Model run**: `signoff sim signoff/lilstimtrim.toml model --corner
+  tt,ss_cold,ff_hot`, also made by `make figures`. The model takes every
+  block figure from block benches at the run's corner and runs the real
+  sequencer over all 32 codes.
 
 In both runs ncore is the netlist that Magic extracted from its layout and
 every other block is a schematic ("ncore extracted" below). The core's hold
@@ -57,6 +61,11 @@ is simulated on ncore alone, extracted.
 | Supply current, outputs idle, 3.3 V, 27 C | at most 130 uA | 72.8 uA | typical only | CI, quiescent, ncore extracted |
 | Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | CI, core_hold, ncore alone, extracted |
 | ncore area | | 5486 um2 (95.3 by 57.6 um) | | CI, drawn core configuration |
+| Model residual after calibration, all 32 codes | at most 150 nA | 1.85 nA (code 28) | 4.37 nA, ff_hot (code 30); ss_cold 1.22 nA (code 30) | Model run, model, block benches with ncore extracted |
+| Model codes whose ACAL point leaves CAL's window | none | 0 | 0 at every corner, CAL at most 2.27 V (ss_cold) | Model run, model |
+| Model residual of a CHECK 5 ms after READY, code 31 | | 1.70 nA | 4.25 nA, ff_hot | Model run, model |
+| Model net charge of a pulse, worst code, widths 1, 20 and 255 clocks | | 2.48, 2.24, 3.93 pC | 3.93, 3.86, 5.89 pC at ss_cold; 3.75, 3.43, 7.46 pC at ff_hot | Model run, model |
+| Model against transistors, code-31 residual | at most 40 nA | 0.08 nA (model 1.70 nA, residual31 1.62 nA) | typical only | agreement, ncore extracted |
 
 The DNL comes from one nominal run with no mismatch, so it shows only the
 systematic steps of the two arrays. The mismatch DNL has not been run.
@@ -97,6 +106,17 @@ CAL at 2.017 V, S5 opens and READY rises at 517.5 us. STIM rises at 530 us,
 READY falls at 552.5 us for the priming clock, and the anodic phase starts
 one clock later. The gap repeats the ACAL, and Mc carries its held current
 through the cathodic phase. READY rises again at 782.5 us.
+
+![Model residual against code](figures/model_residual.png)
+
+The residual after calibration at every anodic code, from the real-number
+model at tt, ss_cold and ff_hot (model run, block benches with ncore
+extracted). The model's SAR finds the trim from the two DACs' currents into
+CAL, ACAL solves for Mc's gate on CAL, and the held gate then takes S5's
+step and 200 us of droop. The residual is largest where Mc carries least,
+because S5's step on the held gate is larger there (0.20 mV at Mc 0.5 uA
+against 0.03 mV at 9 uA, tt). It drops at the codes where the trim stays
+and Mc takes one more LSB.
 
 ![Drawn ncore](figures/ncore_layout.png)
 
