@@ -32,7 +32,9 @@ a 5 uA reference current.
 ## Results
 
 Every figure below comes from one clean-clone CI run of `.ci/run`, that is
-`signoff run` on both configurations. In every channel bench ncore is the
+`signoff run` on both configurations, which ended `SIGNOFF PASS` on both.
+The three planted faults of the channel and the layout fault of ncore were
+each caught. In every channel bench ncore is the
 netlist that Magic extracted from its layout and every other block is a
 schematic ("ncore extracted" below). signoff's own table marks such rows
 "met on the schematic", because most blocks are schematics. The worst corner
@@ -58,7 +60,12 @@ is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
 | Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | core_hold, extracted |
 | ncore DRC, LVS | zero errors, match | clean, 48 devices and 16 ports match | | signoff/ncore.toml |
 | ncore area | | 5486 um2 (95.3 by 57.6 um) | | signoff/ncore.toml |
-| Model residual, model agreement | at most 150 nA, 40 nA | not built | | |
+| Model residual after calibration, all 32 codes | at most 150 nA | 1.85 nA (code 28) | 4.37 nA, ff_hot (code 30) | model, block benches with ncore extracted |
+| Model against transistors, code-31 residual | at most 40 nA | 0.08 nA (1.70 against 1.62 nA) | typical only | agreement, ncore extracted |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 29473 checks, 0 | | logic, Icarus |
+| Sequencer testbench failures | 0 | 0 of 1378 checks | | sequences, Icarus |
+| Routed sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 3996.4 ns, 0.106 ns | slow and fast Liberty, 5% derate | flow, 417 cells, 9774 um2 core |
+| Sequencer outputs not driven by a flip-flop | 0 | 0 of 26 | | flow |
 
 The pulse_charge bench also reads each phase's current edges. At code 31 the
 anodic current crosses half amplitude 50 to 60 ns after its clock edge and
@@ -70,8 +77,11 @@ theirs, at every corner.
 The plot is made by `make figures` (scripts/plot_layout.py) from the layout
 that `make layout` draws.
 
-The rows that are not met or not built yet are listed, with their reasons, in
-`signoff/pending`, which CI prints.
+The datasheet, with the model's residual at every code, the DAC and loop
+curves and a calibrated pulse, is `doc/datasheet.md`. One item stays open in
+`signoff/pending`, which CI prints: Magic's extraction of ncore counts extra
+capacitance on the held node, so the schematic run of core_hold stands in
+for the hold figure.
 
 ## Sign-off
 

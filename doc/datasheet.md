@@ -61,11 +61,15 @@ is simulated on ncore alone, extracted.
 | Supply current, outputs idle, 3.3 V, 27 C | at most 130 uA | 72.8 uA | typical only | CI, quiescent, ncore extracted |
 | Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | CI, core_hold, ncore alone, extracted |
 | ncore area | | 5486 um2 (95.3 by 57.6 um) | | CI, drawn core configuration |
-| Model residual after calibration, all 32 codes | at most 150 nA | 1.85 nA (code 28) | 4.37 nA, ff_hot (code 30); ss_cold 1.22 nA (code 30) | Model run, model, block benches with ncore extracted |
-| Model codes whose ACAL point leaves CAL's window | none | 0 | 0 at every corner, CAL at most 2.27 V (ss_cold) | Model run, model |
-| Model residual of a CHECK 5 ms after READY, code 31 | | 1.70 nA | 4.25 nA, ff_hot | Model run, model |
-| Model net charge of a pulse, worst code, widths 1, 20 and 255 clocks | | 2.48, 2.24, 3.93 pC | 3.93, 3.86, 5.89 pC at ss_cold; 3.75, 3.43, 7.46 pC at ff_hot | Model run, model |
-| Model against transistors, code-31 residual | at most 40 nA | 0.08 nA (model 1.70 nA, residual31 1.62 nA) | typical only | agreement, ncore extracted |
+| Model residual after calibration, all 32 codes | at most 150 nA | 1.85 nA (code 28) | 4.37 nA, ff_hot (code 30); ss_cold 1.22 nA (code 30) | Model run and CI, model, block benches with ncore extracted |
+| Model codes whose ACAL point leaves CAL's window | none | 0 | 0 at every corner, CAL at most 2.27 V (ss_cold) | Model run and CI, model |
+| Model residual of a CHECK 5 ms after READY, code 31 | | 1.70 nA | 4.25 nA, ff_hot | CI, model |
+| Model net charge of a pulse, worst code, widths 1, 20 and 255 clocks | | 2.48, 2.24, 3.93 pC | 3.93, 3.86, 5.89 pC at ss_cold; 3.75, 3.43, 7.46 pC at ff_hot | Model run and CI, model |
+| Model against transistors, code-31 residual | at most 40 nA | 0.08 nA (model 1.70 nA, residual31 1.62 nA) | typical only | CI, agreement, ncore extracted |
+| Sequencer, routed on sky130_fd_sc_hd at a 5 us clock: cells, core area | | 417 cells, 9774 um2 | | CI, flow |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 3996.4 ns, 0.106 ns | | CI, flow |
+| Sequencer routing violations, outputs not driven by a flip-flop | 0, 0 | 0, 0 of 26 | | CI, flow |
+| Logic bench on the model with the real sequencer, failed checks and unknown outputs after reset | 0, 0 | 0 of 29473 checks, 0 | | CI, logic, ideal parameters |
 
 The DNL comes from one nominal run with no mismatch, so it shows only the
 systematic steps of the two arrays. The mismatch DNL has not been run.
@@ -80,7 +84,7 @@ ff_hot (Design notes, Drawn core).
 
 Every plot is drawn by `make figures` with `scripts/plot_datasheet.tcl` from
 the files that the benches leave in their run folders, here the plot run at
-tt with ncore extracted. `make figures RUNS=build/signoff/lilstimtrim/spec`
+tt and the model run, with ncore extracted. `make figures RUNS=build/signoff/lilstimtrim/spec`
 draws them from a whole `signoff run` instead.
 
 ![DAC currents and DNL against code](figures/dac_codes.png)
