@@ -121,7 +121,7 @@ Flow port buffers
 
 Model DAC tables from DC sweeps
    A DC sweep of the pDAC over its codes fell back to gmin stepping at every
-   point in ngspice's hsa mode and took about 4 minutes a corner. The pDAC
+   point in ngspice's hsa mode and took about 4 minutes. The pDAC
    and nDAC tables now come from one transient of 5 us stairs across the 32
    codes, read mid-stair with Gear integration, in 19 s and 40 s.
    Trapezoidal integration rang by about 0.26 uA at each stair.

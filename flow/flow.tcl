@@ -184,6 +184,9 @@ proc flow::unregistered {netlist kinds} {
         dict set drivers $left [list buffer [list $right]]
     }
 
+    if {[llength [dict get $netlist outputs]] == 0} {
+        error "flow: the netlist declares no outputs"
+    }
     set unregistered {}
     foreach bit [dict get $netlist outputs] {
         set net $bit
@@ -236,6 +239,7 @@ proc flow::run {root} {
     set figures [dict create route_violations [flow::route_violations [file join $reports 5_route_drc.rpt]]]
     set figures [dict merge $figures [flow::slack [file join $reports 6_figures.rpt]]]
     dict set figures unregistered_outputs [llength $unregistered]
+    dict set figures output_bits [llength [dict get $netlist outputs]]
     dict set figures cells [dict size [dict get $netlist instances]]
     return [list $figures $unregistered]
 }

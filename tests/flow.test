@@ -29,6 +29,12 @@ test flow-5 {a missing netlist fails} -body {
     flow::read_netlist [file join $cases no_such_netlist.v]
 } -returnCodes error -match glob -result {*no report*}
 
+test flow-16 {a netlist with no outputs fails, never counts zero} -body {
+    set netlist [flow::read_netlist [file join $cases flow_netlist.v]]
+    dict set netlist outputs {}
+    flow::unregistered $netlist [flow::read_kinds [file join $cases flow_kinds.rpt]]
+} -returnCodes error -match glob -result {*declares no outputs*}
+
 # SLACK
 test flow-6 {worst slack over both corners, negative hold kept} -body {
     set figures [flow::slack [file join $cases flow_slack.rpt]]

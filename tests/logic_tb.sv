@@ -202,7 +202,7 @@ module logic_tb;
 
   // CHECK runs an ACAL first, so its residual is read on a fresh hold.
   task automatic check_residual(input string what);
-    realtime opened;
+    realtime opened = 0;
     logic    saw_acal = 1'b0;
     int waited = 0;
     @(negedge clk) check = 1'b1;
@@ -210,7 +210,7 @@ module logic_tb;
       @(posedge clk);
       #1;
       if (dut.u_seq.s5) saw_acal = 1'b1;
-      if (dut.u_seq.s5) opened = $realtime;
+      else if (saw_acal && opened == 0) opened = $realtime;
     end
     expect_that(saw_acal && dut.u_seq.p_elec, {what, ": CHECK began with an ACAL and then drove ELEC"});
     #(200e3 - ($realtime - opened));

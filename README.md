@@ -62,7 +62,7 @@ is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
 | ncore area | | 5486 um2 (95.3 by 57.6 um) | | signoff/ncore.toml |
 | Model residual after calibration, all 32 codes | at most 150 nA | 1.85 nA (code 28) | 4.37 nA, ff_hot (code 30) | model, block benches with ncore extracted |
 | Model against transistors, code-31 residual | at most 40 nA | 0.08 nA (1.70 against 1.62 nA) | typical only | agreement, ncore extracted |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 29473 checks, 0 | | logic, Icarus |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 29605 checks, 0 | | logic, Icarus |
 | Sequencer testbench failures | 0 | 0 of 1378 checks | | sequences, Icarus |
 | Routed sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 3996.4 ns, 0.106 ns | slow and fast Liberty, 5% derate | flow, 417 cells, 9774 um2 core |
 | Sequencer outputs not driven by a flip-flop | 0 | 0 of 26 | | flow |

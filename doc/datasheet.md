@@ -32,7 +32,7 @@ Each figure names its run. Three runs are quoted:
   block figure from block benches at the run's corner and runs the real
   sequencer over all 32 codes.
 
-In both runs ncore is the netlist that Magic extracted from its layout and
+In every run ncore is the netlist that Magic extracted from its layout and
 every other block is a schematic ("ncore extracted" below). The core's hold
 is simulated on ncore alone, extracted.
 
@@ -69,7 +69,7 @@ is simulated on ncore alone, extracted.
 | Sequencer, routed on sky130_fd_sc_hd at a 5 us clock: cells, core area | | 417 cells, 9774 um2 | | CI, flow |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 3996.4 ns, 0.106 ns | | CI, flow |
 | Sequencer routing violations, outputs not driven by a flip-flop | 0, 0 | 0, 0 of 26 | | CI, flow |
-| Logic bench on the model with the real sequencer, failed checks and unknown outputs after reset | 0, 0 | 0 of 29473 checks, 0 | | CI, logic, ideal parameters |
+| Logic bench on the model with the real sequencer, failed checks and unknown outputs after reset | 0, 0 | 0 of 29605 checks, 0 | | CI, logic, ideal parameters |
 
 The DNL comes from one nominal run with no mismatch, so it shows only the
 systematic steps of the two arrays. The mismatch DNL has not been run.
