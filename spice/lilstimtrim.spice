@@ -7,20 +7,20 @@
 + LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB
 
 * BIAS
-xbias IREF VDD VSS VBP VBN VXP VXN IBOP IBON IBCMP bias
+xbias IREF VDD VSS VBP VBN VXP VXN bias
 
 * ANODIC DRIVER
 xpdac VDD VSS VBP XP GAP ELEC CAL P0 P1 P2 P3 P4 P0B P1B P2B P3B P4B PE PEB PC PCB pdac
-xotap VXP XPS GAP IBOP VDD VSS ota_p
+xotap VXP XPS GAP IREF VDD VSS ota_p
 
 * CATHODIC CORE AND STEERING
 * Mc's source leaves as MCS, which the chip ties to VSS.
 xncore VDD VSS VBN XN MCS MFG N0 N1 N2 N3 N4 OF S5 S5B MCRB MFE ncore
 xnsteer VDD VSS XN GAN ELEC CAL NE NEB NC NCB nsteer
-xotan VXN XNS GAN IBON VDD VSS ota_n
+xotan VXN XNS GAN IREF VDD VSS ota_n
 
 * COMPARATOR
-xcomp CAL VMID EQ EQB STB CMP VDD VDDL VSS IBCMP comp
+xcomp CAL VMID EQ EQB STB CMP VDD VDDL VSS IREF comp
 
 * LEVEL SHIFTERS
 xsense VDDL SAFE VDD VSS vddl_sense

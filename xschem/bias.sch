@@ -23,24 +23,6 @@ C {devices/lab_pin.sym} -140 -190 0 1 {name=l8 lab=VBP}
 C {devices/lab_pin.sym} -180 -160 0 0 {name=l9 lab=IREF}
 C {devices/lab_pin.sym} -140 -130 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} -140 -160 0 1 {name=l11 lab=VSS}
-T {ota_p bias} -60 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -40 -160 0 0 {name=MN3 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -190 0 1 {name=l12 lab=IBOP}
-C {devices/lab_pin.sym} -60 -160 0 0 {name=l13 lab=IREF}
-C {devices/lab_pin.sym} -20 -130 0 1 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} -20 -160 0 1 {name=l15 lab=VSS}
-T {ota_n bias} 60 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 80 -160 0 0 {name=MN4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 100 -190 0 1 {name=l16 lab=IBON}
-C {devices/lab_pin.sym} 60 -160 0 0 {name=l17 lab=IREF}
-C {devices/lab_pin.sym} 100 -130 0 1 {name=l18 lab=VSS}
-C {devices/lab_pin.sym} 100 -160 0 1 {name=l19 lab=VSS}
-T {comp bias} 180 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -160 0 0 {name=MN5 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -190 0 1 {name=l20 lab=IBCMP}
-C {devices/lab_pin.sym} 180 -160 0 0 {name=l21 lab=IREF}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} 220 -160 0 1 {name=l23 lab=VSS}
 T {p mirror reference} 300 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 -160 0 0 {name=MN6 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -190 0 1 {name=l24 lab=PREF}
@@ -140,6 +122,3 @@ C {devices/opin.sym} -700 -1110 0 0 {name=p4 lab=VBP}
 C {devices/opin.sym} -700 -1080 0 0 {name=p5 lab=VBN}
 C {devices/opin.sym} -700 -1050 0 0 {name=p6 lab=VXP}
 C {devices/opin.sym} -700 -1020 0 0 {name=p7 lab=VXN}
-C {devices/iopin.sym} -700 -990 0 0 {name=p8 lab=IBOP}
-C {devices/iopin.sym} -700 -960 0 0 {name=p9 lab=IBON}
-C {devices/iopin.sym} -700 -930 0 0 {name=p10 lab=IBCMP}

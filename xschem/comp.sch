@@ -13,7 +13,7 @@ C {devices/opin.sym} 500 -300 0 0 {name=p6 lab=OUT}
 C {devices/iopin.sym} 640 -300 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} 780 -300 0 0 {name=p8 lab=VDDL}
 C {devices/iopin.sym} -200 -360 0 0 {name=p9 lab=VSS}
-C {devices/iopin.sym} -60 -360 0 0 {name=p10 lab=IB}
+C {devices/iopin.sym} -60 -360 0 0 {name=p10 lab=VMIR}
 T {W/L 20/2: IB diode, 5 uA at 0.2 V overdrive} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MPB W=20 L=2 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
@@ -200,3 +200,9 @@ C {devices/lab_pin.sym} 1700 2070 0 1 {name=l121 lab=OUT}
 C {devices/lab_pin.sym} 1660 2100 0 0 {name=l122 lab=QB}
 C {devices/lab_pin.sym} 1700 2130 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1700 2100 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -600 0 0 0 {name=MNB W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -580 -30 0 1 {name=l200 lab=IB}
+C {devices/lab_pin.sym} -620 0 0 0 {name=l201 lab=VMIR}
+C {devices/lab_pin.sym} -580 30 0 1 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} -580 0 0 1 {name=l203 lab=VSS}
+T {W/L 2/4: 5 uA tail reference, mirrors the IREF diode} -530 -20 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ E {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=VP}
 C {devices/ipin.sym} -400 -560 0 0 {name=p2 lab=VM}
 C {devices/opin.sym} -400 -520 0 0 {name=p3 lab=OUT}
-C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=IB}
+C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=VMIR}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=VSS}
 T {BIAS} -400 -700 0 0 0.2 0.2 {}
@@ -126,3 +126,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=CC model=cap_mim_m3_1 W=22
 C {devices/lab_pin.sym} 1800 -330 0 1 {name=l73 lab=OUT}
 C {devices/lab_pin.sym} 1800 -270 0 1 {name=l74 lab=VSS}
 T {1 pF: dominant pole with the cascode gate} 1840 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -800 -400 0 0 {name=MNB W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -780 -430 0 1 {name=l200 lab=IB}
+C {devices/lab_pin.sym} -820 -400 0 0 {name=l201 lab=VMIR}
+C {devices/lab_pin.sym} -780 -370 0 1 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} -780 -400 0 1 {name=l203 lab=VSS}
+T {W/L 2/4: 5 uA tail reference, mirrors the IREF diode} -730 -420 0 0 0.2 0.2 {}

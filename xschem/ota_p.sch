@@ -7,7 +7,7 @@ E {}
 C {devices/ipin.sym} -400 -700 0 0 {name=p1 lab=VP}
 C {devices/ipin.sym} -340 -700 0 0 {name=p2 lab=VM}
 C {devices/opin.sym} -280 -700 0 0 {name=p3 lab=OUT}
-C {devices/iopin.sym} -220 -700 0 0 {name=p4 lab=IB}
+C {devices/iopin.sym} -220 -700 0 0 {name=p4 lab=VMIR}
 C {devices/iopin.sym} -160 -700 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -100 -700 0 0 {name=p6 lab=VSS}
 T {BIAS FROM IB} -400 -640 0 0 0.3 0.3 {}
@@ -135,3 +135,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -400 0 0 {name=CC model=cap_mim_m3_1 W=32
 C {devices/lab_pin.sym} 1300 -430 0 1 {name=l79 lab=OUT}
 C {devices/lab_pin.sym} 1300 -370 0 1 {name=l80 lab=VDD}
 T {2 pF: dominant pole at OUT, tied to VDD so the cascode gate follows VDD} 1340 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1000 -500 0 0 {name=MNB W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -980 -530 0 1 {name=l200 lab=IB}
+C {devices/lab_pin.sym} -1020 -500 0 0 {name=l201 lab=VMIR}
+C {devices/lab_pin.sym} -980 -470 0 1 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} -980 -500 0 1 {name=l203 lab=VSS}
+T {W/L 2/4: 5 uA tail reference, mirrors the IREF diode} -930 -520 0 0 0.2 0.2 {}

@@ -5,8 +5,7 @@ lilstimtrim nDAC current through nsteer's cascodes into ELEC and into CAL, every
 vsup VDD 0 {vdd}
 iref 0 IREF 5u
 vmid VMID 0 {vdd/2}
-xbias IREF VDD 0 VBP VBN VXP VXN IBOP IBON VDD bias
-ribop IBOP VDD 100k
+xbias IREF VDD 0 VBP VBN VXP VXN bias
 
 * SCHEDULE
 * One transient steps through every code in stairs of 5 us, read in their
@@ -67,7 +66,7 @@ vmfe MFE 0 0
 * DRIVER
 xncore VDD 0 VBN XN MCS CAL N0 N1 N2 N3 N4 OF S5 S5B MCRB MFE ncore
 xnsteer VDD 0 XN GAN ELEC CAL NE NEB NC NCB nsteer
-xotan VXN XN GAN IBON VDD 0 ota_n
+xotan VXN XN GAN IREF VDD 0 ota_n
 
 .control
 set wr_vecnames

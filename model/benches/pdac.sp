@@ -5,8 +5,7 @@ lilstimtrim pDAC current into ELEC at VMID and into CAL against CAL's voltage, e
 vsup VDD 0 {vdd}
 iref 0 IREF 5u
 vmid VMID 0 {vdd/2}
-xbias IREF VDD 0 VBP VBN VXP VXN IBOP IBON VDD bias
-ribon IBON VDD 100k
+xbias IREF VDD 0 VBP VBN VXP VXN bias
 
 * SCHEDULE
 * One transient steps through every code in stairs of 5 us, read in their
@@ -59,7 +58,7 @@ rp4t P4 0 1g
 
 * DRIVER
 xpdac VDD 0 VBP XP GAP ELEC CAL P0 P1 P2 P3 P4 P0B P1B P2B P3B P4B PE PEB PC PCB pdac
-xotap VXP XP GAP IBOP VDD 0 ota_p
+xotap VXP XP GAP IREF VDD 0 ota_p
 
 .control
 set wr_vecnames
