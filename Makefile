@@ -10,7 +10,7 @@ COSIM    := build/seq_cosim.vvp
 LAYOUT   := build/layout/ncore.gds
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all netlists cosim layout model model-ideal logic sim flow test test-logic test-tcl check reviews crossings figures clean
+.PHONY: all netlists cosim layout model model-ideal logic sim flow test test-logic test-seq4 test-tcl check reviews crossings figures clean
 
 all: netlists cosim layout model logic
 
@@ -67,7 +67,7 @@ sim: all
 flow:
 	tclsh flow/flow.tcl
 
-test: test-logic test-tcl
+test: test-logic test-seq4 test-tcl
 
 test-logic: build/seq_tb.vvp
 	vvp -n $< | tee build/seq_tb.log
@@ -76,6 +76,18 @@ test-logic: build/seq_tb.vvp
 build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv tests/bench_common.svh
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -I tests -o $@ rtl/seq.sv tests/seq_tb.sv
+
+# The sequencer with four channels: elaborated and synthesised alone, and its
+# READY times and shared comparator in a short directed testbench.
+test-seq4: build/seq4_tb.vvp
+	iverilog -g2012 -P seq.CHANNELS=4 -s seq -o build/seq4.vvp rtl/seq.sv
+	yosys -q -m slang -l build/seq4_synth.log -p 'read_slang -G CHANNELS=4 --top seq rtl/seq.sv; synth -top seq; check -assert'
+	vvp -n $< | tee build/seq4_tb.log
+	@grep -q '^seq4_tb: [0-9]* checks, 0 failures' build/seq4_tb.log
+
+build/seq4_tb.vvp: rtl/seq.sv tests/seq4_tb.sv tests/bench_common.svh
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -I tests -o $@ rtl/seq.sv tests/seq4_tb.sv
 
 test-tcl:
 	tclsh tests/all.tcl

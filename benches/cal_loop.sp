@@ -15,7 +15,7 @@ itest CAL 0 dc {itest}
 * At Mf's gate, where CAL's own load does not change. Mc's current is read at
 * MCS and its gate on the held node, both of which survive extraction.
 xcore VDD 0 VDDL IREF VMID ELEC MCS CMP XP XP XN XN CAL MFG
-+ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB lilstimtrim_core
++ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LMUX LSTB LRST lilstimtrim_core
 ccmp CMP 0 5f
 vmcs MCS 0 0
 lbrk CAL MFG 1e9
@@ -42,7 +42,7 @@ foreach point $point_low $point_high
   print mc_ua cal_v
 
   ac dec 40 100 1g
-  let mc_gm_us = 1e6 * real(i(vmcs)[0] / v(xcore.xncore.mcg)[0])
+  let mc_gm_us = 1e6 * real(i(vmcs)[0] / v(xcore.xch.xncore.mcg)[0])
   let gain = -v(cal) / v(mfg)
   let gain_db = db(gain)
   let phase = 180 / pi * cph(gain)

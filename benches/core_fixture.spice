@@ -7,7 +7,8 @@ rmid VMIDS VMID 100
 
 * LOGIC LEVELS, 1 kOhm sources
 * The including deck sets these parameters, instantiates the core and connects ELEC.
-.param pcode=0 ncode=0 pelec=0 pcal=0 nelec=0 ncal=0 ofs=0 hold=0 release=0 mfen=0 equal=1 strobe=0
+.param pcode=0 ncode=0 pelec=0 pcal=0 nelec=0 ncal=0 ofs=0 hold=0 release=0 mfen=0 equal=1 mux=0
++ strobe=0 creset=1
 .func bit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
 vlp0 LP0S 0 {vddl * bit(pcode, 0)}
 vlp1 LP1S 0 {vddl * bit(pcode, 1)}
@@ -28,7 +29,9 @@ vls5 LS5S 0 {vddl * hold}
 vlmcr LMCRS 0 {vddl * release}
 vlmfe LMFES 0 {vddl * mfen}
 vleq LEQS 0 {vddl * equal}
+vlmux LMUXS 0 {vddl * mux}
 vlstb LSTBS 0 {vddl * strobe}
+vlrst LRSTS 0 {vddl * creset}
 rlp0 LP0S LP0 1k
 rlp1 LP1S LP1 1k
 rlp2 LP2S LP2 1k
@@ -48,5 +51,7 @@ rls5 LS5S LS5 1k
 rlmcr LMCRS LMCR 1k
 rlmfe LMFES LMFE 1k
 rleq LEQS LEQ 1k
+rlmux LMUXS LMUX 1k
 rlstb LSTBS LSTB 1k
+rlrst LRSTS LRST 1k
 

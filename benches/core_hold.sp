@@ -18,9 +18,9 @@ rmfg MFGS MFG 1k
 cmfg MFG 0 4p
 
 * SEQUENCE
-* S5 opens alone at topen, then one clock later Mf's bias turns off and CAL,
-* which Mf's gate follows, leaves the ACAL point.
-.param topen=20u tswitch=25u
+* S5 opens alone at topen on a falling edge, then half a clock later Mf's bias
+* turns off and CAL, which Mf's gate follows, leaves the ACAL point.
+.param topen=20u tswitch=22.5u
 vs5s S5S 0 pwl(0 {vdd} {topen} {vdd} {topen + 5n} 0)
 vs5bs S5BS 0 pwl(0 0 {topen} 0 {topen + 5n} {vdd})
 vmfes MFES 0 pwl(0 {vdd} {tswitch} {vdd} {tswitch + 5n} 0)

@@ -5,7 +5,7 @@ lilstimtrim full-scale DAC currents into ELEC held at VMID
 .include core_fixture.spice
 
 xcore VDD 0 VDDL IREF VMID ELEC MCS CMP XP XP XN XN CAL CAL
-+ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB lilstimtrim_core
++ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LMUX LSTB LRST lilstimtrim_core
 ccmp CMP 0 5f
 vmcs MCS 0 0
 velec ELEC VMID 0

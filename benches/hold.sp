@@ -3,8 +3,9 @@ lilstimtrim hold of Mc's gate: S5 opening step and droop over 200 us
 .param vdd=3.3 vddl=1.8
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
 
-* The bench plays the sequencer: an ACAL with S5 closed, S5 opening alone at
-* 25 us (plus s5delay), then one clock later both DACs on ELEC as in CHECK.
+* The bench plays the sequencer: an ACAL with S5 closed, S5 opening alone on a
+* falling edge at 25 us (plus s5delay), then half a clock later both DACs on
+* ELEC as in CHECK.
 
 vsup VDD 0 {vdd}
 vlogic VDDL 0 {vddl}
@@ -17,7 +18,7 @@ cload ELEC VMID 10p
 
 .param pcode=4 ncode=3 s5delay=0
 .func bit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
-.param topen=25u tswitch=30u
+.param topen=25u tswitch=27.5u
 * STATIC LEVELS
 vlp0 LP0 0 {vddl * bit(pcode, 0)}
 vlp1 LP1 0 {vddl * bit(pcode, 1)}
@@ -32,6 +33,8 @@ vln4 LN4 0 {vddl * bit(ncode, 4)}
 vlof LOF 0 0
 vlmcr LMCR 0 {vddl}
 vlstb LSTB 0 0
+vlmux LMUX 0 0
+vlrst LRST 0 {vddl}
 * SEQUENCE, 5 ns edges
 vls5 LS5 0 pwl(0 {vddl} {topen + s5delay} {vddl} {topen + s5delay + 5n} 0)
 vlpc LPC 0 pwl(0 {vddl} {tswitch} {vddl} {tswitch + 5n} 0)
@@ -42,7 +45,7 @@ vlne LNE 0 pwl(0 0 {tswitch} 0 {tswitch + 5n} {vddl})
 vleq LEQ 0 pwl(0 0 {tswitch} 0 {tswitch + 5n} {vddl})
 
 xcore VDD 0 VDDL IREF VMID ELEC MCS CMP XP XP XN XN CAL CAL LP0S LP1S LP2S LP3S LP4S LPES LPCS LN0S LN1S LN2S LN3S LN4S LNES LNCS
-+ LOFS LS5S LMCRS LMFES LEQS LSTBS lilstimtrim_core
++ LOFS LS5S LMCRS LMFES LEQS LMUXS LSTBS LRSTS lilstimtrim_core
 ccmp CMP 0 5f
 vmcs MCS 0 0
 * 1 kOhm logic sources
@@ -65,7 +68,9 @@ rls5 LS5 LS5S 1k
 rlmcr LMCR LMCRS 1k
 rlmfe LMFE LMFES 1k
 rleq LEQ LEQS 1k
+rlmux LMUX LMUXS 1k
 rlstb LSTB LSTBS 1k
+rlrst LRST LRSTS 1k
 
 .control
 
@@ -81,13 +86,13 @@ foreach code 4 31
   foreach delay 0 5e-9
     alterparam s5delay = $delay
     reset
-    save v(xcore.xncore.mcg) i(vload) i(vmcs)
+    save v(xcore.xch.xncore.mcg) i(vload) i(vmcs)
     tran 10n 40u
     let before = 25u - 0.1u
     let after = 25u + $delay + 2u
     let settled = 35u
-    meas tran mcg_before find v(xcore.xncore.mcg) at=$&before
-    meas tran mcg_after find v(xcore.xncore.mcg) at=$&after
+    meas tran mcg_before find v(xcore.xch.xncore.mcg) at=$&before
+    meas tran mcg_after find v(xcore.xch.xncore.mcg) at=$&after
     meas tran mc_before find i(vmcs) at=$&before
     meas tran mc_settled find i(vmcs) at=$&settled
     meas tran load_settled find i(vload) at=$&settled
@@ -109,10 +114,10 @@ alterparam s5delay = 0
 foreach conductance 1e-12 1e-15
   reset
   option gmin=$conductance
-  save v(xcore.xncore.mcg) i(vmcs)
+  save v(xcore.xch.xncore.mcg) i(vmcs)
   tran 10n 232u
-  meas tran mcg_start find v(xcore.xncore.mcg) at=32u
-  meas tran mcg_end find v(xcore.xncore.mcg) at=230u
+  meas tran mcg_start find v(xcore.xch.xncore.mcg) at=32u
+  meas tran mcg_end find v(xcore.xch.xncore.mcg) at=230u
   meas tran mc_start find i(vmcs) at=32u
   meas tran mc_end find i(vmcs) at=230u
   let droop_mv = 1e3 * (mcg_end - mcg_start)

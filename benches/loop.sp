@@ -10,7 +10,7 @@ cload ELEC VMID 10p
 * Each loop is broken at its booster's sense input, a gate, where the DAC's
 * regulated node sees almost no change of load.
 xcore VDD 0 VDDL IREF VMID ELEC MCS CMP XP XPS XN XNS CAL CAL
-+ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB lilstimtrim_core
++ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LMUX LSTB LRST lilstimtrim_core
 ccmp CMP 0 5f
 vmcs MCS 0 0
 lbrkp XP XPS 1e9

@@ -46,16 +46,21 @@ ctrim4 TRIM4 0 20f
 * Every shifter output starts in the state that turns its switch on. With VDD
 * late or ramped the latches hold no state before VDD rises, so they start at 0
 * and take whatever state their inputs and SAFE give them as VDD rises.
-.ic v(xtop.xcore.p0)={vdd_start} v(xtop.xcore.p0b)=0 v(xtop.xcore.p1)={vdd_start} v(xtop.xcore.p1b)=0
-+ v(xtop.xcore.p2)={vdd_start} v(xtop.xcore.p2b)=0 v(xtop.xcore.p3)={vdd_start} v(xtop.xcore.p3b)=0
-+ v(xtop.xcore.p4)={vdd_start} v(xtop.xcore.p4b)=0 v(xtop.xcore.pe)={vdd_start} v(xtop.xcore.peb)=0
-+ v(xtop.xcore.pc)={vdd_start} v(xtop.xcore.pcb)=0 v(xtop.xcore.n0)={vdd_start} v(xtop.xcore.n0b)=0
-+ v(xtop.xcore.n1)={vdd_start} v(xtop.xcore.n1b)=0 v(xtop.xcore.n2)={vdd_start} v(xtop.xcore.n2b)=0
-+ v(xtop.xcore.n3)={vdd_start} v(xtop.xcore.n3b)=0 v(xtop.xcore.n4)={vdd_start} v(xtop.xcore.n4b)=0
-+ v(xtop.xcore.ne)={vdd_start} v(xtop.xcore.neb)=0 v(xtop.xcore.nc)={vdd_start} v(xtop.xcore.ncb)=0
-+ v(xtop.xcore.of)={vdd_start} v(xtop.xcore.ofb)=0 v(xtop.xcore.s5)={vdd_start} v(xtop.xcore.s5b)=0
-+ v(xtop.xcore.mcr)={vdd_start} v(xtop.xcore.mcrb)=0 v(xtop.xcore.mfe)={vdd_start} v(xtop.xcore.mfeb)=0
-+ v(xtop.xcore.eq)={vdd_start} v(xtop.xcore.eqb)=0 v(xtop.xcore.stb)={vdd_start} v(xtop.xcore.stbb)=0
+.ic v(xtop.xcore.xch.p0)={vdd_start} v(xtop.xcore.xch.p0b)=0 v(xtop.xcore.xch.p1)={vdd_start}
++ v(xtop.xcore.xch.p1b)=0 v(xtop.xcore.xch.p2)={vdd_start} v(xtop.xcore.xch.p2b)=0
++ v(xtop.xcore.xch.p3)={vdd_start} v(xtop.xcore.xch.p3b)=0 v(xtop.xcore.xch.p4)={vdd_start}
++ v(xtop.xcore.xch.p4b)=0 v(xtop.xcore.xch.pe)={vdd_start} v(xtop.xcore.xch.peb)=0
++ v(xtop.xcore.xch.pc)={vdd_start} v(xtop.xcore.xch.pcb)=0 v(xtop.xcore.xch.n0)={vdd_start}
++ v(xtop.xcore.xch.n0b)=0 v(xtop.xcore.xch.n1)={vdd_start} v(xtop.xcore.xch.n1b)=0
++ v(xtop.xcore.xch.n2)={vdd_start} v(xtop.xcore.xch.n2b)=0 v(xtop.xcore.xch.n3)={vdd_start}
++ v(xtop.xcore.xch.n3b)=0 v(xtop.xcore.xch.n4)={vdd_start} v(xtop.xcore.xch.n4b)=0
++ v(xtop.xcore.xch.ne)={vdd_start} v(xtop.xcore.xch.neb)=0 v(xtop.xcore.xch.nc)={vdd_start}
++ v(xtop.xcore.xch.ncb)=0 v(xtop.xcore.xch.of)={vdd_start} v(xtop.xcore.xch.ofb)=0
++ v(xtop.xcore.xch.s5)={vdd_start} v(xtop.xcore.xch.s5b)=0 v(xtop.xcore.xch.mcr)={vdd_start}
++ v(xtop.xcore.xch.mcrb)=0 v(xtop.xcore.xch.mfe)={vdd_start} v(xtop.xcore.xch.mfeb)=0
++ v(xtop.xcore.xch.eq)={vdd_start} v(xtop.xcore.xch.eqb)=0 v(xtop.xcore.xch.mux)={vdd_start}
++ v(xtop.xcore.xch.muxb)=0 v(xtop.xcore.stb)={vdd_start} v(xtop.xcore.stbb)=0
++ v(xtop.xcore.rst)={vdd_start} v(xtop.xcore.rstb)=0
 + v(xtop.xcore.safe)=0
 
 .csparam tstart={tlate * vdd_late} tstop={tlate + 50u} vdd_late={vdd_late}

@@ -14,14 +14,14 @@ vstims STIMS 0 pwl(0 0 150u 0 150.005u {vddl} 200u {vddl} 200.005u 0)
 vchks CHKS 0 0
 
 .control
-save i(vload) v(xtop.xcore.pe) v(xtop.xcore.ne) v(VDD)
+save i(vload) v(xtop.xcore.xch.pe) v(xtop.xcore.xch.ne) v(VDD)
 tran 10n 320u 0 20n
 
 * PHASE EDGES
-meas tran p_start when v(xtop.xcore.pe)=1.5 rise=1
-meas tran p_end when v(xtop.xcore.pe)=1.5 fall=1
-meas tran n_start when v(xtop.xcore.ne)=1.5 rise=1
-meas tran n_end when v(xtop.xcore.ne)=1.5 fall=1
+meas tran p_start when v(xtop.xcore.xch.pe)=1.5 rise=1
+meas tran p_end when v(xtop.xcore.xch.pe)=1.5 fall=1
+meas tran n_start when v(xtop.xcore.xch.ne)=1.5 rise=1
+meas tran n_end when v(xtop.xcore.xch.ne)=1.5 fall=1
 let p_final_at = p_end - 0.5u
 let n_final_at = n_end - 0.5u
 meas tran p_final find i(vload) at=$&p_final_at

@@ -65,7 +65,8 @@ stands in ``signoff/pending``.
      - S5 opens on the same edge as the steering, eq and Mf's bias, and a
        few ns of shifter skew put about 8 mV on Cs.
      - high
-     - S5 opens alone. Steering, eq and Mf's bias change one clock later.
+     - S5 opens alone. Steering, eq and Mf's bias change one clock later,
+       and since R20 half a clock later, S5 being taken on the falling edge.
      - ``tests/seq_tb.sv`` checks that nothing else moves on S5's opening
        edge. ``benches/hold.sp`` measures the step on Mc's gate with S5's
        shifter input on time and 5 ns late. The residual bench runs the
@@ -178,7 +179,8 @@ stands in ``signoff/pending``.
      - medium
      - Every output that reaches a shifter or a pin comes straight from a
        flip-flop, decoded from the next state and step. S5 still opens alone
-       on its edge, with the steering, eq and Mf's bias one clock later.
+       on its edge, now from a falling-edge flip-flop, with the steering, eq
+       and Mf's bias half a clock later.
      - ``tests/seq_tb.sv`` and the logic bench keep every timing. The own
        row ``unregistered_outputs`` counts the outputs of the routed block
        whose driver is not a flip-flop.

@@ -10,7 +10,9 @@ set_timing_derate -late 1.05
 
 # PORTS
 # CODE, STIM and CHECK are asynchronous and meet synchronisers. cmp settles within
-# a clock of the strobe. The switches drive level shifters.
+# a clock of the strobe. The switches drive level shifters. S5 leaves a falling-edge
+# flip-flop, so its path has half a clock, and it must still settle 1 us before the
+# rising edge that moves the steering, eq and Mf's bias.
 set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 $inputs
 set_input_delay -clock clk -max 1000 $inputs

@@ -67,7 +67,7 @@ module lilstimtrim_model (
   // SEQUENCER
   logic       cmp;
   logic [4:0] pbits, nbits;
-  logic       p_elec, p_cal, n_elec, n_cal, offset, s5, mc_release, mf_enable, eq, strobe;
+  logic       p_elec, p_cal, n_elec, n_cal, offset, s5, mc_release, mf_enable, eq, mux, strobe, cmp_reset;
 
   seq u_seq (
       .clk       (clk),
@@ -89,7 +89,9 @@ module lilstimtrim_model (
       .mc_release(mc_release),
       .mf_enable (mf_enable),
       .eq        (eq),
-      .strobe    (strobe)
+      .mux       (mux),
+      .strobe    (strobe),
+      .cmp_reset (cmp_reset)
   );
 
   // PARAMETER FILE
@@ -316,7 +318,8 @@ module lilstimtrim_model (
   // The model reads the sequencer's outputs 1 ps after each edge, once every
   // register has taken its new value, data before enables, and times every
   // phase from the edge itself. Watching the outputs directly would let a
-  // process wake between two registers' updates in zero time.
+  // process wake between two registers' updates in zero time. S5 changes on
+  // the falling edge and is read there.
   localparam real SETTLE_NS = 0.001;
   logic [4:0] pbits_s, nbits_s;
   logic       p_elec_s, n_elec_s, offset_s, s5_s, mc_release_s, strobe_s;
@@ -333,10 +336,14 @@ module lilstimtrim_model (
     nbits_s = nbits;
     offset_s = offset;
     mc_release_s = mc_release;
-    s5_s = s5;
     p_elec_s = p_elec;
     n_elec_s = n_elec;
     strobe_s = strobe;
+  end
+
+  always @(negedge clk or negedge rst_n) begin
+    #(SETTLE_NS);
+    s5_s = s5;
   end
 
   function automatic real after_edge(input real delay_s);

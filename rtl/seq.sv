@@ -1,27 +1,31 @@
-// SAR sequencer and mode control of one stimulator channel.
+// SAR sequencer and mode control of stimulator channels that share one comparator.
 `timescale 1ns / 1ps
 
-module seq (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic [4:0] code,      // anodic amplitude, 5 uA a step
-    input  logic       stim,
-    input  logic       check,
-    input  logic       cmp,       // comparator: CAL above VMID
-    output logic       ready,
-    output logic [4:0] trim,
-    output logic [4:0] pbits,     // pDAC bit switches
-    output logic       p_elec,    // pDAC cascode to ELEC
-    output logic       p_cal,     // pDAC cascode to CAL
-    output logic [4:0] nbits,     // nDAC bit switches
-    output logic       n_elec,
-    output logic       n_cal,
-    output logic       offset,    // 0.25 LSB offset unit
-    output logic       s5,        // hold switch closed
-    output logic       mc_release,
-    output logic       mf_enable,
-    output logic       eq,        // CAL shorted to VMID
-    output logic       strobe
+module seq #(
+    parameter int CHANNELS = 1
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic [5*CHANNELS-1:0] code,        // anodic amplitude, 5 uA a step; channel k in bits 5k+4 to 5k
+    input  logic [CHANNELS-1:0]   stim,
+    input  logic [CHANNELS-1:0]   check,
+    input  logic                  cmp,         // comparator: its input node above VMID
+    output logic [CHANNELS-1:0]   ready,
+    output logic [5*CHANNELS-1:0] trim,
+    output logic [5*CHANNELS-1:0] pbits,       // pDAC bit switches
+    output logic [CHANNELS-1:0]   p_elec,      // pDAC cascode to ELEC
+    output logic [CHANNELS-1:0]   p_cal,       // pDAC cascode to CAL
+    output logic [5*CHANNELS-1:0] nbits,       // nDAC bit switches
+    output logic [CHANNELS-1:0]   n_elec,
+    output logic [CHANNELS-1:0]   n_cal,
+    output logic [CHANNELS-1:0]   offset,      // 0.25 LSB offset unit
+    output logic [CHANNELS-1:0]   s5,          // hold switch closed, changes on the falling edge
+    output logic [CHANNELS-1:0]   mc_release,
+    output logic [CHANNELS-1:0]   mf_enable,
+    output logic [CHANNELS-1:0]   eq,          // CAL shorted to VMID
+    output logic [CHANNELS-1:0]   mux,         // CAL to the comparator's input node
+    output logic                  strobe,
+    output logic                  cmp_reset    // comparator's input node shorted to VMID
 );
 
   // STATES
@@ -38,6 +42,7 @@ module seq (
 
   localparam int ACAL_CLOCKS = 5;
   localparam int SAR_CLOCKS  = 11;
+  localparam int INDEX_BITS  = (CHANNELS > 1) ? $clog2(CHANNELS) : 1;
   localparam logic [7:0] WIDTH_MAX = 8'd255;
 
   // RESET SYNCHRONISER
@@ -46,184 +51,104 @@ module seq (
     if (!rst_n) {reset_sync_n, reset_meta} <= 2'b00;
     else        {reset_sync_n, reset_meta} <= {reset_meta, 1'b1};
 
-  // INPUT SYNCHRONISERS
-  // STIM and CHECK pass two more flip-flops than CODE, so that a code written
-  // with or just before a rising STIM is taken first.
-  logic [4:0] code_meta, code_sync, code_last;
-  logic [2:0] code_filled;
-  logic [3:0] stim_pipe, check_pipe;
-  logic       stim_last, check_last;
-
-  always_ff @(posedge clk or negedge reset_sync_n)
-    if (!reset_sync_n) begin
-      code_meta  <= '0;
-      code_sync  <= '0;
-      code_last  <= '0;
-      code_filled <= '0;
-      stim_pipe  <= '0;
-      check_pipe <= '0;
-      stim_last  <= 1'b0;
-      check_last <= 1'b0;
-    end else begin
-      code_meta  <= code;
-      code_sync  <= code_meta;
-      code_last  <= code_sync;
-      code_filled <= {code_filled[1:0], 1'b1};
-      stim_pipe  <= {stim_pipe[2:0], stim};
-      check_pipe <= {check_pipe[2:0], check};
-      stim_last  <= stim_pipe[3];
-      check_last <= check_pipe[3];
-    end
-
-  logic stim_rise, check_level, check_rise;
-  assign check_level = check_pipe[3];
-  assign stim_rise   = stim_pipe[3] & ~stim_last;
-  assign check_rise  = check_pipe[3] & ~check_last;
-
-  // CODE ACCEPTANCE
-  logic [4:0] code_held;
-  logic       code_forced;
-  logic       code_stable, code_pending;
-  assign code_stable  = code_filled[2] && (code_sync == code_last);
-  assign code_pending = code_forced | (code_sync != code_held);
-
-  // SEQUENCE
-  state_t     state, state_next;
-  logic [3:0] step, step_next;
-  logic [7:0] width, width_next;
-  logic [4:0] trial, trial_next;
-  logic [4:0] trim_next;
-  logic [2:0] bit_index, bit_index_next;
-  logic [4:0] code_held_next;
-  logic       code_forced_next;
-  logic       check_acal, check_acal_next;
-
+  // SHARED SAR ENGINE
   // A bit is tried for two clocks, CAL held at VMID and then free. The comparator
   // is strobed at the end of the free clock and read one clock later, while the
   // next bit's first clock holds CAL at VMID again. cmp needs no synchroniser
   // because the strobe comes from this clock.
-  function automatic logic deciding(input state_t s, input logic [3:0] n);
-    return (s == SAR) && !n[0] && (n != 4'd0);
+  function automatic logic deciding(input logic busy, input logic [3:0] n);
+    return busy && !n[0] && (n != 4'd0);
   endfunction
 
-  logic decide;
-  assign decide = deciding(state, step);
+  // Requests are served in turn, starting after the channel last served. The
+  // engine is handed over on the edge where the last SAR ends, so that SARs
+  // queued at reset follow each other without a gap.
+  function automatic logic [CHANNELS-1:0] next_in_turn(input logic [CHANNELS-1:0] asking,
+                                                       input logic [INDEX_BITS-1:0] last);
+    logic [CHANNELS-1:0] chosen;
+    int candidate;
+    chosen = '0;
+    for (int offset = 1; offset <= CHANNELS; offset++) begin
+      candidate = int'(last) + offset;
+      if (candidate >= CHANNELS) candidate = candidate - CHANNELS;
+      if (chosen == '0 && asking[candidate]) chosen[candidate] = 1'b1;
+    end
+    return chosen;
+  endfunction
+
+  function automatic logic [INDEX_BITS-1:0] index_of(input logic [CHANNELS-1:0] one_hot);
+    logic [INDEX_BITS-1:0] index;
+    index = '0;
+    for (int k = 0; k < CHANNELS; k++)
+      if (one_hot[k]) index = INDEX_BITS'(k);
+    return index;
+  endfunction
+
+  logic [CHANNELS-1:0]   request, grant;
+  logic                  sar_busy, sar_busy_next, sar_last, decide;
+  logic [INDEX_BITS-1:0] owner, owner_next;   // channel in SAR, or the one last served
+  logic [3:0]            sar_step, sar_step_next;
+  logic [4:0]            trial, trial_next;
+  logic [2:0]            bit_index, bit_index_next;
+
+  assign sar_last = sar_busy && (sar_step == SAR_CLOCKS - 1);
+  assign decide   = deciding(sar_busy, sar_step);
+  assign grant    = (!sar_busy || sar_last) ? next_in_turn(request, owner) : '0;
 
   always_comb begin
-    state_next       = state;
-    step_next        = step;
-    width_next       = width;
-    trial_next       = trial;
-    trim_next        = trim;
-    bit_index_next   = bit_index;
-    code_held_next   = code_held;
-    code_forced_next = code_forced;
-    check_acal_next  = check_acal;
+    sar_busy_next  = sar_busy;
+    owner_next     = owner;
+    sar_step_next  = sar_step;
+    trial_next     = trial;
+    bit_index_next = bit_index;
 
-    case (state)
-      IDLE: begin
-        step_next = '0;
-        if (code_pending && code_stable) begin
-          code_held_next   = code_sync;
-          code_forced_next = 1'b0;
-          trial_next       = 5'b10000;
-          bit_index_next   = 3'd4;
-          state_next       = SAR;
-        end else if (!code_pending && stim_rise) begin
-          width_next = '0;
-          state_next = PRIME;
-        end else if (!code_pending && check_rise) begin
-          check_acal_next = 1'b1;
-          state_next      = CHECKING;
+    // steps 2, 4, 6, 8 and 10 decide bits 4 to 0
+    if (sar_busy) begin
+      sar_step_next = sar_step + 4'd1;
+      if (decide) begin
+        if (!cmp) trial_next[bit_index] = 1'b0;
+        if (bit_index != 3'd0) begin
+          trial_next[bit_index - 3'd1] = 1'b1;
+          bit_index_next = bit_index - 3'd1;
         end
       end
-
-      // steps 2, 4, 6, 8 and 10 decide bits 4 to 0
-      SAR: begin
-        step_next = step + 4'd1;
-        if (decide) begin
-          if (!cmp) trial_next[bit_index] = 1'b0;
-          if (bit_index != 3'd0) begin
-            trial_next[bit_index - 3'd1] = 1'b1;
-            bit_index_next = bit_index - 3'd1;
-          end
-        end
-        if (step == SAR_CLOCKS - 1) begin
-          trim_next  = cmp ? trial : (trial & ~5'b00001);
-          step_next  = '0;
-          state_next = ACAL;
-        end
+      if (sar_last) begin
+        sar_step_next = '0;
+        sar_busy_next = 1'b0;
       end
+    end
 
-      ACAL, GAP: begin
-        step_next = step + 4'd1;
-        if (step == ACAL_CLOCKS - 1) begin
-          step_next  = '0;
-          if (state == GAP) state_next = CATHODIC;
-          else state_next = IDLE;
-        end
-      end
-
-      // Both DACs run into CAL for one clock with eq closed, so that the anodic
-      // phase starts from a settled ota_p as the cathodic one starts from GAP.
-      // ANODIC then reads STIM one clock later, which keeps its width.
-      PRIME: state_next = ANODIC;
-
-      ANODIC: begin
-        width_next = width + 8'd1;
-        if (!stim_last || width == WIDTH_MAX - 8'd1) begin
-          step_next  = '0;
-          state_next = GAP;
-        end
-      end
-
-      CATHODIC: begin
-        width_next = width - 8'd1;
-        if (width == 8'd1 || width == 8'd0) state_next = IDLE;
-      end
-
-      CHECKING: begin
-        if (check_acal) begin
-          step_next = step + 4'd1;
-          if (step == ACAL_CLOCKS - 1) begin
-            step_next       = '0;
-            check_acal_next = 1'b0;
-          end
-        end else if (!check_level) begin
-          state_next = IDLE;
-        end
-      end
-
-      default: state_next = IDLE;
-    endcase
+    if (grant != '0) begin
+      sar_busy_next  = 1'b1;
+      owner_next     = index_of(grant);
+      sar_step_next  = '0;
+      trial_next     = 5'b10000;
+      bit_index_next = 3'd4;
+    end
   end
 
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
-      state       <= IDLE;
-      step        <= '0;
-      width       <= '0;
-      trial       <= '0;
-      trim        <= '0;
-      bit_index   <= '0;
-      code_held   <= '0;
-      code_forced <= 1'b1;
-      check_acal  <= 1'b0;
+      sar_busy  <= 1'b0;
+      owner     <= INDEX_BITS'(CHANNELS - 1);
+      sar_step  <= '0;
+      trial     <= '0;
+      bit_index <= '0;
     end else begin
-      state       <= state_next;
-      step        <= step_next;
-      width       <= width_next;
-      trial       <= trial_next;
-      trim        <= trim_next;
-      bit_index   <= bit_index_next;
-      code_held   <= code_held_next;
-      code_forced <= code_forced_next;
-      check_acal  <= check_acal_next;
+      sar_busy  <= sar_busy_next;
+      owner     <= owner_next;
+      sar_step  <= sar_step_next;
+      trial     <= trial_next;
+      bit_index <= bit_index_next;
     end
 
-  // OUTPUTS
-  // Each switch is decoded from the next state and registered, so that no decode
-  // glitch reaches a level shifter while state and step change on one edge.
+  // SHARED OUTPUTS
+  // The comparator's input node is reset whenever no channel's mux is closed.
+  always_ff @(posedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) {strobe, cmp_reset} <= 2'b01;
+    else {strobe, cmp_reset} <= {deciding(sar_busy_next, sar_step_next), !sar_busy_next};
+
+  // CHANNEL OUTPUTS
   typedef struct packed {
     logic       ready;
     logic [4:0] pbits;
@@ -237,12 +162,15 @@ module seq (
     logic       mc_release;
     logic       mf_enable;
     logic       eq;
-    logic       strobe;
+    logic       mux;
   } switches_t;
 
+  // Each switch is decoded from the next state and registered, so that no decode
+  // glitch reaches a level shifter while state and step change on one edge.
   function automatic switches_t decode(input state_t s, input logic [3:0] n, input logic acal,
                                        input logic [4:0] held, input logic [4:0] tried,
-                                       input logic [4:0] trimmed, input logic pending);
+                                       input logic [4:0] trimmed, input logic pending,
+                                       input logic [3:0] sar_n);
     switches_t out;
     logic calibrating, holding;
     calibrating = (s == ACAL) || (s == GAP) || (s == CHECKING && acal);
@@ -259,8 +187,8 @@ module seq (
         out.n_cal     = 1'b1;
         out.offset    = 1'b1;
         out.mf_enable = 1'b1;
-        out.eq        = ~n[0];
-        out.strobe    = deciding(s, n);
+        out.eq        = ~sar_n[0];
+        out.mux       = 1'b1;
       end
       calibrating: begin
         out.pbits      = held;
@@ -296,17 +224,195 @@ module seq (
     return out;
   endfunction
 
-  // code_sync takes code_meta on the same edge, so READY is decoded against that value.
-  logic      pending_next;
-  switches_t switches;
-  assign pending_next = code_forced_next | (code_meta != code_held_next);
+  // CHANNELS
+  for (genvar k = 0; k < CHANNELS; k++) begin : channel
 
-  always_ff @(posedge clk or negedge reset_sync_n)
-    if (!reset_sync_n) switches <= decode(IDLE, '0, 1'b0, '0, '0, '0, 1'b1);
-    else switches <= decode(state_next, step_next, check_acal_next, code_held_next, trial_next,
-                            trim_next, pending_next);
+    // INPUT SYNCHRONISERS
+    // STIM and CHECK pass two more flip-flops than CODE, so that a code written
+    // with or just before a rising STIM is taken first.
+    logic [4:0] code_meta, code_sync, code_last;
+    logic [2:0] code_filled;
+    logic [3:0] stim_pipe, check_pipe;
+    logic       stim_last, check_last;
 
-  assign {ready, pbits, p_elec, p_cal, nbits, n_elec, n_cal, offset, s5, mc_release, mf_enable,
-          eq, strobe} = switches;
+    always_ff @(posedge clk or negedge reset_sync_n)
+      if (!reset_sync_n) begin
+        code_meta   <= '0;
+        code_sync   <= '0;
+        code_last   <= '0;
+        code_filled <= '0;
+        stim_pipe   <= '0;
+        check_pipe  <= '0;
+        stim_last   <= 1'b0;
+        check_last  <= 1'b0;
+      end else begin
+        code_meta   <= code[5*k+:5];
+        code_sync   <= code_meta;
+        code_last   <= code_sync;
+        code_filled <= {code_filled[1:0], 1'b1};
+        stim_pipe   <= {stim_pipe[2:0], stim[k]};
+        check_pipe  <= {check_pipe[2:0], check[k]};
+        stim_last   <= stim_pipe[3];
+        check_last  <= check_pipe[3];
+      end
+
+    logic stim_rise, check_level, check_rise;
+    assign check_level = check_pipe[3];
+    assign stim_rise   = stim_pipe[3] & ~stim_last;
+    assign check_rise  = check_pipe[3] & ~check_last;
+
+    // CODE ACCEPTANCE
+    // A channel with a new code asks for the SAR engine and waits in IDLE, with
+    // READY low and STIM and CHECK ignored, until it is served.
+    logic [4:0] code_held;
+    logic       code_forced;
+    logic       code_stable, code_pending;
+    assign code_stable  = code_filled[2] && (code_sync == code_last);
+    assign code_pending = code_forced | (code_sync != code_held);
+
+    // SEQUENCE
+    state_t     state, state_next;
+    logic [3:0] step, step_next;
+    logic [7:0] width, width_next;
+    logic [4:0] trim_held, trim_next;
+    logic [4:0] code_held_next;
+    logic       code_forced_next;
+    logic       check_acal, check_acal_next;
+
+    logic granted;
+    assign request[k] = (state == IDLE) && code_pending && code_stable;
+    assign granted    = grant[k];
+
+    always_comb begin
+      state_next       = state;
+      step_next        = step;
+      width_next       = width;
+      trim_next        = trim_held;
+      code_held_next   = code_held;
+      code_forced_next = code_forced;
+      check_acal_next  = check_acal;
+
+      case (state)
+        IDLE: begin
+          step_next = '0;
+          if (code_pending && code_stable) begin
+            if (granted) begin
+              code_held_next   = code_sync;
+              code_forced_next = 1'b0;
+              state_next       = SAR;
+            end
+          end else if (!code_pending && stim_rise) begin
+            width_next = '0;
+            state_next = PRIME;
+          end else if (!code_pending && check_rise) begin
+            check_acal_next = 1'b1;
+            state_next      = CHECKING;
+          end
+        end
+
+        SAR: begin
+          if (sar_last && owner == k) begin
+            trim_next  = cmp ? trial : (trial & ~5'b00001);
+            step_next  = '0;
+            state_next = ACAL;
+          end
+        end
+
+        ACAL, GAP: begin
+          step_next = step + 4'd1;
+          if (step == ACAL_CLOCKS - 1) begin
+            step_next  = '0;
+            if (state == GAP) state_next = CATHODIC;
+            else state_next = IDLE;
+          end
+        end
+
+        // Both DACs run into CAL for one clock with eq closed, so that the anodic
+        // phase starts from a settled ota_p as the cathodic one starts from GAP.
+        // ANODIC then reads STIM one clock later, which keeps its width.
+        PRIME: state_next = ANODIC;
+
+        ANODIC: begin
+          width_next = width + 8'd1;
+          if (!stim_last || width == WIDTH_MAX - 8'd1) begin
+            step_next  = '0;
+            state_next = GAP;
+          end
+        end
+
+        CATHODIC: begin
+          width_next = width - 8'd1;
+          if (width == 8'd1 || width == 8'd0) state_next = IDLE;
+        end
+
+        CHECKING: begin
+          if (check_acal) begin
+            step_next = step + 4'd1;
+            if (step == ACAL_CLOCKS - 1) begin
+              step_next       = '0;
+              check_acal_next = 1'b0;
+            end
+          end else if (!check_level) begin
+            state_next = IDLE;
+          end
+        end
+
+        default: state_next = IDLE;
+      endcase
+    end
+
+    always_ff @(posedge clk or negedge reset_sync_n)
+      if (!reset_sync_n) begin
+        state       <= IDLE;
+        step        <= '0;
+        width       <= '0;
+        trim_held   <= '0;
+        code_held   <= '0;
+        code_forced <= 1'b1;
+        check_acal  <= 1'b0;
+      end else begin
+        state       <= state_next;
+        step        <= step_next;
+        width       <= width_next;
+        trim_held   <= trim_next;
+        code_held   <= code_held_next;
+        code_forced <= code_forced_next;
+        check_acal  <= check_acal_next;
+      end
+
+    // OUTPUTS
+    // code_sync takes code_meta on the same edge, so READY is decoded against that value.
+    logic      pending_next;
+    switches_t switches;
+    assign pending_next = code_forced_next | (code_meta != code_held_next);
+
+    always_ff @(posedge clk or negedge reset_sync_n)
+      if (!reset_sync_n) switches <= decode(IDLE, '0, 1'b0, '0, '0, '0, 1'b1, '0);
+      else switches <= decode(state_next, step_next, check_acal_next, code_held_next, trial_next,
+                              trim_next, pending_next, sar_step_next);
+
+    // S5 follows its decode half a clock later, on the falling edge, away from
+    // every rising-edge switching of this and every other channel. The steering,
+    // eq and Mf's bias change on the next rising edge, so S5 still opens alone.
+    logic s5_falling;
+    always_ff @(negedge clk or negedge reset_sync_n)
+      if (!reset_sync_n) s5_falling <= 1'b0;
+      else s5_falling <= switches.s5;
+
+    assign ready[k]         = switches.ready;
+    assign trim[5*k+:5]     = trim_held;
+    assign pbits[5*k+:5]    = switches.pbits;
+    assign p_elec[k]        = switches.p_elec;
+    assign p_cal[k]         = switches.p_cal;
+    assign nbits[5*k+:5]    = switches.nbits;
+    assign n_elec[k]        = switches.n_elec;
+    assign n_cal[k]         = switches.n_cal;
+    assign offset[k]        = switches.offset;
+    assign s5[k]            = s5_falling;
+    assign mc_release[k]    = switches.mc_release;
+    assign mf_enable[k]     = switches.mf_enable;
+    assign eq[k]            = switches.eq;
+    assign mux[k]           = switches.mux;
+  end
 
 endmodule

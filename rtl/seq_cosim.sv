@@ -1,32 +1,38 @@
 // Packs seq's ports into one input and one output vector for ngspice's d_cosim.
 `timescale 1ns / 1ps
 
-module seq_cosim (
-    input  logic [9:0]  din,    // {cmp, check, stim, code[4:0], rst_n, clk}
-    output logic [25:0] dout    // {strobe, eq, mf_enable, mc_release, s5, offset, n_cal, n_elec, nbits, p_cal, p_elec, pbits, trim, ready}
+module seq_cosim #(
+    parameter int CHANNELS = 1
+) (
+    input  logic [7*CHANNELS+2:0]  din,    // {cmp, check, stim, code, rst_n, clk}
+    output logic [26*CHANNELS+1:0] dout    // {cmp_reset, strobe, mux, eq, mf_enable, mc_release, s5, offset, n_cal, n_elec, nbits, p_cal, p_elec, pbits, trim, ready}
 );
 
-  seq core (
+  localparam int C = CHANNELS;
+
+  seq #(.CHANNELS(C)) core (
       .clk       (din[0]),
       .rst_n     (din[1]),
-      .code      (din[6:2]),
-      .stim      (din[7]),
-      .check     (din[8]),
-      .cmp       (din[9]),
-      .ready     (dout[0]),
-      .trim      (dout[5:1]),
-      .pbits     (dout[10:6]),
-      .p_elec    (dout[11]),
-      .p_cal     (dout[12]),
-      .nbits     (dout[17:13]),
-      .n_elec    (dout[18]),
-      .n_cal     (dout[19]),
-      .offset    (dout[20]),
-      .s5        (dout[21]),
-      .mc_release(dout[22]),
-      .mf_enable (dout[23]),
-      .eq        (dout[24]),
-      .strobe    (dout[25])
+      .code      (din[2+:5*C]),
+      .stim      (din[2+5*C+:C]),
+      .check     (din[2+6*C+:C]),
+      .cmp       (din[2+7*C]),
+      .ready     (dout[0+:C]),
+      .trim      (dout[C+:5*C]),
+      .pbits     (dout[6*C+:5*C]),
+      .p_elec    (dout[11*C+:C]),
+      .p_cal     (dout[12*C+:C]),
+      .nbits     (dout[13*C+:5*C]),
+      .n_elec    (dout[18*C+:C]),
+      .n_cal     (dout[19*C+:C]),
+      .offset    (dout[20*C+:C]),
+      .s5        (dout[21*C+:C]),
+      .mc_release(dout[22*C+:C]),
+      .mf_enable (dout[23*C+:C]),
+      .eq        (dout[24*C+:C]),
+      .mux       (dout[25*C+:C]),
+      .strobe    (dout[26*C]),
+      .cmp_reset (dout[26*C+1])
   );
 
 endmodule

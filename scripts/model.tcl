@@ -14,27 +14,12 @@ namespace eval model {
 
 # DECKS
 # A deck's title line, then the corner's header and the cells' netlist, then
-# its body with every relative include written in and $ROOT resolved, then
-# parameter overrides, which ngspice takes over earlier values.
+# its body with every relative include written in, at any depth, and $ROOT
+# resolved, then parameter overrides, which ngspice takes over earlier values.
 proc model::compose {deck header netlist target {overrides {}}} {
-    variable root
     set lines [split [model::read_text $deck] \n]
     set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
-            set included [file join [file dirname $deck] $path]
-            if {![file exists $included]} {
-                error "model: $deck includes $path, which does not exist"
-            }
-            foreach inner [split [model::read_text $included] \n] {
-                if {[regexp -nocase {^\s*\.end\s*$} $inner]} continue
-                lappend out [string map [list {$ROOT} $root] $inner]
-            }
-            continue
-        }
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
-        lappend out $line
-    }
+    lappend out {*}[model::inline $deck [lrange $lines 1 end]]
     foreach {name value} $overrides {
         lappend out ".param $name=$value"
     }
@@ -42,6 +27,24 @@ proc model::compose {deck header netlist target {overrides {}}} {
     set stream [open $target w]
     puts $stream [join $out \n]
     close $stream
+}
+
+proc model::inline {file lines} {
+    variable root
+    set out {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
+            set included [file join [file dirname $file] $path]
+            if {![file exists $included]} {
+                error "model: $file includes $path, which does not exist"
+            }
+            lappend out {*}[model::inline $included [split [model::read_text $included] \n]]
+            continue
+        }
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} continue
+        lappend out [string map [list {$ROOT} $root] $line]
+    }
+    return $out
 }
 
 proc model::read_text {path} {

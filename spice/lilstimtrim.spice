@@ -1,83 +1,50 @@
+.include channel.spice
+
 * ANALOG CORE
-* L* pins are the level shifters' VDDL inputs, CMP the comparator's output.
-* Each booster's sense input (XPS, XNS) and Mf's gate (MFG) is a port of its own,
-* tied to XP, XN and CAL one level up, so that a loop bench can break each loop
-* at a gate.
+* Bias, one channel, the comparator with its own level shifters and the VDDL
+* detector. L* pins are the level shifters' VDDL inputs, CMP the comparator's
+* output. The channel's loop-break ports (XPS, XNS, MFG) stay ports here, tied
+* to XP, XN and CAL one level up.
 .subckt lilstimtrim_core VDD VSS VDDL IREF VMID ELEC MCS CMP XP XPS XN XNS CAL MFG
-+ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB
++ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LMUX LSTB LRST
 
 * BIAS
 xbias IREF VDD VSS VBP VBN VXP VXN bias
 
-* ANODIC DRIVER
-xpdac VDD VSS VBP XP GAP ELEC CAL P0 P1 P2 P3 P4 P0B P1B P2B P3B P4B PE PEB PC PCB pdac
-xotap VXP XPS GAP IREF VDD VSS ota_p
-
-* CATHODIC CORE AND STEERING
-* Mc's source leaves as MCS, which the chip ties to VSS.
-xncore VDD VSS VBN XN MCS MFG N0 N1 N2 N3 N4 OF S5 S5B MCRB MFE ncore
-xnsteer VDD VSS XN GAN ELEC CAL NE NEB NC NCB nsteer
-xotan VXN XNS GAN IREF VDD VSS ota_n
+* CHANNEL
+xch VDD VSS VDDL IREF VBP VBN VXP VXN VMID CMPIN SAFE ELEC MCS XP XPS XN XNS CAL MFG
++ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LMUX channel
 
 * COMPARATOR
-xcomp CAL VMID EQ EQB STB CMP VDD VDDL VSS IREF comp
-
-* LEVEL SHIFTERS
+* Its input node CMPIN is reset to VMID whenever no channel's mux is closed.
+xcomp CMPIN VMID RST RSTB STB CMP VDD VDDL VSS IREF comp
 xsense VDDL SAFE VDD VSS vddl_sense
-xls_p0 LP0 SAFE P0 P0B VDD VDDL VSS lshift
-xls_p1 LP1 SAFE P1 P1B VDD VDDL VSS lshift
-xls_p2 LP2 SAFE P2 P2B VDD VDDL VSS lshift
-xls_p3 LP3 SAFE P3 P3B VDD VDDL VSS lshift
-xls_p4 LP4 SAFE P4 P4B VDD VDDL VSS lshift
-xls_pe LPE SAFE PE PEB VDD VDDL VSS lshift
-xls_pc LPC SAFE PC PCB VDD VDDL VSS lshift
-xls_n0 LN0 SAFE N0 N0B VDD VDDL VSS lshift
-xls_n1 LN1 SAFE N1 N1B VDD VDDL VSS lshift
-xls_n2 LN2 SAFE N2 N2B VDD VDDL VSS lshift
-xls_n3 LN3 SAFE N3 N3B VDD VDDL VSS lshift
-xls_n4 LN4 SAFE N4 N4B VDD VDDL VSS lshift
-xls_ne LNE SAFE NE NEB VDD VDDL VSS lshift
-xls_nc LNC SAFE NC NCB VDD VDDL VSS lshift
-xls_of LOF SAFE OF OFB VDD VDDL VSS lshift
-xls_s5 LS5 SAFE S5 S5B VDD VDDL VSS lshift
-xls_mcr LMCR SAFE MCR MCRB VDD VDDL VSS lshift
-xls_mfe LMFE SAFE MFE MFEB VDD VDDL VSS lshift
-xls_eq LEQ SAFE EQ EQB VDD VDDL VSS lshift
 xls_stb LSTB SAFE STB STBB VDD VDDL VSS lshift
+xls_rst LRST SAFE RST RSTB VDD VDDL VSS lshift
 
 * WIRE LOADS
-* Estimates for the floorplan of one channel, about 0.1 fF/um of routing.
-cw_xp XP VSS 60f
-cw_xn XN VSS 60f
-cw_cal CAL VSS 80f
-cw_elec ELEC VSS 150f
-cw_vbp VBP VSS 40f
-cw_vbn VBN VSS 40f
-cw_vxp VXP VSS 30f
-cw_vxn VXN VSS 30f
-cw_gap GAP VSS 20f
-cw_gan GAN VSS 20f
-cw_safe SAFE VSS 100f
+* CMPIN from the channel's mux to the comparator.
+cw_cmpin CMPIN VSS 30f
 
 .ends lilstimtrim_core
 
 .subckt lilstimtrim VDD VSS VDDL IREF VMID ELEC MCS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 STIM CHECK
 + READY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 xcore VDD VSS VDDL IREF VMID ELEC MCS CMP XP XP XN XN CAL CAL
-+ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB lilstimtrim_core
++ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LMUX LSTB LRST lilstimtrim_core
 
 * SEQUENCER
-* Icarus runs rtl/seq.sv. Inputs are read at mid-VDDL, and each output leaves
-* through a kit buffer on VDDL, as the synthesised block's would, so that the
-* outputs fall with VDDL.
+* Icarus runs rtl/seq.sv with CHANNELS = 1. Inputs are read at mid-VDDL, and
+* each output leaves through a kit buffer on VDDL, as the synthesised block's
+* would, so that the outputs fall with VDDL.
 aseq_in [CMP_D CHECK_D STIM_D CODE4_D CODE3_D CODE2_D CODE1_D CODE0_D RST_D CLK_D]
 + [cmp_q check_q stim_q code4_q code3_q code2_q code1_q code0_q rst_q clk_q] seq_in
 aseq [cmp_q check_q stim_q code4_q code3_q code2_q code1_q code0_q rst_q clk_q]
-+ [stb_q eq_q mfe_q mcr_q s5_q of_q nc_q ne_q n4_q n3_q n2_q n1_q n0_q pc_q pe_q p4_q p3_q p2_q p1_q p0_q
-+  t4_q t3_q t2_q t1_q t0_q ready_q] seq_logic
-aseq_out [stb_q eq_q mfe_q mcr_q s5_q of_q nc_q ne_q n4_q n3_q n2_q n1_q n0_q pc_q pe_q p4_q p3_q p2_q p1_q p0_q
-+  t4_q t3_q t2_q t1_q t0_q ready_q]
-+ [DSTB DEQ DMFE DMCR DS5 DOF DNC DNE DN4 DN3 DN2 DN1 DN0 DPC DPE DP4 DP3 DP2 DP1 DP0
++ [crst_q stb_q mux_q eq_q mfe_q mcr_q s5_q of_q nc_q ne_q n4_q n3_q n2_q n1_q n0_q pc_q pe_q
++  p4_q p3_q p2_q p1_q p0_q t4_q t3_q t2_q t1_q t0_q ready_q] seq_logic
+aseq_out [crst_q stb_q mux_q eq_q mfe_q mcr_q s5_q of_q nc_q ne_q n4_q n3_q n2_q n1_q n0_q pc_q pe_q
++  p4_q p3_q p2_q p1_q p0_q t4_q t3_q t2_q t1_q t0_q ready_q]
++ [DRST DSTB DMUX DEQ DMFE DMCR DS5 DOF DNC DNE DN4 DN3 DN2 DN1 DN0 DPC DPE DP4 DP3 DP2 DP1 DP0
 +  DT4 DT3 DT2 DT1 DT0 DREADY] seq_out
 
 * input pins
@@ -103,7 +70,9 @@ ccheck CHECK_D VSS 5f
 ccmpd CMP_D VSS 5f
 
 * output buffers
+xbuf_rst DRST VSS VSS VDDL VDDL LRST sky130_fd_sc_hd__buf_1
 xbuf_stb DSTB VSS VSS VDDL VDDL LSTB sky130_fd_sc_hd__buf_1
+xbuf_mux DMUX VSS VSS VDDL VDDL LMUX sky130_fd_sc_hd__buf_1
 xbuf_eq DEQ VSS VSS VDDL VDDL LEQ sky130_fd_sc_hd__buf_1
 xbuf_mfe DMFE VSS VSS VDDL VDDL LMFE sky130_fd_sc_hd__buf_1
 xbuf_mcr DMCR VSS VSS VDDL VDDL LMCR sky130_fd_sc_hd__buf_1

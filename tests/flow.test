@@ -35,6 +35,11 @@ test flow-16 {a netlist with no outputs fails, never counts zero} -body {
     flow::unregistered $netlist [flow::read_kinds [file join $cases flow_kinds.rpt]]
 } -returnCodes error -match glob -result {*declares no outputs*}
 
+test flow-17 {an output from a falling-edge flip-flop through a buffer is registered, through an inverter is not} -body {
+    set netlist [flow::read_netlist [file join $cases flow_netlist_falling.v]]
+    flow::unregistered $netlist [flow::read_kinds [file join $cases flow_kinds.rpt]]
+} -result inverted
+
 # SLACK
 test flow-6 {worst slack over both corners, negative hold kept} -body {
     set figures [flow::slack [file join $cases flow_slack.rpt]]

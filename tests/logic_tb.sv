@@ -34,36 +34,38 @@ module logic_tb;
   // MODE TABLE
   // The switch settings that each state must show, checked on every clock.
   logic [4:0] held;
-  assign held = dut.u_seq.code_held;
+  assign held = dut.u_seq.channel[0].code_held;
 
   always @(posedge clk) begin
     #1;
     if (!reset_test && rst_n === 1'b1 && dut.u_seq.reset_sync_n) check_mode();
   end
 
+  logic s5_wanted = 1'b0;
+
   task automatic check_mode();
     string mode;
     logic want_p_elec, want_p_cal, want_n_elec, want_n_cal, want_offset, want_s5;
-    logic want_release, want_mf, want_eq;
+    logic want_release, want_mf, want_eq, want_mux;
     logic [4:0] want_pbits, want_nbits;
     logic [3:0] step;
-    step = dut.u_seq.step;
+    step = dut.u_seq.channel[0].step;
     {want_p_elec, want_p_cal, want_n_elec, want_n_cal, want_offset, want_s5} = '0;
-    {want_release, want_mf} = '0;
+    {want_release, want_mf, want_mux} = '0;
     want_eq    = 1'b1;
     want_pbits = '0;
     want_nbits = '0;
-    case (dut.u_seq.state)
+    case (dut.u_seq.channel[0].state)
       dut.u_seq.IDLE: mode = "IDLE";
       dut.u_seq.SAR: begin
         mode = "SAR";
-        {want_p_cal, want_n_cal, want_offset, want_mf} = '1;
+        {want_p_cal, want_n_cal, want_offset, want_mf, want_mux} = '1;
         want_pbits = held;
         want_nbits = dut.u_seq.trial;
-        want_eq    = !step[0];
+        want_eq    = !dut.u_seq.sar_step[0];
       end
       dut.u_seq.ACAL, dut.u_seq.GAP: begin
-        mode = dut.u_seq.state == dut.u_seq.ACAL ? "ACAL" : "GAP";
+        mode = dut.u_seq.channel[0].state == dut.u_seq.ACAL ? "ACAL" : "GAP";
         {want_p_cal, want_n_cal, want_release, want_mf} = '1;
         want_pbits = held;
         want_nbits = trim;
@@ -91,7 +93,7 @@ module logic_tb;
         want_pbits   = held;
         want_nbits   = trim;
         want_release = 1'b1;
-        if (dut.u_seq.check_acal) begin
+        if (dut.u_seq.channel[0].check_acal) begin
           {want_p_cal, want_n_cal, want_mf} = '1;
           want_eq = 1'b0;
           want_s5 = step < 4;
@@ -107,11 +109,22 @@ module logic_tb;
     expect_that({dut.u_seq.p_elec, dut.u_seq.p_cal, dut.u_seq.n_elec, dut.u_seq.n_cal}
                 == {want_p_elec, want_p_cal, want_n_elec, want_n_cal},
                 $sformatf("%s: steering", mode));
-    expect_that({dut.u_seq.offset, dut.u_seq.s5, dut.u_seq.mc_release, dut.u_seq.mf_enable, dut.u_seq.eq}
-                == {want_offset, want_s5, want_release, want_mf, want_eq},
-                $sformatf("%s: offset, S5, Mc release, Mf enable or eq", mode));
-    expect_that(ready == (mode == "IDLE" && !dut.u_seq.code_pending), $sformatf("%s: READY %b", mode, ready));
+    expect_that({dut.u_seq.offset, dut.u_seq.mc_release, dut.u_seq.mf_enable, dut.u_seq.eq}
+                == {want_offset, want_release, want_mf, want_eq},
+                $sformatf("%s: offset, Mc release, Mf enable or eq", mode));
+    expect_that({dut.u_seq.mux, dut.u_seq.cmp_reset} == {want_mux, !want_mux},
+                $sformatf("%s: mux or comparator reset", mode));
+    expect_that(ready == (mode == "IDLE" && !dut.u_seq.channel[0].code_pending), $sformatf("%s: READY %b", mode, ready));
+    s5_wanted = want_s5;
   endtask
+
+  // S5 takes the clock's setting half a clock after its rising edge.
+  always @(negedge clk) begin
+    #1;
+    if (!reset_test && rst_n === 1'b1 && dut.u_seq.reset_sync_n)
+      expect_that(dut.u_seq.s5 == s5_wanted, $sformatf("S5 %b half a clock after the edge, expected %b",
+                                                       dut.u_seq.s5, s5_wanted));
+  end
 
   // PULSE RECORD
   // Clocks of each phase and the charge that a whole pulse leaves, from the
@@ -123,7 +136,7 @@ module logic_tb;
   always @(posedge clk) begin
     #1;
     if (!reset_test) begin
-      if (dut.u_seq.state == dut.u_seq.PRIME && !in_pulse) begin
+      if (dut.u_seq.channel[0].state == dut.u_seq.PRIME && !in_pulse) begin
         in_pulse           = 1'b1;
         anodic_clocks      = 0;
         cathodic_clocks    = 0;
@@ -141,7 +154,7 @@ module logic_tb;
     int  waited = 0;
     while (!in_pulse && waited++ < 20) @(posedge clk);
     expect_that(in_pulse, {what, ": the pulse started"});
-    while (dut.u_seq.state != dut.u_seq.IDLE) @(posedge clk);
+    while (dut.u_seq.channel[0].state != dut.u_seq.IDLE) @(posedge clk);
     @(posedge clk);
     #1;
     pulses++;
@@ -201,6 +214,9 @@ module logic_tb;
   endtask
 
   // CHECK runs an ACAL first, so its residual is read on a fresh hold.
+  realtime s5_opened = 0;
+  always @(negedge dut.u_seq.s5) s5_opened = $realtime;
+
   task automatic check_residual(input string what);
     realtime opened = 0;
     logic    saw_acal = 1'b0;
@@ -210,7 +226,7 @@ module logic_tb;
       @(posedge clk);
       #1;
       if (dut.u_seq.s5) saw_acal = 1'b1;
-      else if (saw_acal && opened == 0) opened = $realtime;
+      else if (saw_acal && opened == 0) opened = s5_opened;
     end
     expect_that(saw_acal && dut.u_seq.p_elec, {what, ": CHECK began with an ACAL and then drove ELEC"});
     #(200e3 - ($realtime - opened));
@@ -239,7 +255,7 @@ module logic_tb;
       reset_unknowns += count_x({ready, trim, dut.u_seq.pbits, dut.u_seq.p_elec, dut.u_seq.p_cal,
                                  dut.u_seq.nbits, dut.u_seq.n_elec, dut.u_seq.n_cal, dut.u_seq.offset,
                                  dut.u_seq.s5, dut.u_seq.mc_release, dut.u_seq.mf_enable, dut.u_seq.eq,
-                                 dut.u_seq.strobe});
+                                 dut.u_seq.mux, dut.u_seq.strobe, dut.u_seq.cmp_reset});
     end
     reset_test = 1'b0;
 
@@ -281,13 +297,13 @@ module logic_tb;
     // R2: WRITES DURING SAR, ACAL, ANODIC AND CHECK
     code = 5'd31;
     clocks(8);
-    expect_that(dut.u_seq.state == dut.u_seq.SAR, "SAR running");
+    expect_that(dut.u_seq.channel[0].state == dut.u_seq.SAR, "SAR running");
     code = 5'd9;
     wait_ready("write during SAR");
     expect_calibrated("write during SAR");
 
     code = 5'd22;
-    while (dut.u_seq.state != dut.u_seq.ACAL) @(posedge clk);
+    while (dut.u_seq.channel[0].state != dut.u_seq.ACAL) @(posedge clk);
     code = 5'd3;
     wait_ready("write during ACAL");
     expect_calibrated("write during ACAL");
@@ -320,7 +336,7 @@ module logic_tb;
     @(negedge clk) stim = 1'b1;
     end_of_pulse(255, "stuck STIM");
     clocks(300);
-    expect_that(dut.u_seq.state == dut.u_seq.IDLE, "stuck STIM gives one pulse only");
+    expect_that(dut.u_seq.channel[0].state == dut.u_seq.IDLE, "stuck STIM gives one pulse only");
     @(negedge clk) stim = 1'b0;
     clocks(4);
 
@@ -338,7 +354,7 @@ module logic_tb;
       end
     join
     clocks(6);
-    expect_that(dut.u_seq.state == dut.u_seq.IDLE, "CHECK rising during a pulse is not taken later");
+    expect_that(dut.u_seq.channel[0].state == dut.u_seq.IDLE, "CHECK rising during a pulse is not taken later");
 
     @(negedge clk) stim = 1'b1;
     clocks(12);

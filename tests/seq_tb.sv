@@ -8,7 +8,7 @@ module seq_tb;
   logic       clk = 1'b0, rst_n = 1'b0, stim = 1'b0, check = 1'b0;
   logic [4:0] code = 5'd0;
   logic       cmp;
-  logic       ready, p_elec, p_cal, n_elec, n_cal, offset, s5, mc_release, mf_enable, eq, strobe;
+  logic       ready, p_elec, p_cal, n_elec, n_cal, offset, s5, mc_release, mf_enable, eq, mux, strobe, cmp_reset;
   logic [4:0] trim, pbits, nbits;
 
   seq dut (.*);
@@ -37,14 +37,62 @@ module seq_tb;
   always @(code) written[code] = 1'b1;
   always @(posedge clk) if (|pbits) expect_that(written[pbits], $sformatf("pDAC driven with unwritten code %0d", pbits));
 
-  // S5 opens alone: steering, eq and Mf's bias hold on its edge.
-  logic s5_was, p_cal_was, n_cal_was, eq_was, mf_was;
+  // CHANNEL REGISTERS
+  logic [4:0] held;
+  logic [3:0] step;
+  logic       acal_state, checking_acal;
+  assign held          = dut.channel[0].code_held;
+  assign step          = dut.channel[0].step;
+  assign checking_acal = dut.channel[0].state == dut.CHECKING && dut.channel[0].check_acal;
+  assign acal_state    = dut.channel[0].state == dut.ACAL || dut.channel[0].state == dut.GAP || checking_acal;
+
+  // S5 changes on falling edges only, half a clock after the rising edge that
+  // started its clock, and is closed in the first four clocks of every ACAL.
+  realtime last_fall = 0;
+  always @(negedge clk) last_fall = $realtime;
+  always @(negedge clk) begin
+    logic want;
+    #1;
+    want = acal_state && step < 4;
+    if (s5 !== want || want)
+      expect_that(s5 === want, $sformatf("S5 %b half a clock into an ACAL clock at step %0d, expected %b", s5, step, want));
+  end
+
+  // S5 opens alone: steering, eq and Mf's bias hold on its edge, are still those
+  // of ACAL, and change no earlier than the next rising edge, half a clock later.
+  logic p_cal_was, n_cal_was, eq_was, mf_was;
+  logic s5_was = 1'bx;
+  always @(negedge clk) {p_cal_was, n_cal_was, eq_was, mf_was} = {p_cal, n_cal, eq, mf_enable};
+  always @(s5) begin
+    if (!$isunknown(s5_was) && rst_n) begin
+      expect_that(!clk && $realtime == last_fall, $sformatf("S5 changed to %b off a falling clock edge", s5));
+      if (s5_was && !s5) fork
+        check_opening($realtime);
+      join_none
+    end
+    s5_was = s5;
+  end
+
+  task automatic check_opening(input realtime opened);
+    #1;
+    expect_that(p_cal == p_cal_was && n_cal == n_cal_was && eq == eq_was && mf_enable == mf_was,
+                "steering, eq or Mf bias changed on S5's opening edge");
+    expect_that(p_cal && n_cal && !eq && mf_enable, "S5 opened outside the ACAL setting");
+    @(posedge clk);
+    expect_that($realtime - opened == PERIOD / 2, "S5 did not open half a clock before the next rising edge");
+  endtask
+
+  // MUX AND COMPARATOR RESET
+  // The mux closes only in the SAR, on the SAR's own edges, and the comparator's
+  // input node is reset whenever the mux is open.
   always @(posedge clk) begin
     #1;
-    if (s5_was && !s5)
-      expect_that(p_cal == p_cal_was && n_cal == n_cal_was && eq == eq_was && mf_enable == mf_was,
-                  "steering, eq or Mf bias changed on S5's opening edge");
-    {s5_was, p_cal_was, n_cal_was, eq_was, mf_was} = {s5, p_cal, n_cal, eq, mf_enable};
+    if (mux || !cmp_reset || dut.channel[0].state == dut.SAR) begin
+      expect_that(mux == (dut.channel[0].state == dut.SAR), $sformatf("mux %b in state %0d", mux, dut.channel[0].state));
+      expect_that(cmp_reset == !mux, $sformatf("comparator reset %b with mux %b", cmp_reset, mux));
+      expect_that(!s5, "mux closed with S5 closed");
+    end
+    if (strobe) expect_that(mux && !cmp_reset, "strobe with the mux open");
   end
 
   // The anodic phase starts from a priming clock in which both DACs run into CAL
@@ -57,7 +105,7 @@ module seq_tb;
     if (ready)
       expect_that(pbits == 0 && nbits == 0 && !p_cal && !n_cal && !p_elec && !n_elec, "a DAC runs in idle");
     p_elec_was = p_elec;
-    prime_was   = p_cal && !p_elec && pbits == dut.code_held && n_cal && nbits == trim && eq && !s5
+    prime_was   = p_cal && !p_elec && pbits == held && n_cal && nbits == trim && eq && !s5
                  && !mf_enable && !mc_release;
   end
 
@@ -88,7 +136,7 @@ module seq_tb;
 
   task automatic expect_calibrated(input string what);
     expect_that(pbits == 0, {what, ": pDAC off in idle"});
-    expect_that(dut.code_held == code, $sformatf("%s: held code %0d, CODE %0d", what, dut.code_held, code));
+    expect_that(held == code, $sformatf("%s: held code %0d, CODE %0d", what, held, code));
     expect_that(trim == expected_trim(code), $sformatf("%s: trim %0d, expected %0d", what, trim, expected_trim(code)));
   endtask
 
@@ -175,14 +223,14 @@ module seq_tb;
     // CODE WRITTEN DURING SAR, ACAL, ANODIC AND CHECK
     code = 5'd31;
     clocks(8);
-    expect_that(dut.state == dut.SAR, "SAR running");
+    expect_that(dut.channel[0].state == dut.SAR, "SAR running");
     code = 5'd9;
     wait_ready(80, "write during SAR");
     expect_calibrated("write during SAR");
 
     code = 5'd22;
     clocks(4);
-    while (dut.state != dut.ACAL) @(posedge clk);
+    while (dut.channel[0].state != dut.ACAL) @(posedge clk);
     code = 5'd3;
     wait_ready(80, "write during ACAL");
     expect_calibrated("write during ACAL");
@@ -252,7 +300,7 @@ module seq_tb;
     expect_that(anodic_clocks == 20 && cathodic_clocks == 20,
                 $sformatf("CHECK during a pulse: %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
     clocks(4);
-    expect_that(dut.state == dut.IDLE, "CHECK rising during a pulse was not taken later");
+    expect_that(dut.channel[0].state == dut.IDLE, "CHECK rising during a pulse was not taken later");
 
     // STIM stuck high gives one pulse only
     anodic_clocks = 0;
@@ -269,7 +317,7 @@ module seq_tb;
     while (!p_elec) begin
       @(posedge clk);
       #1;
-      if (!p_elec && dut.state == dut.CHECKING) expect_that(p_cal && n_cal, "CHECK calibrates before driving ELEC");
+      if (!p_elec && dut.channel[0].state == dut.CHECKING) expect_that(p_cal && n_cal, "CHECK calibrates before driving ELEC");
     end
     expect_that(n_elec && mc_release && !s5, "CHECK drives ELEC from both DACs on a fresh hold");
     @(negedge clk) check = 1'b0;

@@ -6,8 +6,8 @@ S {}
 E {}
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -60 -300 0 0 {name=p2 lab=INM}
-C {devices/ipin.sym} 80 -300 0 0 {name=p3 lab=EQ}
-C {devices/ipin.sym} 220 -300 0 0 {name=p4 lab=EQB}
+C {devices/ipin.sym} 80 -300 0 0 {name=p3 lab=RST}
+C {devices/ipin.sym} 220 -300 0 0 {name=p4 lab=RSTB}
 C {devices/ipin.sym} 360 -300 0 0 {name=p5 lab=STB}
 C {devices/opin.sym} 500 -300 0 0 {name=p6 lab=OUT}
 C {devices/iopin.sym} 640 -300 0 0 {name=p7 lab=VDD}
@@ -38,16 +38,16 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=INM}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=OP}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=TAIL}
-T {W/L 1/2: eq switch, about 20 kOhm with MEP at VDD/2, long so that an uncharged CAL does not pull VMID at power-up} 1620 50 0 0 0.2 0.2 {}
+T {W/L 1/2: input reset to VMID while no channel's mux is closed, about 20 kOhm with MEP at VDD/2; only the input node's 100 fF behind it} 1620 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 0 0 0 {name=MEN W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l17 lab=INP}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=EQ}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 lab=RST}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l19 lab=INM}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 lab=VSS}
-T {W/L 2/2: eq switch, about 20 kOhm at VDD/2} 2040 50 0 0 0.2 0.2 {}
+T {W/L 2/2: input reset, about 20 kOhm at VDD/2} 2040 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 0 0 0 {name=MEP W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l21 lab=INM}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=EQB}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 lab=RSTB}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l23 lab=INP}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l24 lab=VDD}
 T {W/L 1/4: diode load, about 12 uS at 2 uA} -60 350 0 0 0.2 0.2 {}

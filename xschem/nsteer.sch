@@ -14,6 +14,12 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p7 lab=NE}
 C {devices/ipin.sym} -400 -320 0 0 {name=p8 lab=NEB}
 C {devices/ipin.sym} -400 -280 0 0 {name=p9 lab=NC}
 C {devices/ipin.sym} -400 -240 0 0 {name=p10 lab=NCB}
+C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VMID}
+C {devices/iopin.sym} -400 -160 0 0 {name=p12 lab=CMPIN}
+C {devices/ipin.sym} -400 -120 0 0 {name=p13 lab=EQ}
+C {devices/ipin.sym} -400 -80 0 0 {name=p14 lab=EQB}
+C {devices/ipin.sym} -400 -40 0 0 {name=p15 lab=MUX}
+C {devices/ipin.sym} -400 0 0 0 {name=p16 lab=MUXB}
 T {STEERING CASCODES} 0 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MCE W=10 L=0.5 nf=1 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l153 lab=ELEC}
@@ -82,3 +88,29 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 1300 0 0 {name=CCAL model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 3400 1270 0 1 {name=l231 lab=CAL}
 C {devices/lab_pin.sym} 3400 1330 0 1 {name=l232 lab=VSS}
 T {4 pF: sets ACAL loop bandwidth} 3440 1250 0 0 0.2 0.2 {}
+T {EQ AND MUX SWITCHES} 3400 1600 0 0 0.2 0.2 {}
+T {Transmission gates beside CCAL. Both are open through ACAL and the hold, and neither switches on S5's edge, so their off-state leakage is all they add to CAL's ACAL point: about 0.15 pA each with 0.5 V across, at ff and 85 C (hand op).} 3400 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 1800 0 0 {name=MEQN W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 1770 0 1 {name=l233 lab=CAL}
+C {devices/lab_pin.sym} 3380 1800 0 0 {name=l234 lab=EQ}
+C {devices/lab_pin.sym} 3420 1830 0 1 {name=l235 lab=VMID}
+C {devices/lab_pin.sym} 3420 1800 0 1 {name=l236 lab=VSS}
+T {W/L 1/2: eq, about 20 kOhm with MEQP at VDD/2; long so that an uncharged CAL does not pull VMID at power-up, and its injection on opening in the SAR is below 1 fC on 4 pF} 3460 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 2050 0 0 {name=MEQP W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 2020 0 1 {name=l237 lab=VMID}
+C {devices/lab_pin.sym} 3380 2050 0 0 {name=l238 lab=EQB}
+C {devices/lab_pin.sym} 3420 2080 0 1 {name=l239 lab=CAL}
+C {devices/lab_pin.sym} 3420 2050 0 1 {name=l240 lab=VDD}
+T {W/L 2/2: eq, twice MEQN's width so that its channel charge roughly cancels MEQN's} 3460 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 1800 0 0 {name=MMXN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 1770 0 1 {name=l241 lab=CAL}
+C {devices/lab_pin.sym} 4180 1800 0 0 {name=l242 lab=MUX}
+C {devices/lab_pin.sym} 4220 1830 0 1 {name=l243 lab=CMPIN}
+C {devices/lab_pin.sym} 4220 1800 0 1 {name=l244 lab=VSS}
+T {W/L 1/0.5: mux, a few kOhm into the comparator's gate and about 100 fF of input node, so it settles in ns; short, so that it adds little to CAL. Closed only in this channel's SAR, where it moves with CAL and carries no DC} 4260 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 2050 0 0 {name=MMXP W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 2020 0 1 {name=l245 lab=CMPIN}
+C {devices/lab_pin.sym} 4180 2050 0 0 {name=l246 lab=MUXB}
+C {devices/lab_pin.sym} 4220 2080 0 1 {name=l247 lab=CAL}
+C {devices/lab_pin.sym} 4220 2050 0 1 {name=l248 lab=VDD}
+T {W/L 2/0.5: mux, as MEQP to MEQN} 4260 2000 0 0 0.2 0.2 {}

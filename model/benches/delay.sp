@@ -17,11 +17,12 @@ vmcs MCS 0 0
 
 * SEQUENCE
 * One pulse of 4-clock phases as the sequencer drives it: IDLE, PRIME, ANODIC,
-* GAP with S5 opening alone on its last edge, CATHODIC, IDLE. Each clock edge
-* e1 to e6 reaches the sequencer's output 1 ns later with a 2 ns ramp, as
-* through the cosimulation's bridges, and then passes a kit buffer on VDDL and
-* the core's level shifter, as in the channel.
-.param e1=10u e2=15u e3=35u e4=55u e5=60u e6=80u
+* GAP, CATHODIC, IDLE. S5 closes and opens on falling edges, half a clock after
+* GAP's first and last rising edges, so it opens alone. Each clock edge e1 to
+* e6 reaches the sequencer's output 1 ns later with a 2 ns ramp, as through the
+* cosimulation's bridges, and then passes a kit buffer on VDDL and the core's
+* level shifter, as in the channel.
+.param e1=10u e2=15u e3=35u e4=55u e5=60u e6=80u half=2.5u
 .func bit(c, k) {floor(c / 2**k) - 2 * floor(c / 2**(k + 1))}
 .param pb0={bit(code, 0)} pb1={bit(code, 1)} pb2={bit(code, 2)} pb3={bit(code, 3)} pb4={bit(code, 4)}
 .param nb0={bit(trim, 0)} nb1={bit(trim, 1)} nb2={bit(trim, 2)} nb3={bit(trim, 3)} nb4={bit(trim, 4)}
@@ -65,8 +66,7 @@ vlnc LNCS 0 pwl(0 0 {e1+1n} 0 {e1+3n} {vddl} {e2+1n} {vddl} {e2+3n} 0 {e3+1n} 0 
 + {e4+1n} {vddl} {e4+3n} {vddl} {e5+1n} {vddl} {e5+3n} 0 {e6+1n} 0 {e6+3n} 0)
 vlof LOFS 0 pwl(0 0 {e1+1n} 0 {e1+3n} 0 {e2+1n} 0 {e2+3n} 0 {e3+1n} 0 {e3+3n} 0 {e4+1n} 0 {e4+3n} 0
 + {e5+1n} 0 {e5+3n} 0 {e6+1n} 0 {e6+3n} 0)
-vls5 LS5S 0 pwl(0 0 {e1+1n} 0 {e1+3n} 0 {e2+1n} 0 {e2+3n} 0 {e3+1n} 0 {e3+3n} {vddl} {e4+1n} {vddl}
-+ {e4+3n} 0 {e5+1n} 0 {e5+3n} 0 {e6+1n} 0 {e6+3n} 0)
+vls5 LS5S 0 pwl(0 0 {e3+half+1n} 0 {e3+half+3n} {vddl} {e4+half+1n} {vddl} {e4+half+3n} 0)
 vlmcr LMCRS 0 pwl(0 0 {e1+1n} 0 {e1+3n} 0 {e2+1n} 0 {e2+3n} 0 {e3+1n} 0 {e3+3n} {vddl} {e4+1n}
 + {vddl} {e4+3n} {vddl} {e5+1n} {vddl} {e5+3n} {vddl} {e6+1n} {vddl} {e6+3n} 0)
 vlmfe LMFES 0 pwl(0 0 {e1+1n} 0 {e1+3n} 0 {e2+1n} 0 {e2+3n} 0 {e3+1n} 0 {e3+3n} {vddl} {e4+1n}
@@ -75,6 +75,8 @@ vleq LEQS 0 pwl(0 {vddl} {e1+1n} {vddl} {e1+3n} {vddl} {e2+1n} {vddl} {e2+3n} {v
 + {e3+3n} 0 {e4+1n} 0 {e4+3n} 0 {e5+1n} 0 {e5+3n} {vddl} {e6+1n} {vddl} {e6+3n} {vddl})
 vlstb LSTBS 0 pwl(0 0 {e1+1n} 0 {e1+3n} 0 {e2+1n} 0 {e2+3n} 0 {e3+1n} 0 {e3+3n} 0 {e4+1n} 0 {e4+3n}
 + 0 {e5+1n} 0 {e5+3n} 0 {e6+1n} 0 {e6+3n} 0)
+vlmux LMUXS 0 0
+vlrst LRSTS 0 {vddl}
 xblp0 LP0S 0 0 VDDL VDDL LP0 sky130_fd_sc_hd__buf_1
 xblp1 LP1S 0 0 VDDL VDDL LP1 sky130_fd_sc_hd__buf_1
 xblp2 LP2S 0 0 VDDL VDDL LP2 sky130_fd_sc_hd__buf_1
@@ -94,11 +96,13 @@ xbls5 LS5S 0 0 VDDL VDDL LS5 sky130_fd_sc_hd__buf_1
 xblmcr LMCRS 0 0 VDDL VDDL LMCR sky130_fd_sc_hd__buf_1
 xblmfe LMFES 0 0 VDDL VDDL LMFE sky130_fd_sc_hd__buf_1
 xbleq LEQS 0 0 VDDL VDDL LEQ sky130_fd_sc_hd__buf_1
+xblmux LMUXS 0 0 VDDL VDDL LMUX sky130_fd_sc_hd__buf_1
 xblstb LSTBS 0 0 VDDL VDDL LSTB sky130_fd_sc_hd__buf_1
+xblrst LRSTS 0 0 VDDL VDDL LRST sky130_fd_sc_hd__buf_1
 
 * CORE
 xcore VDD 0 VDDL IREF VMID ELEC MCS CMP XP XP XN XN CAL CAL
-+ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LSTB lilstimtrim_core
++ LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LMUX LSTB LRST lilstimtrim_core
 ccmp CMP 0 5f
 
 .control

@@ -16,9 +16,9 @@ rmfg MFGS MFG 1k
 cmfg MFG 0 4p
 
 * SEQUENCE
-* S5 opens alone at topen, then one clock later Mf's bias turns off and CAL,
-* which Mf's gate follows, goes to VMID.
-.param topen=20u tswitch=25u
+* S5 opens alone at topen on a falling edge, then half a clock later Mf's bias
+* turns off and CAL, which Mf's gate follows, goes to VMID.
+.param topen=20u tswitch=22.5u
 vs5s S5S 0 pwl(0 {vdd} {topen} {vdd} {topen + 5n} 0)
 vs5bs S5BS 0 pwl(0 0 {topen} 0 {topen + 5n} {vdd})
 vmfes MFES 0 pwl(0 {vdd} {tswitch} {vdd} {tswitch + 5n} 0)
@@ -46,8 +46,8 @@ set point_low = $&mfg_low
 set point_high = $&mfg_high
 
 * HOLD AT EACH POINT
-* The driver reads the step one clock after S5 opens, after the second
-* switching, and the droop from there to 200 us after the opening.
+* The driver reads the step 6 us after S5 opens, after the second switching,
+* and the droop from there to 200 us after the opening.
 set wr_vecnames
 set wr_singlescale
 alterparam vmfg = $point_low

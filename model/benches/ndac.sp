@@ -39,7 +39,8 @@ vmcs MCS 0 0
 
 * SWITCH GATES
 * Rail to rail through 1 kOhm, as the level shifters drive them. S5 is open,
-* Mc's gate clamped and Mf's bias off.
+* Mc's gate clamped and Mf's bias off. CAL's eq and mux switches are open, and
+* the comparator's input node sits at VMID, as its reset holds it.
 bn0 N0S 0 v = {vdd} * bit(v(CODE), 0)
 bn1 N1S 0 v = {vdd} * bit(v(CODE), 1)
 bn2 N2S 0 v = {vdd} * bit(v(CODE), 2)
@@ -62,10 +63,14 @@ vs5 S5 0 0
 vs5b S5B 0 {vdd}
 vmcrb MCRB 0 {vdd}
 vmfe MFE 0 0
+veq EQ 0 0
+veqb EQB 0 {vdd}
+vmux MUX 0 0
+vmuxb MUXB 0 {vdd}
 
 * DRIVER
 xncore VDD 0 VBN XN MCS CAL N0 N1 N2 N3 N4 OF S5 S5B MCRB MFE ncore
-xnsteer VDD 0 XN GAN ELEC CAL NE NEB NC NCB nsteer
+xnsteer VDD 0 XN GAN ELEC CAL NE NEB NC NCB VMID VMID EQ EQB MUX MUXB nsteer
 xotan VXN XN GAN IREF VDD 0 ota_n
 
 .control

@@ -18,16 +18,25 @@ a 5 uA reference current.
    IREF ─► bias ─ VBP, VXP ─►│ pdac ◄── ota_p   (anodic)    │
                              │   ├─ p-cascode to ELEC ──────┼──► ELEC ── 5k ║ 10p ── VMID
                              │   └─ p-cascode to CAL ──┐    │
-                             │                         CAL ─┼─ comp ─► CMP (VDDL)
-                             │   ┌─ n-cascode to CAL ──┘    │    ▲ eq: CAL to VMID
+                             │                         CAL ─┼─ mux ─ CMPIN ─ comp ─► CMP (VDDL)
+                             │   ┌─ n-cascode to CAL ──┘    │  ▲ eq: CAL to VMID      ▲ reset: CMPIN to VMID
                              │   ├─ n-cascode to ELEC ──────┘
          bias ─ VBN, VXN ──► ncore ── nsteer ◄── ota_n  (cathodic)
                              ncore (drawn): nDAC units, offset unit, Mc, Mf, S5 + dummies, Cs
-                             nsteer: n-cascodes to ELEC and CAL, CAL cap
-   CLK, RST_N, CODE[4:0], STIM, CHECK ─► seq (SystemVerilog) ─► lshift ×20 ─► switch gates
+                             nsteer: n-cascodes to ELEC and CAL, CAL cap, eq and mux switches
+   CLK, RST_N, CODE[4:0], STIM, CHECK ─► seq (SystemVerilog) ─► lshift ×22 ─► switch gates
                                           READY, TRIM[4:0] ◄──┘        ▲ SAFE
                                                  VDDL ─► vddl_sense ───┘
 ```
+
+One channel (SPICE subcircuit `channel`) holds pdac, ota_p, ncore, nsteer,
+ota_n and its 20 level shifters. `lilstimtrim_core` adds the bias, the
+comparator with its two level shifters and vddl_sense, and `lilstimtrim`
+adds the sequencer. Bias voltages, VMID, the comparator's input node CMPIN and
+SAFE enter the channel as ports, so that several channels can share them.
+CAL reaches the comparator only through the channel's mux switch, closed in
+that channel's SAR alone, and the comparator's input node is reset to VMID
+whenever no mux is closed.
 
 ## Results
 
@@ -128,8 +137,8 @@ gnuplot-nox) and `signoff`.
 |---|---|
 | `xschem/` | Leaf cells: bias, pdac, ota_p, ncore, nsteer, ota_n, comp, lshift, vddl_sense |
 | `layout/ncore.tcl` | Magic script that draws ncore from the kit's device generators (`make layout`) |
-| `spice/lilstimtrim.spice` | The analog core with its level shifters, and the channel with its sequencer |
-| `rtl/` | `seq.sv`, the SAR and mode control, and its cosimulation wrapper |
+| `spice/` | One channel with its level shifters (`channel.spice`), and the analog core around it and the product with its sequencer (`lilstimtrim.spice`) |
+| `rtl/` | `seq.sv`, the SAR and mode control for one or more channels (parameter CHANNELS), and its cosimulation wrapper |
 | `model/` | Real-number model of the channel around `seq.sv`, its run over every code and width, and its block benches |
 | `flow/` | Stock OpenROAD flow settings, constraints and driver for `seq` |
 | `benches/` | ngspice benches, one a row group |
@@ -158,7 +167,10 @@ gnuplot-nox) and `signoff`.
 | TRIM[4:0] | output | VDDL | Sink code found by the SAR |
 
 Every switch and READY comes straight from a flip-flop, decoded from the next
-state, so it changes on the clock edge with the state. The SAR takes 11 clocks.
+state, so it changes on the rising clock edge with the state. S5 alone is
+taken by a falling-edge flip-flop and closes and opens half a clock later,
+so it opens half a clock before the steering, eq and Mf's bias change. The
+SAR takes 11 clocks.
 READY rises 22 clocks (110 us) after RST_N is released. It falls within 4
 clocks of a CODE change and rises again 20 clocks (100 us) after the new
 CODE. A STIM or CHECK raised before READY has fallen and risen again may be

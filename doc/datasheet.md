@@ -147,15 +147,17 @@ The drawn cathodic core, plotted by `make figures` with
 
 ## Operating modes
 
-The sequencer steps on the rising clock edge. CODE passes two synchronising
+The sequencer steps on the rising clock edge. S5 alone follows half a clock
+later, on the falling edge, so that it opens before the steering, eq and Mf's
+bias change and away from every rising-edge switching. CODE passes two synchronising
 flip-flops, and STIM and CHECK two more, so that a CODE written with a rising
 STIM is taken first. A new CODE is taken only when two consecutive
 synchronised samples agree.
 
 | Mode | ELEC | CAL | S5 and Mc | Length |
 |---|---|---|---|---|
-| SAR | off | Both DACs, the offset unit and the comparator, eq closed in the first clock of each bit | S5 open, Mc off | 11 clocks |
-| ACAL | off | Both DACs and Mc, loop closed | S5 closed for 4 clocks, then open | 5 clocks |
+| SAR | off | Both DACs, the offset unit and, through the mux, the comparator, eq closed in the first clock of each bit | S5 open, Mc off | 11 clocks |
+| ACAL | off | Both DACs and Mc, loop closed | S5 closed for 4 clocks from the first falling edge, then open | 5 clocks |
 | IDLE (READY high) | off | eq to VMID | S5 open, Mc off | until STIM, CHECK or a new CODE |
 | PRIME | off | Both DACs, eq closed | S5 open, Mc off | 1 clock |
 | ANODIC | pDAC | eq to VMID | S5 open, Mc off | while STIM is high, at most 255 clocks |
