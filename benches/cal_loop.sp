@@ -23,24 +23,56 @@ cinj MFG INJ 1
 vinj INJ 0 dc 0 ac 1
 
 .control
-save all i(vmcs)
-dc itest -8u 8u 0.05u
-let mc = i(vmcs)
-meas dc itest_high when mc=9u
-meas dc itest_low when mc=0.5u
-set point_high = $&itest_high
-set point_low = $&itest_low
+* SEARCH FOR EACH END
+* Mc sinks what the bench current leaves of the DAC imbalance, so its current
+* falls about one for one as the bench current rises. A secant search started
+* from that slope lands on each end within one or two operating points. Values
+* pass between points as variables of six digits, about 1 pA here, so the
+* search stops within 10 pA. The bench current stays inside -8 to 8 uA, and a
+* search that has not landed after six points ends the run without figures.
+save i(vmcs) v(cal)
+op
+let mc_start = i(vmcs)
+set mc_start = $&mc_start
 
 * Each end's figures are printed under one name, so the worst is judged.
-foreach point $point_low $point_high
-  alterparam itest = $point
-  reset
-  save all i(vmcs)
-  op
+foreach target 0.5e-6 9e-6
+  set x_old = 0
+  let f_start = $mc_start - $target
+  set f_old = $&f_start
+  set x_new = $&f_start
+  set landed = 0
+  repeat 6
+    alterparam itest = $x_new
+    reset
+    save i(vmcs) v(cal)
+    op
+    let f_new = i(vmcs) - $target
+    if abs(f_new) < 10e-12
+      set landed = 1
+      break
+    end
+    let x_next = $x_new - f_new * ($x_new - ($x_old)) / (f_new - ($f_old))
+    if x_next > 8e-6
+      let x_next = 8e-6
+    end
+    if x_next < -8e-6
+      let x_next = -8e-6
+    end
+    set x_old = $x_new
+    set f_old = $&f_new
+    set x_new = $&x_next
+  end
+  if $landed = 0
+    echo "cal_loop: no point with Mc at $target A within -8 to 8 uA"
+    quit 1
+  end
+
   let mc_ua = 1e6 * i(vmcs)
   let cal_v = v(cal)
   print mc_ua cal_v
 
+  save i(vmcs) v(cal) v(mfg) v(xcore.xncore.mcg)
   ac dec 40 100 1g
   let mc_gm_us = 1e6 * real(i(vmcs)[0] / v(xcore.xncore.mcg)[0])
   let gain = -v(cal) / v(mfg)
