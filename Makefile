@@ -10,7 +10,8 @@ COSIM    := build/seq_cosim.vvp
 LAYOUT   := build/layout/ncore.gds
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all netlists cosim layout model model-ideal logic sim flow test test-logic test-tcl check reviews crossings figures clean
+.PHONY: all netlists cosim layout model model-ideal logic sim flow test test-logic test-tcl check reviews crossings \
+        noise figures clean
 
 all: netlists cosim layout model logic
 
@@ -99,6 +100,10 @@ CROSSINGS := ff_hot_lowv,ss_lowrc,ff_highrc,ss_hot,ff_cold
 crossings: all
 	signoff sim reviews/crossings.toml dac_dc compliance loop cal_loop quiescent residual31 settling \
 	  --corner $(CROSSINGS) --samples 0 -j 3
+
+# Noise that S5 freezes on Cs in ACAL at codes 4 and 31, an estimate from .noise, outside CI
+noise: all
+	signoff sim $(CONFIG) noise --corner tt,ff_hot -j 2
 
 # Plots for the documents, committed with their generators
 PLOTS := doc/figures/ncore_layout.png doc/figures/dac_codes.png doc/figures/loop_p.png \
