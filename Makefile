@@ -11,7 +11,7 @@ LAYOUT   := build/layout/ncore.gds
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
 .PHONY: all netlists cosim layout model model-ideal logic sim flow test test-logic test-tcl check reviews crossings \
-        noise figures clean
+        noise crossing crossing-worst figures clean
 
 all: netlists cosim layout model logic
 
@@ -104,6 +104,33 @@ crossings: all
 # Noise that S5 freezes on Cs in ACAL at codes 4 and 31, an estimate from .noise, outside CI
 noise: all
 	signoff sim $(CONFIG) noise --corner tt,ff_hot -j 2
+
+# CAL at each S5 opening and the code-31 residual over fixed-seed samples at
+# the ss_lowrc crossing, outside CI. CROSSING_SAMPLES=3 gives a short run.
+CROSSING_RUN := build/signoff/crossing
+CROSSING_SAMPLES ?= 30
+
+crossing: all
+	signoff sim reviews/crossings.toml residual31 --corner ss_lowrc --samples $(CROSSING_SAMPLES) \
+	  --out $(CROSSING_RUN) -j 2
+	@$(MAKE) -s crossing-worst
+
+# Highest CAL at an S5 opening and largest residual over the samples, from the
+# figures in each sample's post.log and the supply in its deck's first line
+crossing-worst:
+	@set -- $(CROSSING_RUN)/spec/residual31/*/post.log; \
+	test -f "$$1" || { echo "no residual31 readings in $(CROSSING_RUN)"; exit 1; }; \
+	test $$# -eq $(CROSSING_SAMPLES) || { echo "$$# residual31 readings in $(CROSSING_RUN), not $(CROSSING_SAMPLES)"; exit 1; }; \
+	for log in "$$@"; do \
+	  folder=$$(dirname "$$log"); \
+	  echo $$(basename "$$folder") $$(head -n 1 "$$folder/run.sp" | awk '$$6 == "V," {print $$5}') \
+	    $$(awk '$$1 == "cal_v" {print $$3}' "$$log") $$(awk '$$1 == "residual_na" {print $$3}' "$$log"); \
+	done | awk 'NF != 4 { print "unreadable sample: " $$0; bad = 1; next } \
+	  NR == 1 || $$3 > cal { cal = $$3; cal_sample = $$1; vdd = $$2 } \
+	  NR == 1 || $$4 > residual { residual = $$4; residual_sample = $$1 } \
+	  END { if (bad || NR == 0) exit 1; \
+	        printf "highest CAL at an S5 opening: %.4f V (%s), %.1f mV below VDD - 0.5 V\n", cal, cal_sample, 1000 * (vdd - 0.5 - cal); \
+	        printf "largest residual: %.2f nA (%s)\n", residual, residual_sample }'
 
 # Plots for the documents, committed with their generators
 PLOTS := doc/figures/ncore_layout.png doc/figures/dac_codes.png doc/figures/loop_p.png \

@@ -16,7 +16,7 @@ vchks CHKS 0 pwl(0 0 150u 0 150.005u {vddl})
 
 .control
 save v(xtop.xcore.s5) i(vload) v(VDDL) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4)
-+ i(vmcs)
++ i(vmcs) v(xtop.cal)
 + @m.xtop.xcore.xpdac.xmce.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xtop.xcore.xnsteer.xmce.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 500n 400u
@@ -25,11 +25,12 @@ tran 500n 400u
 let s5 = v(xtop.xcore.s5)
 let load = i(vload)
 let mc = i(vmcs)
+let cal = v(xtop.cal)
 let source = @m.xtop.xcore.xpdac.xmce.msky130_fd_pr__pfet_g5v0d10v5[id]
 let sink = @m.xtop.xcore.xnsteer.xmce.msky130_fd_pr__nfet_g5v0d10v5[id]
 let trim = (v(TRIM0) + 2 * v(TRIM1) + 4 * v(TRIM2) + 8 * v(TRIM3) + 16 * v(TRIM4)) / vecmax(v(VDDL))
 set wr_vecnames
 set wr_singlescale
-wrdata readings.txt s5 load mc source sink trim
+wrdata readings.txt s5 load mc source sink trim cal
 .endc
 .end

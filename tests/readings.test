@@ -110,4 +110,75 @@ test reading-11 {a reading past the end of the run fails} -body {
     readings::figures [readings::load $path] {1:0:240e-6}
 } -returnCodes error -match glob -result {*outside the run*} -cleanup {removeFile short.txt}
 
+# CAL AT THE OPENING
+# CAL ramps by 1 mV a microsecond, so a reading taken at the wrong instant shows.
+proc write_cal_case {name rows} {
+    set path [makeFile {} $name]
+    set stream [open $path w]
+    puts $stream " time s5 load mc source sink trim cal"
+    foreach row $rows {
+        puts $stream " [join $row { }]"
+    }
+    close $stream
+    return $path
+}
+
+proc cal_rows {openings} {
+    set rows {}
+    foreach time {0 50e-6 99e-6 101e-6 200e-6 300e-6 349e-6 351e-6 399e-6 401e-6 550e-6 700e-6} {
+        set gate 0.0
+        foreach {start stop} $openings {
+            if {$time >= $start && $time < $stop} {set gate 3.3}
+        }
+        set cal [expr {$time < 350e-6 ? 2.0 + 1000.0 * $time : 2.6 - 1000.0 * $time}]
+        lappend rows [list $time $gate 1e-9 0 -155e-6 155e-6 25 $cal]
+    }
+    return $rows
+}
+
+test reading-12 {CAL is read when S5 opens, not at the residual reading} -body {
+    set path [write_cal_case cal.txt [cal_rows {0 100e-6}]]
+    set figures [readings::figures [readings::load $path] {31:0:340e-6}]
+    list [format %.4f [dict get $figures cal_31_v]] [format %.4f [dict get $figures cal_v]]
+} -result {2.1000 2.1000} -cleanup {removeFile cal.txt}
+
+test reading-13 {the highest CAL over the openings is found in either order} -body {
+    set path [write_cal_case order_cal.txt [cal_rows {0 100e-6 349e-6 400e-6}]]
+    set table [readings::load $path]
+    set first [dict get [readings::figures $table {31:0:340e-6 31:360e-6:690e-6}] cal_v]
+    set second [dict get [readings::figures $table {31:360e-6:690e-6 31:0:340e-6}] cal_v]
+    list [format %.4f $first] [format %.4f $second]
+} -result {2.2000 2.2000} -cleanup {removeFile order_cal.txt}
+
+test reading-14 {a run without CAL gives no CAL figure} -body {
+    set path [write_case nocal.txt [check_rows 1e-9 0 -155e-6 155e-6 25]]
+    dict exists [readings::figures [readings::load $path] {31:0:450e-6}] cal_v
+} -result 0 -cleanup {removeFile nocal.txt}
+
+test reading-15 {CAL asked for and missing fails} -setup {
+    set readings::required cal
+} -body {
+    set path [write_case missing_cal.txt [check_rows 1e-9 0 -155e-6 155e-6 25]]
+    readings::load $path
+} -returnCodes error -match glob -result {*no column 'cal'*} -cleanup {
+    set readings::required {}
+    removeFile missing_cal.txt
+}
+
+test reading-16 {a garbled CAL value fails} -setup {
+    set readings::required cal
+} -body {
+    set path [write_cal_case garbled_cal.txt {{0 3.3 0 0 0 0 0 2.1} {1e-6 3.3 0 0 0 0 0 -nan}}]
+    readings::load $path
+} -returnCodes error -match glob -result {*not a number*} -cleanup {
+    set readings::required {}
+    removeFile garbled_cal.txt
+}
+
+test reading-17 {the command line asks for CAL with -cal} -body {
+    set path [write_case cli_nocal.txt [check_rows 1e-9 0 -155e-6 155e-6 25]]
+    set script [file join [file dirname [file normalize [info script]]] .. scripts readings.tcl]
+    list [catch {exec tclsh $script -cal $path 31:0:450e-6} message] [string match {*no column 'cal'*} $message]
+} -result {1 1} -cleanup {removeFile cli_nocal.txt}
+
 cleanupTests

@@ -114,7 +114,10 @@ make test                             # sequencer testbench and Tcl tests
 `make check` runs the whole sign-off, as `.ci/run` does after installing Tcl,
 make and gnuplot. `make reviews` repeats the runs behind the design review items, and
 `make crossings` runs each block's shortest bench at the crossing corners of
-`reviews/crossings.toml` (both outside CI). `make figures` runs dac_dc, loop
+`reviews/crossings.toml` (both outside CI). Also outside CI, `make noise`
+estimates the noise that S5 freezes on Cs at codes 4 and 31 (tt and ff_hot),
+and `make crossing` runs residual31 over 30 fixed-seed samples at ss_lowrc and
+prints the highest CAL at an S5 opening and the largest residual. `make figures` runs dac_dc, loop
 and pulse_charge at tt and the model at the three corners, and draws the
 datasheet's plots from their run folders. `make flow` runs the OpenROAD flow
 alone. Tools used: xschem (netlists), ngspice with its Icarus Verilog
