@@ -10,7 +10,7 @@ COSIM    := build/seq_cosim.vvp
 LAYOUT   := build/layout/ncore.gds
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all netlists cosim layout model model-ideal logic sim flow test test-logic test-tcl check reviews crossings figures clean
+.PHONY: all netlists cosim layout model model-ideal logic sim flow test test-logic test-tcl check reviews crossings fullscale figures clean
 
 all: netlists cosim layout model logic
 
@@ -92,6 +92,10 @@ reviews: all
 	signoff sim $(CONFIG) power_up --corner tt,ss_cold,ff_hot --at vdd_late=0,1
 	signoff sim $(CONFIG) power_up --corner tt,ss_cold,ff_hot --at vdd_ramp=1 --out build/signoff/power_up_ramp
 	signoff sim $(CONFIG) hold --corner tt,ff_hot
+
+# The code-31 anodic current over 30 fixed-seed mismatch samples at each corner, outside CI
+fullscale: all
+	signoff sim $(CONFIG) fullscale --corner tt,ss_cold,ff_hot --samples 30 --out build/signoff/fullscale -j 2
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_lowv,ss_lowrc,ff_highrc,ss_hot,ff_cold

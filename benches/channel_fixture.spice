@@ -1,5 +1,7 @@
 * SUPPLIES FROM POWER-UP
-vsup VDD 0 pwl(0 0 10u {vdd})
+* VDD moves by vdd_step over 20 us from t_step. The defaults hold it flat past every run.
+.param vdd_step=0 t_step=1
+vsup VDD 0 pwl(0 0 10u {vdd} {t_step} {vdd} {t_step + 20u} {vdd + vdd_step})
 vlogic VDDL 0 pwl(0 0 5u 0 15u {vddl})
 iref 0 IREF 5u
 vmids VMIDS 0 pwl(0 0 10u {vdd/2})
