@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} -120 -1400 0 0 {name=l22 lab=VCN}
 C {devices/lab_pin.sym} -80 -1370 0 1 {name=l23 lab=NX2}
 C {devices/lab_pin.sym} -80 -1400 0 1 {name=l24 lab=VSS}
 T {cascode} -120 -1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 -1200 0 0 {name=MN2 W=7.45 L=16 nf=1 mult=1 ad=2.1605 as=2.1605 pd=15.48 ps=15.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 -1200 0 0 {name=MN2 W=7.38 L=16 nf=1 mult=1 ad=2.1402 as=2.1402 pd=15.34 ps=15.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -1230 0 1 {name=l25 lab=NX2}
 C {devices/lab_pin.sym} -120 -1200 0 0 {name=l26 lab=IREF}
 C {devices/lab_pin.sym} -80 -1170 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} -80 -1200 0 1 {name=l28 lab=VSS}
-T {W 7.45: 4.9 uA, which gives 5 uA units through the composite replica} -120 -1260 0 0 0.2 0.2 {}
+T {W 7.38: 4.86 uA, which gives 5 uA units through the composite replica} -120 -1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -1400 0 0 {name=MNC6 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1430 0 1 {name=l29 lab=PREF}
 C {devices/lab_pin.sym} 180 -1400 0 0 {name=l30 lab=VCN}
