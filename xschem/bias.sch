@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} -680 -730 0 1 {name=l45 lab=PY0}
 C {devices/lab_pin.sym} -720 -700 0 0 {name=l46 lab=VCP}
 C {devices/lab_pin.sym} -680 -670 0 1 {name=l47 lab=PREF}
 C {devices/lab_pin.sym} -680 -700 0 1 {name=l48 lab=VDD}
-T {W/L 16/4: cascode; at L 2 its hot-carrier current grows with VDD at ff_hot} -720 -760 0 0 0.2 0.2 {}
+T {W/L 16/4: cascode, long because at L 2 its hot-carrier current grows with VDD at ff_hot} -720 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -900 0 0 {name=MP1 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -930 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} -420 -900 0 0 {name=l50 lab=PREF}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} -680 -430 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} -720 -400 0 0 {name=l66 lab=VCP}
 C {devices/lab_pin.sym} -680 -370 0 1 {name=l67 lab=VCP}
 C {devices/lab_pin.sym} -680 -400 0 1 {name=l68 lab=VDD}
-T {W/L 0.5/12: VCP one cascode Vsg below the p mirrors' 0.65 V of Vsd} -720 -460 0 0 0.2 0.2 {}
+T {W/L 0.5/12: VCP leaves the p mirrors 0.65 V of Vsd} -720 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -400 0 0 {name=MPB1 W=0.5 L=12 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -430 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} -420 -400 0 0 {name=l70 lab=VCP}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} -380 -230 0 1 {name=l73 lab=VCN}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l74 lab=VCN}
 C {devices/lab_pin.sym} -380 -170 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} -380 -200 0 1 {name=l76 lab=VSS}
-T {W/L 0.42/18: VCN one cascode Vgs above the n mirrors' 0.55 V of Vds} -420 -260 0 0 0.2 0.2 {}
+T {W/L 0.42/18: VCN leaves the n mirrors 0.55 V of Vds} -420 -260 0 0 0.2 0.2 {}
 T {P REPLICA} 400 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -900 0 0 {name=R1 L=49 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -930 0 1 {name=l77 lab=VDD}
@@ -220,10 +220,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=C2 model=cap_mim_m3_1 W=32 
 C {devices/lab_pin.sym} 1300 170 0 1 {name=l141 lab=VBN}
 C {devices/lab_pin.sym} 1300 230 0 1 {name=l142 lab=VSS}
 T {2 pF: holds VBN against bit switching} 1280 140 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -1000 -1500 0 0 {name=p1 lab=IREF}
-C {devices/iopin.sym} -1000 -1470 0 0 {name=p2 lab=VDD}
-C {devices/iopin.sym} -1000 -1440 0 0 {name=p3 lab=VSS}
-C {devices/opin.sym} -1000 -1410 0 0 {name=p4 lab=VBP}
-C {devices/opin.sym} -1000 -1380 0 0 {name=p5 lab=VBN}
-C {devices/opin.sym} -1000 -1350 0 0 {name=p6 lab=VXP}
-C {devices/opin.sym} -1000 -1320 0 0 {name=p7 lab=VXN}
+C {devices/ipin.sym} -1300 -1500 0 0 {name=p1 lab=IREF}
+C {devices/iopin.sym} -1300 -1470 0 0 {name=p2 lab=VDD}
+C {devices/iopin.sym} -1300 -1440 0 0 {name=p3 lab=VSS}
+C {devices/opin.sym} -1300 -1410 0 0 {name=p4 lab=VBP}
+C {devices/opin.sym} -1300 -1380 0 0 {name=p5 lab=VBN}
+C {devices/opin.sym} -1300 -1350 0 0 {name=p6 lab=VXP}
+C {devices/opin.sym} -1300 -1320 0 0 {name=p7 lab=VXN}
