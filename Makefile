@@ -82,7 +82,7 @@ build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv tests/bench_common.svh
 # READY times and shared comparator in a short directed testbench.
 test-seq4: build/seq4_tb.vvp
 	iverilog -g2012 -P seq.CHANNELS=4 -s seq -o build/seq4.vvp rtl/seq.sv
-	yosys -q -m slang -l build/seq4_synth.log -p 'read_slang -G CHANNELS=4 --top seq rtl/seq.sv; synth -top seq; check -assert'
+	yosys -q -l build/seq4_synth.log -p 'read_slang -G CHANNELS=4 --top seq rtl/seq.sv; synth -top seq; check -assert'
 	vvp -n $< | tee build/seq4_tb.log
 	@grep -q '^seq4_tb: [0-9]* checks, 0 failures' build/seq4_tb.log
 
