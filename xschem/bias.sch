@@ -270,27 +270,87 @@ C {devices/lab_pin.sym} 1020 580 0 1 {name=l263 lab=VSS}
 C {devices/lab_pin.sym} 1020 550 0 1 {name=l264 lab=VSS}
 T {N REPLICA FEED} 1600 -1000 0 0 0.3 0.3 {}
 T {The n replica's current is a copy of the p replica's on VBP, so the noise of IREF's mirror and the p replica moves both DACs alike and cancels on CAL.} 1600 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -700 0 0 {name=MW00 W=4.5 L=2 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -730 0 1 {name=l265 lab=VDD}
-C {devices/lab_pin.sym} 1580 -700 0 0 {name=l266 lab=VBP}
-C {devices/lab_pin.sym} 1620 -670 0 1 {name=l267 lab=W0_1}
-C {devices/lab_pin.sym} 1620 -700 0 1 {name=l268 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -550 0 0 {name=MW01 W=4.5 L=2 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -580 0 1 {name=l269 lab=W0_1}
-C {devices/lab_pin.sym} 1580 -550 0 0 {name=l270 lab=VBP}
-C {devices/lab_pin.sym} 1620 -520 0 1 {name=l271 lab=WS}
-C {devices/lab_pin.sym} 1620 -550 0 1 {name=l272 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -700 0 0 {name=MW10 W=4.5 L=2 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -730 0 1 {name=l273 lab=VDD}
-C {devices/lab_pin.sym} 1880 -700 0 0 {name=l274 lab=VBP}
-C {devices/lab_pin.sym} 1920 -670 0 1 {name=l275 lab=W1_1}
-C {devices/lab_pin.sym} 1920 -700 0 1 {name=l276 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 -550 0 0 {name=MW11 W=4.5 L=2 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -580 0 1 {name=l277 lab=W1_1}
-C {devices/lab_pin.sym} 1880 -550 0 0 {name=l278 lab=VBP}
-C {devices/lab_pin.sym} 1920 -520 0 1 {name=l279 lab=WS}
-C {devices/lab_pin.sym} 1920 -550 0 1 {name=l280 lab=VDD}
-T {W/L 4.5/2 in two stacks of two: the p replica's copy on VBP at 5.43 uA, which keeps the nDAC's full scale near 186 uA} 1580 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -700 0 0 {name=MW00 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -730 0 1 {name=l401 lab=VDD}
+C {devices/lab_pin.sym} 1580 -700 0 0 {name=l402 lab=VBP}
+C {devices/lab_pin.sym} 1620 -670 0 1 {name=l403 lab=W0_1}
+C {devices/lab_pin.sym} 1620 -700 0 1 {name=l404 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -550 0 0 {name=MW01 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -580 0 1 {name=l405 lab=W0_1}
+C {devices/lab_pin.sym} 1580 -550 0 0 {name=l406 lab=VBP}
+C {devices/lab_pin.sym} 1620 -520 0 1 {name=l407 lab=W0_2}
+C {devices/lab_pin.sym} 1620 -550 0 1 {name=l408 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -400 0 0 {name=MW02 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -430 0 1 {name=l409 lab=W0_2}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l410 lab=VBP}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=l411 lab=W0_3}
+C {devices/lab_pin.sym} 1620 -400 0 1 {name=l412 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -250 0 0 {name=MW03 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -280 0 1 {name=l413 lab=W0_3}
+C {devices/lab_pin.sym} 1580 -250 0 0 {name=l414 lab=VBP}
+C {devices/lab_pin.sym} 1620 -220 0 1 {name=l415 lab=WS}
+C {devices/lab_pin.sym} 1620 -250 0 1 {name=l416 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -700 0 0 {name=MW10 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -730 0 1 {name=l417 lab=VDD}
+C {devices/lab_pin.sym} 1780 -700 0 0 {name=l418 lab=VBP}
+C {devices/lab_pin.sym} 1820 -670 0 1 {name=l419 lab=W1_1}
+C {devices/lab_pin.sym} 1820 -700 0 1 {name=l420 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -550 0 0 {name=MW11 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -580 0 1 {name=l421 lab=W1_1}
+C {devices/lab_pin.sym} 1780 -550 0 0 {name=l422 lab=VBP}
+C {devices/lab_pin.sym} 1820 -520 0 1 {name=l423 lab=W1_2}
+C {devices/lab_pin.sym} 1820 -550 0 1 {name=l424 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -400 0 0 {name=MW12 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -430 0 1 {name=l425 lab=W1_2}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l426 lab=VBP}
+C {devices/lab_pin.sym} 1820 -370 0 1 {name=l427 lab=W1_3}
+C {devices/lab_pin.sym} 1820 -400 0 1 {name=l428 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -250 0 0 {name=MW13 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -280 0 1 {name=l429 lab=W1_3}
+C {devices/lab_pin.sym} 1780 -250 0 0 {name=l430 lab=VBP}
+C {devices/lab_pin.sym} 1820 -220 0 1 {name=l431 lab=WS}
+C {devices/lab_pin.sym} 1820 -250 0 1 {name=l432 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -700 0 0 {name=MW20 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -730 0 1 {name=l433 lab=VDD}
+C {devices/lab_pin.sym} 1980 -700 0 0 {name=l434 lab=VBP}
+C {devices/lab_pin.sym} 2020 -670 0 1 {name=l435 lab=W2_1}
+C {devices/lab_pin.sym} 2020 -700 0 1 {name=l436 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -550 0 0 {name=MW21 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -580 0 1 {name=l437 lab=W2_1}
+C {devices/lab_pin.sym} 1980 -550 0 0 {name=l438 lab=VBP}
+C {devices/lab_pin.sym} 2020 -520 0 1 {name=l439 lab=W2_2}
+C {devices/lab_pin.sym} 2020 -550 0 1 {name=l440 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -400 0 0 {name=MW22 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -430 0 1 {name=l441 lab=W2_2}
+C {devices/lab_pin.sym} 1980 -400 0 0 {name=l442 lab=VBP}
+C {devices/lab_pin.sym} 2020 -370 0 1 {name=l443 lab=W2_3}
+C {devices/lab_pin.sym} 2020 -400 0 1 {name=l444 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -250 0 0 {name=MW23 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -280 0 1 {name=l445 lab=W2_3}
+C {devices/lab_pin.sym} 1980 -250 0 0 {name=l446 lab=VBP}
+C {devices/lab_pin.sym} 2020 -220 0 1 {name=l447 lab=WS}
+C {devices/lab_pin.sym} 2020 -250 0 1 {name=l448 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -700 0 0 {name=MW30 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -730 0 1 {name=l449 lab=VDD}
+C {devices/lab_pin.sym} 2180 -700 0 0 {name=l450 lab=VBP}
+C {devices/lab_pin.sym} 2220 -670 0 1 {name=l451 lab=W3_1}
+C {devices/lab_pin.sym} 2220 -700 0 1 {name=l452 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -550 0 0 {name=MW31 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -580 0 1 {name=l453 lab=W3_1}
+C {devices/lab_pin.sym} 2180 -550 0 0 {name=l454 lab=VBP}
+C {devices/lab_pin.sym} 2220 -520 0 1 {name=l455 lab=W3_2}
+C {devices/lab_pin.sym} 2220 -550 0 1 {name=l456 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -400 0 0 {name=MW32 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -430 0 1 {name=l457 lab=W3_2}
+C {devices/lab_pin.sym} 2180 -400 0 0 {name=l458 lab=VBP}
+C {devices/lab_pin.sym} 2220 -370 0 1 {name=l459 lab=W3_3}
+C {devices/lab_pin.sym} 2220 -400 0 1 {name=l460 lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -250 0 0 {name=MW33 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -280 0 1 {name=l461 lab=W3_3}
+C {devices/lab_pin.sym} 2180 -250 0 0 {name=l462 lab=VBP}
+C {devices/lab_pin.sym} 2220 -220 0 1 {name=l463 lab=WS}
+C {devices/lab_pin.sym} 2220 -250 0 1 {name=l464 lab=VDD}
+T {W/L 4.67/2 in four stacks of four: the p replica's copy on VBP at 5.43 uA, which keeps the nDAC's full scale near 186 uA} 1580 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -900 0 0 {name=MSW W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -930 0 1 {name=l281 lab=WS}
 C {devices/lab_pin.sym} 2180 -900 0 0 {name=l282 lab=VSS}
@@ -300,9 +360,15 @@ T {pDAC unit switch copy, always on} 2180 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -900 0 0 {name=M4 W=17.4 L=4 nf=1 mult=1 ad=5.046 as=5.046 pd=35.38 ps=35.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -930 0 1 {name=l285 lab=WP}
 C {devices/lab_pin.sym} 2480 -900 0 0 {name=l286 lab=VGP}
-C {devices/lab_pin.sym} 2520 -870 0 1 {name=l287 lab=VBN}
+C {devices/lab_pin.sym} 2520 -870 0 1 {name=l287 lab=WC}
 C {devices/lab_pin.sym} 2520 -900 0 1 {name=l288 lab=VDD}
 T {W 17.4: M3's density at 5.43 uA, holds WP at VXP} 2480 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -900 0 0 {name=M5 W=17.4 L=4 nf=1 mult=1 ad=5.046 as=5.046 pd=35.38 ps=35.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -930 0 1 {name=l300 lab=WC}
+C {devices/lab_pin.sym} 2780 -900 0 0 {name=l301 lab=VCP}
+C {devices/lab_pin.sym} 2820 -870 0 1 {name=l302 lab=VBN}
+C {devices/lab_pin.sym} 2820 -900 0 1 {name=l303 lab=VDD}
+T {W/L 17.4/4: second cascode, keeps M4's drain a fixed drop below VDD so that WP does not move with VDD} 2780 -960 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -1300 -1500 0 0 {name=p1 lab=IREF}
 C {devices/iopin.sym} -1300 -1470 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -1300 -1440 0 0 {name=p3 lab=VSS}
