@@ -91,6 +91,18 @@ C {devices/lab_pin.sym} -420 -700 0 0 {name=l54 lab=VCP}
 C {devices/lab_pin.sym} -380 -670 0 1 {name=l55 lab=VGN}
 C {devices/lab_pin.sym} -380 -700 0 1 {name=l56 lab=VDD}
 T {cascode} -420 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -900 0 0 {name=MP2 W=9.1 L=8 nf=1 mult=1 ad=2.639 as=2.639 pd=18.78 ps=18.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -80 -930 0 1 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} -120 -900 0 0 {name=l58 lab=PREF}
+C {devices/lab_pin.sym} -80 -870 0 1 {name=l59 lab=PY2}
+C {devices/lab_pin.sym} -80 -900 0 1 {name=l60 lab=VDD}
+T {W 9.1: 5.68 uA, which gives 6 uA units through the composite replica} -120 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -700 0 0 {name=MPC2 W=18.2 L=4 nf=1 mult=1 ad=5.278 as=5.278 pd=36.98 ps=36.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -80 -730 0 1 {name=l61 lab=PY2}
+C {devices/lab_pin.sym} -120 -700 0 0 {name=l62 lab=VCP}
+C {devices/lab_pin.sym} -80 -670 0 1 {name=l63 lab=VBN}
+C {devices/lab_pin.sym} -80 -700 0 1 {name=l64 lab=VDD}
+T {cascode at the same density} -120 -760 0 0 0.2 0.2 {}
 T {CASCODE BIAS} -700 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -700 -400 0 0 {name=MPB0 W=0.5 L=12 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -680 -430 0 1 {name=l65 lab=VDD}
@@ -176,199 +188,38 @@ C {devices/lab_pin.sym} 1020 -130 0 1 {name=l117 lab=VBN}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l118 lab=VGN}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l119 lab=RN}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l120 lab=VSS}
-T {W 4.8: the replica's 5.43 uA near the shifter's density} 980 -160 0 0 0.2 0.2 {}
+T {W 4.8: the replica's 5.68 uA near the shifter's density} 980 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -100 0 0 {name=MS1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l121 lab=RN}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l122 lab=VDD}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l123 lab=RNS}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l124 lab=VSS}
 T {nDAC unit switch copy, always on} 1280 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 100 0 0 {name=MV00 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 70 0 1 {name=l125 lab=RNS}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l126 lab=VBN}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l127 lab=N0_1}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l128 lab=VSS}
+T {nDAC units in two stacks of two: one unit's W/L over four units' area} 380 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 250 0 0 {name=MV01 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 220 0 1 {name=l129 lab=N0_1}
+C {devices/lab_pin.sym} 380 250 0 0 {name=l130 lab=VBN}
+C {devices/lab_pin.sym} 420 280 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 420 250 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=MV10 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 720 70 0 1 {name=l133 lab=RNS}
+C {devices/lab_pin.sym} 680 100 0 0 {name=l134 lab=VBN}
+C {devices/lab_pin.sym} 720 130 0 1 {name=l135 lab=N1_1}
+C {devices/lab_pin.sym} 720 100 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 250 0 0 {name=MV11 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 720 220 0 1 {name=l137 lab=N1_1}
+C {devices/lab_pin.sym} 680 250 0 0 {name=l138 lab=VBN}
+C {devices/lab_pin.sym} 720 280 0 1 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 720 250 0 1 {name=l140 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 170 0 1 {name=l141 lab=VBN}
 C {devices/lab_pin.sym} 1300 230 0 1 {name=l142 lab=VSS}
 T {2 pF: holds VBN against bit switching} 1280 140 0 0 0.2 0.2 {}
-T {nDAC units in four stacks of four: one unit's W/L over sixteen units' area, for the replica's flicker noise} 380 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 100 0 0 {name=MV00 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 70 0 1 {name=l201 lab=RNS}
-C {devices/lab_pin.sym} 380 100 0 0 {name=l202 lab=VBN}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l203 lab=N0_1}
-C {devices/lab_pin.sym} 420 100 0 1 {name=l204 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 250 0 0 {name=MV01 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 220 0 1 {name=l205 lab=N0_1}
-C {devices/lab_pin.sym} 380 250 0 0 {name=l206 lab=VBN}
-C {devices/lab_pin.sym} 420 280 0 1 {name=l207 lab=N0_2}
-C {devices/lab_pin.sym} 420 250 0 1 {name=l208 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 400 0 0 {name=MV02 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l209 lab=N0_2}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l210 lab=VBN}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l211 lab=N0_3}
-C {devices/lab_pin.sym} 420 400 0 1 {name=l212 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 550 0 0 {name=MV03 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 520 0 1 {name=l213 lab=N0_3}
-C {devices/lab_pin.sym} 380 550 0 0 {name=l214 lab=VBN}
-C {devices/lab_pin.sym} 420 580 0 1 {name=l215 lab=VSS}
-C {devices/lab_pin.sym} 420 550 0 1 {name=l216 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 100 0 0 {name=MV10 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 70 0 1 {name=l217 lab=RNS}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l218 lab=VBN}
-C {devices/lab_pin.sym} 620 130 0 1 {name=l219 lab=N1_1}
-C {devices/lab_pin.sym} 620 100 0 1 {name=l220 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 250 0 0 {name=MV11 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 220 0 1 {name=l221 lab=N1_1}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l222 lab=VBN}
-C {devices/lab_pin.sym} 620 280 0 1 {name=l223 lab=N1_2}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l224 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 400 0 0 {name=MV12 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l225 lab=N1_2}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l226 lab=VBN}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l227 lab=N1_3}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l228 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 550 0 0 {name=MV13 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 520 0 1 {name=l229 lab=N1_3}
-C {devices/lab_pin.sym} 580 550 0 0 {name=l230 lab=VBN}
-C {devices/lab_pin.sym} 620 580 0 1 {name=l231 lab=VSS}
-C {devices/lab_pin.sym} 620 550 0 1 {name=l232 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 100 0 0 {name=MV20 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 1 {name=l233 lab=RNS}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l234 lab=VBN}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l235 lab=N2_1}
-C {devices/lab_pin.sym} 820 100 0 1 {name=l236 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 250 0 0 {name=MV21 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 220 0 1 {name=l237 lab=N2_1}
-C {devices/lab_pin.sym} 780 250 0 0 {name=l238 lab=VBN}
-C {devices/lab_pin.sym} 820 280 0 1 {name=l239 lab=N2_2}
-C {devices/lab_pin.sym} 820 250 0 1 {name=l240 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=MV22 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l241 lab=N2_2}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l242 lab=VBN}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l243 lab=N2_3}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l244 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 550 0 0 {name=MV23 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 520 0 1 {name=l245 lab=N2_3}
-C {devices/lab_pin.sym} 780 550 0 0 {name=l246 lab=VBN}
-C {devices/lab_pin.sym} 820 580 0 1 {name=l247 lab=VSS}
-C {devices/lab_pin.sym} 820 550 0 1 {name=l248 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 100 0 0 {name=MV30 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 70 0 1 {name=l249 lab=RNS}
-C {devices/lab_pin.sym} 980 100 0 0 {name=l250 lab=VBN}
-C {devices/lab_pin.sym} 1020 130 0 1 {name=l251 lab=N3_1}
-C {devices/lab_pin.sym} 1020 100 0 1 {name=l252 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 250 0 0 {name=MV31 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 220 0 1 {name=l253 lab=N3_1}
-C {devices/lab_pin.sym} 980 250 0 0 {name=l254 lab=VBN}
-C {devices/lab_pin.sym} 1020 280 0 1 {name=l255 lab=N3_2}
-C {devices/lab_pin.sym} 1020 250 0 1 {name=l256 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 400 0 0 {name=MV32 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l257 lab=N3_2}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l258 lab=VBN}
-C {devices/lab_pin.sym} 1020 430 0 1 {name=l259 lab=N3_3}
-C {devices/lab_pin.sym} 1020 400 0 1 {name=l260 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 550 0 0 {name=MV33 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 520 0 1 {name=l261 lab=N3_3}
-C {devices/lab_pin.sym} 980 550 0 0 {name=l262 lab=VBN}
-C {devices/lab_pin.sym} 1020 580 0 1 {name=l263 lab=VSS}
-C {devices/lab_pin.sym} 1020 550 0 1 {name=l264 lab=VSS}
-T {N REPLICA FEED} 1600 -1000 0 0 0.3 0.3 {}
-T {The n replica's current is a copy of the p replica's on VBP, so the noise of IREF's mirror and the p replica moves both DACs alike and cancels on CAL.} 1600 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -700 0 0 {name=MW00 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -730 0 1 {name=l401 lab=VDD}
-C {devices/lab_pin.sym} 1580 -700 0 0 {name=l402 lab=VBP}
-C {devices/lab_pin.sym} 1620 -670 0 1 {name=l403 lab=W0_1}
-C {devices/lab_pin.sym} 1620 -700 0 1 {name=l404 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -550 0 0 {name=MW01 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -580 0 1 {name=l405 lab=W0_1}
-C {devices/lab_pin.sym} 1580 -550 0 0 {name=l406 lab=VBP}
-C {devices/lab_pin.sym} 1620 -520 0 1 {name=l407 lab=W0_2}
-C {devices/lab_pin.sym} 1620 -550 0 1 {name=l408 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -400 0 0 {name=MW02 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -430 0 1 {name=l409 lab=W0_2}
-C {devices/lab_pin.sym} 1580 -400 0 0 {name=l410 lab=VBP}
-C {devices/lab_pin.sym} 1620 -370 0 1 {name=l411 lab=W0_3}
-C {devices/lab_pin.sym} 1620 -400 0 1 {name=l412 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -250 0 0 {name=MW03 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -280 0 1 {name=l413 lab=W0_3}
-C {devices/lab_pin.sym} 1580 -250 0 0 {name=l414 lab=VBP}
-C {devices/lab_pin.sym} 1620 -220 0 1 {name=l415 lab=WS}
-C {devices/lab_pin.sym} 1620 -250 0 1 {name=l416 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -700 0 0 {name=MW10 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -730 0 1 {name=l417 lab=VDD}
-C {devices/lab_pin.sym} 1780 -700 0 0 {name=l418 lab=VBP}
-C {devices/lab_pin.sym} 1820 -670 0 1 {name=l419 lab=W1_1}
-C {devices/lab_pin.sym} 1820 -700 0 1 {name=l420 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -550 0 0 {name=MW11 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -580 0 1 {name=l421 lab=W1_1}
-C {devices/lab_pin.sym} 1780 -550 0 0 {name=l422 lab=VBP}
-C {devices/lab_pin.sym} 1820 -520 0 1 {name=l423 lab=W1_2}
-C {devices/lab_pin.sym} 1820 -550 0 1 {name=l424 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -400 0 0 {name=MW12 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -430 0 1 {name=l425 lab=W1_2}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=l426 lab=VBP}
-C {devices/lab_pin.sym} 1820 -370 0 1 {name=l427 lab=W1_3}
-C {devices/lab_pin.sym} 1820 -400 0 1 {name=l428 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -250 0 0 {name=MW13 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -280 0 1 {name=l429 lab=W1_3}
-C {devices/lab_pin.sym} 1780 -250 0 0 {name=l430 lab=VBP}
-C {devices/lab_pin.sym} 1820 -220 0 1 {name=l431 lab=WS}
-C {devices/lab_pin.sym} 1820 -250 0 1 {name=l432 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -700 0 0 {name=MW20 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -730 0 1 {name=l433 lab=VDD}
-C {devices/lab_pin.sym} 1980 -700 0 0 {name=l434 lab=VBP}
-C {devices/lab_pin.sym} 2020 -670 0 1 {name=l435 lab=W2_1}
-C {devices/lab_pin.sym} 2020 -700 0 1 {name=l436 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -550 0 0 {name=MW21 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -580 0 1 {name=l437 lab=W2_1}
-C {devices/lab_pin.sym} 1980 -550 0 0 {name=l438 lab=VBP}
-C {devices/lab_pin.sym} 2020 -520 0 1 {name=l439 lab=W2_2}
-C {devices/lab_pin.sym} 2020 -550 0 1 {name=l440 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -400 0 0 {name=MW22 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -430 0 1 {name=l441 lab=W2_2}
-C {devices/lab_pin.sym} 1980 -400 0 0 {name=l442 lab=VBP}
-C {devices/lab_pin.sym} 2020 -370 0 1 {name=l443 lab=W2_3}
-C {devices/lab_pin.sym} 2020 -400 0 1 {name=l444 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -250 0 0 {name=MW23 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -280 0 1 {name=l445 lab=W2_3}
-C {devices/lab_pin.sym} 1980 -250 0 0 {name=l446 lab=VBP}
-C {devices/lab_pin.sym} 2020 -220 0 1 {name=l447 lab=WS}
-C {devices/lab_pin.sym} 2020 -250 0 1 {name=l448 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -700 0 0 {name=MW30 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -730 0 1 {name=l449 lab=VDD}
-C {devices/lab_pin.sym} 2180 -700 0 0 {name=l450 lab=VBP}
-C {devices/lab_pin.sym} 2220 -670 0 1 {name=l451 lab=W3_1}
-C {devices/lab_pin.sym} 2220 -700 0 1 {name=l452 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -550 0 0 {name=MW31 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -580 0 1 {name=l453 lab=W3_1}
-C {devices/lab_pin.sym} 2180 -550 0 0 {name=l454 lab=VBP}
-C {devices/lab_pin.sym} 2220 -520 0 1 {name=l455 lab=W3_2}
-C {devices/lab_pin.sym} 2220 -550 0 1 {name=l456 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -400 0 0 {name=MW32 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -430 0 1 {name=l457 lab=W3_2}
-C {devices/lab_pin.sym} 2180 -400 0 0 {name=l458 lab=VBP}
-C {devices/lab_pin.sym} 2220 -370 0 1 {name=l459 lab=W3_3}
-C {devices/lab_pin.sym} 2220 -400 0 1 {name=l460 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -250 0 0 {name=MW33 W=4.67 L=2 nf=1 mult=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -280 0 1 {name=l461 lab=W3_3}
-C {devices/lab_pin.sym} 2180 -250 0 0 {name=l462 lab=VBP}
-C {devices/lab_pin.sym} 2220 -220 0 1 {name=l463 lab=WS}
-C {devices/lab_pin.sym} 2220 -250 0 1 {name=l464 lab=VDD}
-T {W/L 4.67/2 in four stacks of four: the p replica's copy on VBP at 5.43 uA, which keeps the nDAC's full scale near 186 uA} 1580 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -900 0 0 {name=MSW W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -930 0 1 {name=l281 lab=WS}
-C {devices/lab_pin.sym} 2180 -900 0 0 {name=l282 lab=VSS}
-C {devices/lab_pin.sym} 2220 -870 0 1 {name=l283 lab=WP}
-C {devices/lab_pin.sym} 2220 -900 0 1 {name=l284 lab=VDD}
-T {pDAC unit switch copy, always on} 2180 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 -900 0 0 {name=M4 W=17.4 L=4 nf=1 mult=1 ad=5.046 as=5.046 pd=35.38 ps=35.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -930 0 1 {name=l285 lab=WP}
-C {devices/lab_pin.sym} 2480 -900 0 0 {name=l286 lab=VGP}
-C {devices/lab_pin.sym} 2520 -870 0 1 {name=l287 lab=WC}
-C {devices/lab_pin.sym} 2520 -900 0 1 {name=l288 lab=VDD}
-T {W 17.4: M3's density at 5.43 uA, holds WP at VXP} 2480 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -900 0 0 {name=M5 W=17.4 L=4 nf=1 mult=1 ad=5.046 as=5.046 pd=35.38 ps=35.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -930 0 1 {name=l300 lab=WC}
-C {devices/lab_pin.sym} 2780 -900 0 0 {name=l301 lab=VCP}
-C {devices/lab_pin.sym} 2820 -870 0 1 {name=l302 lab=VBN}
-C {devices/lab_pin.sym} 2820 -900 0 1 {name=l303 lab=VDD}
-T {W/L 17.4/4: second cascode, keeps M4's drain a fixed drop below VDD so that WP does not move with VDD} 2780 -960 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -1300 -1500 0 0 {name=p1 lab=IREF}
 C {devices/iopin.sym} -1300 -1470 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -1300 -1440 0 0 {name=p3 lab=VSS}

@@ -84,10 +84,10 @@ C {devices/lab_pin.sym} 820 2530 0 1 {name=l191 lab=XN}
 C {devices/lab_pin.sym} 820 2500 0 1 {name=l192 lab=VSS}
 T {W/L 1/0.5: park, in series with MPARKE} 870 2450 0 0 0.2 0.2 {}
 T {CAL NODE} 3400 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 1300 0 0 {name=CCAL model=cap_mim_m3_1 W=77.2 L=77.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 1300 0 0 {name=CCAL model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3400 1270 0 1 {name=l231 lab=CAL}
 C {devices/lab_pin.sym} 3400 1330 0 1 {name=l232 lab=VSS}
-T {12 pF: sets the ACAL loop bandwidth, low enough that the noise frozen on Cs stays under 20 nA rms} 3440 1250 0 0 0.2 0.2 {}
+T {4 pF: sets ACAL loop bandwidth} 3440 1250 0 0 0.2 0.2 {}
 T {EQ AND MUX SWITCHES} 3400 1600 0 0 0.2 0.2 {}
 T {Transmission gates beside CCAL. Both are open through ACAL and the hold, and neither switches on S5's edge, so their off-state leakage is all they add to CAL's ACAL point: about 0.15 pA each with 0.5 V across, at ff and 85 C (hand op).} 3400 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 1800 0 0 {name=MEQN W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 3420 1770 0 1 {name=l233 lab=CAL}
 C {devices/lab_pin.sym} 3380 1800 0 0 {name=l234 lab=EQ}
 C {devices/lab_pin.sym} 3420 1830 0 1 {name=l235 lab=VMID}
 C {devices/lab_pin.sym} 3420 1800 0 1 {name=l236 lab=VSS}
-T {W/L 1/2: eq, about 20 kOhm with MEQP at VDD/2; long so that an uncharged CAL does not pull VMID at power-up, and its injection on opening in the SAR is below 1 fC on 12 pF} 3460 1750 0 0 0.2 0.2 {}
+T {W/L 1/2: eq, about 20 kOhm with MEQP at VDD/2; long so that an uncharged CAL does not pull VMID at power-up, and its injection on opening in the SAR is below 1 fC on 4 pF} 3460 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 2050 0 0 {name=MEQP W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3420 2020 0 1 {name=l237 lab=VMID}
 C {devices/lab_pin.sym} 3380 2050 0 0 {name=l238 lab=EQB}

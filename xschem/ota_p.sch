@@ -76,13 +76,13 @@ C {devices/lab_pin.sym} 780 -500 0 0 {name=l40 lab=IB}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=l41 lab=FR}
 C {devices/lab_pin.sym} 820 -500 0 1 {name=l42 lab=VDD}
 T {W/L 20/2: 5 uA fold source, copy of MPB} 870 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -200 0 0 {name=MN1 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -200 0 0 {name=MN1 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l43 lab=FL}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l44 lab=VP}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l45 lab=TAIL}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l46 lab=VSS}
-T {W/L 40/4: gm 54 uS, large area for low noise, which XP hands to every unit} 370 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -200 0 0 {name=MN2 W=40 L=4 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {W/L 10/2: gm 60 uS at 2.5 uA, low offset} 370 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -200 0 0 {name=MN2 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l47 lab=FR}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l48 lab=VM}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l49 lab=TAIL}
