@@ -153,6 +153,68 @@ CAL during the SAR's eq clocks
    reads the DAC currents alone, finds the same trims at tt. Nothing was
    changed.
 
+IREF pin floating at power-up
+   With the reference branch cascoded, IREF reached MN0 only through its
+   cascode, whose gate bias needs VDD, so every channel transient stopped
+   3 to 5 us into the supply ramp on a "timestep too small" at VCN. A long
+   0.42/4 diode (MNS) from the IREF pin to MN0's drain now carries IREF
+   until VCN is up and 0.1 to 0.3 nA afterwards. Its current also flows in
+   MN0, so the mirror ratio is unchanged. power_up at tt then ran both
+   supply orders with the earlier figures (VDD late 13.5 nA after the first
+   microsecond, VDDL late 5.9 nA).
+
+Hot-carrier current in the p cascodes
+   With the new cascoded bias, the nDAC moved 1.9% when VDD rose from 3.3
+   to 3.6 V at ff_hot. The p-mirror cascodes at L = 2 drew about 0.1 uA of
+   hot-carrier substrate current into VBN, growing with their Vsd. At
+   L = 4 the same step moves the nDAC 0.024% (block test of the bias with
+   the DACs, ff_hot, schematic).
+
+Composite replica against VDD
+   A replica of nine units in three stacks of three tracked a 0.3 V supply
+   step to only 0.036 to 0.038%, against 0.002% for a single unit, because
+   the unit switch's drop moves 1.1 mV with VDD and the composite answers
+   its drain voltage less than one unit does. Two stacks of two track to
+   0.026 to 0.031% and still halve the replica's mismatch, so each replica
+   has four units.
+
+Cascode bias headroom
+   The first cascode biases left the mirrors at 0.42 V of Vds against a
+   saturation voltage of 0.37 V, and the replica current still moved up to
+   0.045% for 0.3 V of VDD. Weaker bias diodes now give the n mirrors
+   0.54 V and the p mirrors 0.65 V.
+
+Full scale after the composite replica
+   The composite draws about 3% less than one unit at the same gate, which
+   raised the code-31 anodic current to 159.7 uA. MN2's and MP2's widths
+   re-centre it near 155 uA, so that 30 mismatch samples keep about 3 uA
+   of margin on each side at every corner.
+
+Sequencer checks of the new S5 edge
+   The first seq_tb run gave 4 failures at 2.5 us: the new falling-edge S5
+   check fired on the reset transition from an unknown value. The check now
+   compares only from a known previous value. The four-channel check of a
+   pulse during another channel's SAR first sampled before STIM had passed
+   its synchroniser and the priming clock, and now samples 8 clocks after
+   STIM.
+
+cal_loop search
+   The noise run that shares cal_loop's search first stopped with "no data
+   saved", because the AC run's save list still applied; the deck deletes
+   its vectors before ``noise``. One measure name reused for both codes
+   would have kept a stale value had the second failed, so each code has
+   its own.
+
+Sink spread after the copy of the p replica
+   In the noise attempt of R22, with the n replica fed from a copy of the p replica (two stacks of two
+   4.57/2 units), the nDAC reached 193.3 uA at trim 25 at ss_cold, above
+   the source, and cal_loop found no bench current up to 8 uA that put
+   9 uA in Mc (cal_loop, ss_cold, ncore extracted). The copy and the
+   replica answered the corners differently. The copy is now four stacks
+   of four 4.67/2 units, like the n replica, which brings the cathodic
+   ss_cold to ff_hot ratio from 1.067 to 1.059 and leaves the source 1.5
+   to 7.7 uA above the sink at trim 25 at every corner.
+
 Review runs
 -----------
 
@@ -308,6 +370,120 @@ Simulator tolerance
    the code-31 residual of one mismatch sample from 2.7953 nA to 2.7941 nA
    and cut the run from 5.1 to 3.0 minutes of CPU time (residual31, tt,
    schematic, sample 1), so the residual benches use 500 ns.
+
+R22, noise frozen on Cs (noise, ncore extracted, estimate from .noise)
+   The bench puts the core in ACAL with S5 closed at codes 4 and 31, with
+   Mc placed at 4.75 uA by the same secant search as cal_loop, and runs
+   ``.noise`` at Mf's source. The rms over the band, times Mc's gm, is the
+   current that Cs freezes when S5 opens. S5's kT/C on Cs (64 uV at 27 C)
+   is added in quadrature by hand, because the kit's fully-on 5 V nfet reads
+   negative thermal noise. The band starts at 1/(2 pi 200 us), because
+   slower noise moves the DACs and the held correction alike, and ends at
+   pi/2 times the pole of S5 into Cs (46 MHz at tt). ngspice has no
+   periodic noise analysis, so this is an estimate.
+
+   ==========================  =======  =======  =======
+   Design                      tt       ss_cold  ff_hot
+   ==========================  =======  =======  =======
+   Before (code 31)            66.4 nA           66.2 nA
+   Cascoded bias (code 31)     39.7 nA  40.3 nA  40.4 nA
+   Cascoded bias (code 4)      6.4 nA   6.6 nA   6.5 nA
+   ==========================  =======  =======  =======
+
+   The budget of 20 nA rms is not met. On the cascoded bias the largest
+   parts at code 31, tt, are the p replica's sink MN2 and the p-mirror
+   reference MN6 (about 16 nA each), the n replica's four units (about
+   20 nA together), MP0 and MP2 (9 to 10 nA each), the p replica's units
+   (12 nA together) and ota_p's input pair (7 nA), 34 nA of it thermal and
+   20 nA flicker.
+
+   Three attempts brought the estimate down, on a branch that was then
+   backed out. First, the n replica's current was copied from the p
+   replica on VBP instead of being mirrored from PREF, so the IREF mirror,
+   the p replica and the cascode bias move both DACs alike and cancel on
+   CAL, and the n replica became sixteen units in four stacks of four
+   (26.0 nA at code 31, tt). Second, CAL's capacitor went from 4 to 12 pF
+   and ota_p's input pair from 10/2 to 20/4 (17.6 nA). Third, the pair
+   went to 40/4 and the copy got a second cascode (16.9, 16.8 and 18.6 nA
+   at tt, ss_cold and ff_hot). That design met every row that was run on
+   it by hand, but the whole residual bench at tt then read 611 nA at
+   code 17: the SAR left 0.61 uA, and Mc was held off (residual, tt, ncore
+   extracted, in a clean-clone CI run that was stopped after it). The cause was not found before the
+   change was backed out. The likely suspects are the ACAL loop, four
+   three times slower at Mc's low end with 12 pF on CAL, and the copy's new
+   spread at the low end of Mc's range.
+
+R24, cal_loop and CI time
+   cal_loop found Mc's range ends with a 321-point DC sweep of the whole
+   channel core with every node saved, about 17 to 18 CPU-minutes a corner
+   here. It now takes one operating point at no bench current and a secant
+   search for each end, two operating points each, saving only Mc's
+   current, CAL and the probed nets. CAL, Mc's gm and the phase margin are
+   the same to ten printed digits at tt, ss_cold and ff_hot, and the bench
+   takes about 25 CPU-seconds a corner. ``.ci/run`` runs the configurations
+   side by side. A clean-clone CI run took 47 min 22 s and 272 CPU-minutes
+   on this machine while a 4-job design run shared it. Its slowest benches
+   were residual31 (30 samples, about 290 s each), residual, pulse_charge,
+   compliance and residual_supply (about 760, 710, 415 and 390 s a corner).
+   The previous design's CI took 18 to 19 minutes and 120 CPU-minutes on a
+   faster machine of the same kind; a residual31 run of the previous and
+   the present design side by side here took 3.7 and 4.1 CPU-minutes.
+
+R25, supply step after the hold (residual_supply, ncore extracted)
+   Code 31 from power-up, CHECK after READY, VDD stepped by 0.3 V over
+   20 us starting 60 us after S5 opens (down from 3.3 and 3.6 V, up from
+   3.0 V at ss_cold), residual read 200 us after the opening. Each DAC's
+   change is read between the start of the step and the reading.
+
+   ==========  =========================  =========================
+   Corner      Old bias: residual,        Cascoded bias: residual,
+               pDAC and nDAC change       pDAC and nDAC change
+   ==========  =========================  =========================
+   tt          711 nA, -517, -1226 nA     4.0 nA, -45, -49 nA
+   ss_cold     724 nA, +547, +1275 nA     1.6 nA, +41, +44 nA
+   ff_hot      631 nA, -432, -1063 nA     7.2 nA, -40, -46 nA
+   ==========  =========================  =========================
+
+   The old bias's mirrors had drains that followed VDD. Every mirror is now
+   a wide-swing cascode, its reference branch included, with a long diode
+   (MNS) that carries IREF until the cascode bias is up. The noise attempt
+   of R22, which copied the n replica's current from VBP, first read 151,
+   78 and 207 nA here, because its copy's drain sat on VBN while the copy
+   works at only 0.25 V; a second cascode brought it to 34, 10 and 45 nA.
+
+R26, anodic full scale over mismatch (fullscale, ncore extracted)
+   The code-31 anodic current into ELEC at VMID over 30 fixed-seed mismatch
+   samples a corner (``make fullscale``), in uA:
+
+   ==========  ============================  ============================
+   Corner      Old bias: range, mean, sigma  Cascoded bias
+   ==========  ============================  ============================
+   tt          146.8-166.1, 157.6, 5.11      150.3-160.8, 155.6, 2.28
+   ss_cold     144.2-163.3, 156.1, 5.26      151.3-162.0, 156.8, 2.43
+   ff_hot      147.1-169.3, 158.7, 5.28      149.0-159.9, 154.2, 2.44
+   ==========  ============================  ============================
+
+   The old bias leaves the 145 to 165 uA window at every corner. The
+   replicas are now composites of four units in two stacks of two, the
+   replica's regulating pair is four times larger, and the mirrors are
+   7.6/16 and 8/8. At tt about 1.3% of sigma remains: ota_p's offset
+   (0.8%), the replica (0.85%), the IREF mirror pair (0.46%) and the pDAC
+   units (0.30%), from hand-run 1 mV threshold shifts on the cascoded
+   bias. These runs were made before the channel level was split off, which
+   changed no device of the bias or the DACs.
+
+Crossing corner ss_lowrc, CAL at 9 uA (make crossing, ncore extracted)
+   CAL sat 11 mV inside its window at ss, 3.0 V, low R and C with Mc at
+   9 uA. residual31 reads CAL at each S5 opening. Over 30 fixed-seed
+   samples at ss_lowrc the highest CAL was 2.3699 V (sample 19, Mc at
+   7.8 uA), 130 mV below VDD - 0.5 V, and the largest residual 10.05 nA
+   (sample 25). This run was made on the design before the cascoded bias and the channel
+   level (its code-31 anodic current spread 143.1 to
+   167.7 uA, the R26 case) and has not been repeated on the final design.
+   No sample needed more than 7.8 uA of Mc, so
+   the 9 uA case behind the 11 mV margin was not reached by these samples;
+   cal_loop's own 9 uA point at ss_cold reads CAL at 2.36 V. CAL's ACAL
+   point was left as it was.
 
 Crossing corners
 ----------------

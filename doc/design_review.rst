@@ -7,7 +7,10 @@ the faults they could show. A second reading of the plan and the specification
 added R11 and R12. After the first channel was built, the revised plan (the
 drawn core and its split, registered outputs, the model's benches, the flow)
 and the built netlists were read again, and trains of pulses were run on the
-channel, which added R13 to R19. The table keeps each failing case, what was done about it
+channel, which added R13 to R19. The plan for the four-channel array and the
+drawn drivers was read by hand calculation, and the built channel was run
+outside its benches (a supply step after the hold, mismatch at the fast
+corner), which added R20 to R26. The table keeps each failing case, what was done about it
 and what covers it now. A part that is not built yet says so, and its case
 stands in ``signoff/pending``.
 
@@ -193,3 +196,84 @@ stands in ``signoff/pending``.
        with eq closed, so ota_p is at its working point. ANODIC then only
        steers the pDAC from CAL to ELEC, as CATHODIC enters from GAP.
      - The own row ``pulse_charge`` at every corner.
+   * - R20
+     - Two channels at code 31: a per-channel filter on the unit gate lines
+       stretches one channel's switching kick into the other's ACAL, which
+       freezes about 190 nA on its Cs.
+     - high
+     - No filter on VBP or VBN. S5 opens on the falling clock edge from a
+       negative-edge flip-flop, half a clock from every rising-edge switch,
+       and the steering, eq and Mf's bias still change on the next rising
+       edge.
+     - ``tests/seq_tb.sv`` checks S5 at every falling edge and that nothing
+       else moves with it. The array's crosstalk row, with the victim's hold
+       0 to 3 clocks after the aggressor's edges, comes with the array.
+   * - R21
+     - Without a mux, a comparator reset closed whenever no channel is
+       selected would load CAL by about 4 uA in ACAL.
+     - medium
+     - CAL's eq switch and its mux switch to the comparator's input node sit
+       in nsteer. comp resets only its own input node, closed whenever no
+       channel's mux is closed. The single channel reaches comp through its
+       mux too.
+     - The residual rows on the repartitioned channel at every corner,
+       ss_cold included, where CAL sits highest.
+   * - R22
+     - The noise on Mc's gate when S5 opens is frozen on Cs. The shared
+       replica alone was estimated at about 29 nA rms at code 31, and no
+       noiseless transient sees it.
+     - medium
+     - A budget of 20 nA rms a hold, estimated from ``.noise`` in ACAL as
+       the rms at Mf's source times Mc's gm, with S5's kT/C added by hand.
+       The composite replicas and larger mirrors of R26 halved it. The
+       budget is not met yet (``signoff/pending``).
+     - ``benches/noise.sp`` (``make noise``), codes 4 and 31 at tt, ss_cold
+       and ff_hot: 39.7, 40.3 and 40.4 nA rms at code 31 and about 6.5 nA
+       at code 4 (ncore extracted), 66 nA before the cascoded bias. An
+       attempt that reached 16.9 to 18.6 nA broke the residual at code 17
+       and was backed out (``doc/design_notes.rst``). Not a CI row.
+   * - R23
+     - A channel trimmed two LSB high leaves 2 to 4 uA of DC, but two clocks
+       after its cathodic phase ELEC has settled at VMID, so a monitor
+       strobed there raises no flag.
+     - medium
+     - The monitor is strobed at the last clock of every CHECK and one clock
+       after each cathodic phase.
+     - Comes with the array and its monitor row (``emon_flags``).
+   * - R24
+     - The array's decks on top of today's CI would pass 30 minutes on
+       8 cores and 200 CPU-minutes.
+     - medium
+     - cal_loop finds the ends of Mc's range by a secant search of operating
+       points (about 25 CPU-seconds a corner, 17 to 18 CPU-minutes before)
+       with the same figures to ten digits. ``.ci/run`` runs the
+       configurations side by side and prints its wall and CPU time. The
+       array's rows will share one deck a corner.
+     - A timed clean-clone CI run: 47 min 22 s and 272 CPU-minutes on
+       this machine while a 4-job design run shared it, against 18 to 19
+       minutes and 120 CPU-minutes for the previous design on a faster
+       machine of the same kind. Open in ``signoff/pending``.
+   * - R25
+     - Code 31, CHECK: VDD falls 0.3 V 60 us after S5 opens. The pDAC's
+       current fell 0.52 uA and the nDAC's 1.23 uA, and the residual read
+       711 nA at tt and 631 nA at ff_hot.
+     - high
+     - Every mirror of the bias is a wide-swing cascode, its reference
+       branch included, so no mirror drain follows VDD. Each DAC now moves
+       by 40 to 49 nA (0.03%) for the same step, in step with the other.
+     - The own row ``residual_supply``: the residual31 reading with VDD
+       stepped 0.3 V 60 us after S5 opens, up from 3.0 V at ss_cold and
+       down at tt and ff_hot: 4.0, 1.6 and 7.2 nA at tt, ss_cold and ff_hot
+       (ncore extracted).
+   * - R26
+     - Ten mismatch samples at ff_hot put the code-31 anodic current at
+       147.6 to 165.6 uA, one above its window, because one replica unit
+       set all 31.
+     - medium
+     - Each replica is a composite of four units (two stacks of two), the
+       mirrors are larger, and the nominal full scale is centred near
+       155 uA.
+     - ``make fullscale``: 30 samples at tt, ss_cold and ff_hot, recorded in
+       ``doc/design_notes.rst``. On the cascoded bias every sample stays
+       inside 149.0 to 162.0 uA at the three corners.
+

@@ -40,10 +40,10 @@ whenever no mux is closed.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of `.ci/run`, that is
-`signoff run` on both configurations, which ended `SIGNOFF PASS` on both.
-The three planted faults of the channel and the layout fault of ncore were
-each caught. In every channel bench ncore is the
+Every figure below comes from one clean-clone CI run of `.ci/run` on the
+present design, that is `signoff run` on both configurations, which ended
+`SIGNOFF PASS` on both. The three planted faults of the channel and the
+layout fault of ncore were each caught. In every channel bench ncore is the
 netlist that Magic extracted from its layout and every other block is a
 schematic ("ncore extracted" below). signoff's own table marks such rows
 "met on the schematic", because most blocks are schematics. The worst corner
@@ -52,34 +52,34 @@ is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
 
 | Row | Limit | Typical | Worst corner | Bench, netlist |
 |---|---|---|---|---|
-| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.6 nA (-0.7, -0.9, 1.6) | 3.0 nA, ss_cold | residual, ncore extracted |
-| Residual before calibration, codes 4, 17, 31 | reported only | 2.2, 1.6, 6.2 uA | | residual, ncore extracted |
-| Trim codes found at 4, 17, 31 | | 3, 14, 25 | same at every corner | residual, ncore extracted |
-| Residual at code 31, 30 mismatch samples | at most 150 nA | 0.03 to 2.4 nA | | residual31, ncore extracted |
-| Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 9.0 nA | 14.4 nA, ff_hot | pulse_charge, ncore extracted |
-| Anodic current at code 31 | 145 to 165 uA | 157.2 uA | 155.8 to 158.1 uA | dac_dc, ncore extracted |
-| pDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0007% | 0.0022%, ff_hot | compliance, ncore extracted |
+| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.5 nA (-0.8, 1.5, 0.1) | 3.7 nA, ss_cold | residual, ncore extracted |
+| Residual before calibration, codes 4, 17, 31 | reported only | 1.8, 6.2, 3.5 uA | | residual, ncore extracted |
+| Trim codes found at 4, 17, 31 | | 3, 13, 25 | 3, 13, 24 at ss_cold; 3, 14, 25 at ff_hot | residual, ncore extracted |
+| Residual at code 31, 30 mismatch samples | at most 150 nA | 0.09 to 2.3 nA | | residual31, ncore extracted |
+| Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 9.3 nA | 13.6 nA, ff_hot | pulse_charge, ncore extracted |
+| Residual at code 31 with VDD stepped 0.3 V 60 us after S5 opens | at most 150 nA | 4.0 nA | 7.2 nA, ff_hot | residual_supply, ncore extracted |
+| Anodic current at code 31 | 145 to 165 uA | 154.5 uA | 153.2 to 155.6 uA | dac_dc, ncore extracted |
+| pDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0006% | 0.0020%, ff_hot | compliance, ncore extracted |
 | nDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0005% | 0.0009%, ff_hot | compliance, ncore extracted |
-| pDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 83.5 deg | 83.3 deg, ss_cold | loop, ncore extracted |
-| nDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 79.1 deg | 78.7 deg, ff_hot | loop, ncore extracted |
+| pDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 83.5 deg | 83.4 deg, ss_cold | loop, ncore extracted |
+| nDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 79.1 deg | 78.4 deg, ff_hot | loop, ncore extracted |
 | ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 83.9 deg, ss_cold | cal_loop, ncore extracted |
-| Anodic settling to 1% | at most 5 us | 0.31 us | 0.37 us, ff_hot | settling, ncore extracted |
+| Anodic settling to 1% | at most 5 us | 0.31 us | 0.36 us, ff_hot | settling, ncore extracted |
 | Cathodic settling to 1% | at most 5 us | 0.24 us | 0.25 us, ff_hot | settling, ncore extracted |
-| Supply current, outputs idle | at most 130 uA | 72.8 uA | typical only | quiescent, ncore extracted |
+| Supply current, outputs idle | at most 130 uA | 74.1 uA | typical only | quiescent, ncore extracted |
 | Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | core_hold, extracted |
 | ncore DRC, LVS | zero errors, match | clean, 48 devices and 16 ports match | | signoff/ncore.toml |
 | ncore area | | 5486 um2 (95.3 by 57.6 um) | | signoff/ncore.toml |
-| Model residual after calibration, all 32 codes | at most 150 nA | 1.85 nA (code 28) | 4.37 nA, ff_hot (code 30) | model, block benches with ncore extracted |
-| Model against transistors, code-31 residual | at most 40 nA | 0.08 nA (1.70 against 1.62 nA) | typical only | agreement, ncore extracted |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 29605 checks, 0 | | logic, Icarus |
-| Sequencer testbench failures | 0 | 0 of 1378 checks | | sequences, Icarus |
-| Routed sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 3996.4 ns, 0.106 ns | slow and fast Liberty, 5% derate | flow, 417 cells, 9774 um2 core |
-| Sequencer outputs not driven by a flip-flop | 0 | 0 of 26 | | flow |
+| Model residual after calibration, all 32 codes | at most 150 nA | 1.69 nA (code 31) | 4.07 nA, ff_hot (code 30) | model, block benches with ncore extracted |
+| Model against transistors, code-31 residual | at most 40 nA | 1.60 nA (1.69 against 0.08 nA) | typical only | agreement, ncore extracted |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 44235 checks, 0 | | logic, Icarus |
+| Sequencer testbench failures | 0 | 0 of 2378 checks | | sequences, Icarus |
+| Routed sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.9 ns, 0.099 ns | slow and fast Liberty, 5% derate | flow, 10936 um2 core |
+| Sequencer outputs not driven by a flip-flop | 0 | 0 of 28 | | flow |
 
-The pulse_charge bench also reads each phase's current edges. At code 31 the
-anodic current crosses half amplitude 50 to 60 ns after its clock edge and
-the cathodic 45 to 49 ns after its edge, and both stop 39.9 to 44.2 ns after
-theirs, at every corner.
+The sequencer's setup slack is now half a clock, because S5 leaves a
+falling-edge flip-flop. The phase-edge delays that the pulse_charge bench
+reads were not collected from this run.
 
 ![Drawn ncore](doc/figures/ncore_layout.png)
 
@@ -87,10 +87,14 @@ The plot is made by `make figures` (scripts/plot_layout.py) from the layout
 that `make layout` draws.
 
 The datasheet, with the model's residual at every code, the DAC and loop
-curves and a calibrated pulse, is `doc/datasheet.md`. One item stays open in
-`signoff/pending`, which CI prints: Magic's extraction of ncore counts extra
-capacitance on the held node, so the schematic run of core_hold stands in
-for the hold figure.
+curves and a calibrated pulse, is `doc/datasheet.md`. Its plots come from
+the design before the cascoded bias and the channel level. `signoff/pending`,
+which CI prints, keeps the open items: Magic's extraction of ncore counts
+extra capacitance on the held node, so the schematic run of core_hold stands
+in for the hold figure; the noise that S5 freezes on Cs is over its 20 nA
+budget; CI took longer than its 30-minute aim here; and the crossing-corner
+run of CAL has not been repeated on this design. `make fullscale` runs the
+code-31 anodic current over 30 mismatch samples at each corner.
 
 ## Sign-off
 

@@ -32,6 +32,11 @@ Each figure names its run. Three runs are quoted:
   block figure from block benches at the run's corner and runs the real
   sequencer over all 32 codes.
 
+The plot run and its plots were made on the channel before the cascoded
+bias and the channel level, and have not been redrawn since. The CI figures
+in the table also come from that earlier design, apart from the supply,
+mismatch and noise figures in the section after it.
+
 In every run ncore is the netlist that Magic extracted from its layout and
 every other block is a schematic ("ncore extracted" below). The core's hold
 is simulated on ncore alone, extracted.
@@ -70,6 +75,31 @@ is simulated on ncore alone, extracted.
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 3996.4 ns, 0.106 ns | | CI, flow |
 | Sequencer routing violations, outputs not driven by a flip-flop | 0, 0 | 0, 0 of 26 | | CI, flow |
 | Logic bench on the model with the real sequencer, failed checks and unknown outputs after reset | 0, 0 | 0 of 29605 checks, 0 | | CI, logic, ideal parameters |
+
+### Supply, mismatch and noise
+
+The calibration holds only while both DACs keep the currents that they had
+when S5 opened. Every mirror of the bias is therefore a wide-swing cascode,
+so a supply step moves both DACs by about 0.03% and together. With VDD
+stepped by 0.3 V over 20 us, 60 us after S5 opens, the code-31 residual read
+200 us after the opening is 4.0 nA at tt, 1.6 nA at ss_cold and 7.2 nA at
+ff_hot (residual_supply, ncore extracted, run by hand and in a clean-clone CI
+run).
+
+The code-31 anodic current over 30 fixed-seed mismatch samples spans 150.3
+to 160.8 uA at tt, 151.3 to 162.0 uA at ss_cold and 149.0 to 159.9 uA at
+ff_hot, sigma 2.3 to 2.4 uA, inside its 145 to 165 uA window (`make
+fullscale`, fullscale bench, ncore extracted).
+
+When S5 opens, Cs keeps the noise that Mc's gate carried at that instant,
+and no noiseless transient shows it. We estimate it from `.noise` in ACAL
+as the rms at Mf's source times Mc's gm, with S5's kT/C added by hand: at
+code 31 it is 39.7 nA rms at tt, 40.3 nA at ss_cold and 40.4 nA at ff_hot,
+and at code 4 about 6.5 nA (`make noise`, noise bench, ncore extracted; an
+estimate, since ngspice has no periodic noise analysis). The band runs from
+1/(2 pi 200 us), below which the hold and its use see the same noise, to
+S5's noise bandwidth into Cs. The budget of 20 nA rms a hold is not met at
+code 31, so three sigma of the frozen noise can reach about 120 nA there.
 
 The DNL comes from one nominal run with no mismatch, so it shows only the
 systematic steps of the two arrays. The mismatch DNL has not been run.
