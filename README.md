@@ -65,7 +65,7 @@ is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
 | nDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 79.1 deg | 78.4 deg, ff_hot | loop, ncore extracted |
 | ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 83.9 deg, ss_cold | cal_loop, ncore extracted |
 | Anodic settling to 1% | at most 5 us | 0.31 us | 0.36 us, ff_hot | settling, ncore extracted |
-| Cathodic settling to 1% | at most 5 us | 0.24 us | 0.25 us, ff_hot | settling, ncore extracted |
+| Cathodic settling to 1% | at most 5 us | 0.23 us | 0.25 us, ff_hot | settling, ncore extracted |
 | Supply current, outputs idle | at most 130 uA | 74.1 uA | typical only | quiescent, ncore extracted |
 | Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | core_hold, extracted |
 | ncore DRC, LVS | zero errors, match | clean, 48 devices and 16 ports match | | signoff/ncore.toml |
@@ -77,8 +77,8 @@ is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
 | Routed sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.9 ns, 0.099 ns | slow and fast Liberty, 5% derate | flow, 10936 um2 core |
 | Sequencer outputs not driven by a flip-flop | 0 | 0 of 28 | | flow |
 
-The sequencer's setup slack is now half a clock, because S5 leaves a
-falling-edge flip-flop. The phase-edge delays that the pulse_charge bench
+The sequencer's setup slack now reads 1.5 us, because S5's path from its
+falling-edge flip-flop has only half a clock. The phase-edge delays that the pulse_charge bench
 reads were not collected from this run.
 
 ![Drawn ncore](doc/figures/ncore_layout.png)
