@@ -225,10 +225,10 @@ stands in ``signoff/pending``.
      - medium
      - A budget of 20 nA rms a hold, estimated from ``.noise`` in ACAL as
        the rms at Mf's source times Mc's gm, with S5's kT/C added by hand.
-       The composite replicas and larger mirrors of R26 halved it. The
-       budget is not met yet (``signoff/pending``).
-     - ``benches/noise.sp`` (``make noise``), codes 4 and 31 at tt, ss_cold
-       and ff_hot: 39.7, 40.3 and 40.4 nA rms at code 31 and about 6.5 nA
+       The cascoded bias with the composite replicas of R26 cut it from 66
+       to 40 nA. The budget is not met yet (``signoff/pending``).
+     - ``benches/noise.sp`` (``make noise`` at tt and ff_hot, ss_cold run
+       by hand), codes 4 and 31: 39.7, 40.3 and 40.4 nA rms at code 31 and about 6.5 nA
        at code 4 (ncore extracted), 66 nA before the cascoded bias. An
        attempt that reached 16.9 to 18.6 nA broke the residual at code 17
        and was backed out (``doc/design_notes.rst``). Not a CI row.
