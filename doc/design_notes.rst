@@ -477,9 +477,11 @@ Crossing corner ss_lowrc, CAL at 9 uA (make crossing, ncore extracted)
    9 uA. residual31 reads CAL at each S5 opening. Over 30 fixed-seed
    samples at ss_lowrc the highest CAL was 2.3699 V (sample 19, Mc at
    7.8 uA), 130 mV below VDD - 0.5 V, and the largest residual 10.05 nA
-   (sample 25). This run was made on the design before the cascoded bias and the channel
-   level (its code-31 anodic current spread 143.1 to
-   167.7 uA, the R26 case) and has not been repeated on the final design.
+   (sample 25). That run was made on the design before the cascoded bias and the channel
+   level (its code-31 anodic current spread 143.1 to 167.7 uA, the R26
+   case). Repeated on the present design, the highest CAL was 2.4240 V
+   (sample 12), 76 mV below VDD - 0.5 V, and the largest residual 5.30 nA
+   (the same sample).
    No sample needed more than 7.8 uA of Mc, so
    the 9 uA case behind the 11 mV margin was not reached by these samples;
    cal_loop's own 9 uA point at ss_cold reads CAL at 2.36 V. CAL's ACAL

@@ -92,8 +92,7 @@ the design before the cascoded bias and the channel level. `signoff/pending`,
 which CI prints, keeps the open items: Magic's extraction of ncore counts
 extra capacitance on the held node, so the schematic run of core_hold stands
 in for the hold figure; the noise that S5 freezes on Cs is over its 20 nA
-budget; CI took longer than its 30-minute aim here; and the crossing-corner
-run of CAL has not been repeated on this design. `make fullscale` runs the
+budget; and CI took longer than its 30-minute aim here. `make fullscale` runs the
 code-31 anodic current over 30 mismatch samples at each corner.
 
 ## Sign-off
