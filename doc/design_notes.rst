@@ -482,8 +482,8 @@ Crossing corner ss_lowrc, CAL at 9 uA (make crossing, ncore extracted)
    case). Repeated on the present design, the highest CAL was 2.4240 V
    (sample 12), 76 mV below VDD - 0.5 V, and the largest residual 5.30 nA
    (the same sample).
-   No sample needed more than 7.8 uA of Mc, so
-   the 9 uA case behind the 11 mV margin was not reached by these samples;
+   In the second run sample 12 needed 7.9 uA of Mc. Neither run reached
+   the 9 uA case behind the 11 mV margin in these samples;
    cal_loop's own 9 uA point at ss_cold reads CAL at 2.36 V. CAL's ACAL
    point was left as it was.
 
