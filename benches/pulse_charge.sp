@@ -2,6 +2,9 @@ lilstimtrim net charge of biphasic pulses at anodic codes 4 and 31
 .include ../spice/lilstimtrim.spice
 .param vdd=3.3 vddl=1.8
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
+* ngspice drops trtol to 1 for the whole circuit once XSPICE devices are present,
+* which nearly doubles the timepoints of this deck. xtrtol keeps its default of 7.
+.options klu xtrtol=7
 
 .include channel_fixture.spice
 

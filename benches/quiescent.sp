@@ -1,6 +1,9 @@
 lilstimtrim supply current with outputs idle
 .include ../spice/lilstimtrim.spice
 .param vdd=3.3 vddl=1.8
+* ngspice drops trtol to 1 for the whole circuit once XSPICE devices are present,
+* which nearly doubles the timepoints of this deck. xtrtol keeps its default of 7.
+.options klu xtrtol=7
 
 .include channel_fixture.spice
 
