@@ -61,13 +61,25 @@ proc model::spiceinit {dir} {
     close $stream
 }
 
-# Runs a deck in the current folder. A non-zero exit or an error line in the
-# log fails it.
-proc model::spice {name} {
-    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
-        error "model: ngspice failed on $name.sp (see [file normalize $name.log]): $message"
+# Runs decks in the current folder side by side, one ngspice each. Once
+# every run has ended, a non-zero exit or an error line in a log fails them.
+proc model::spice_all {names} {
+    set runs {}
+    foreach name $names {
+        lappend runs $name [open "|ngspice -b $name.sp >& $name.log" w]
     }
-    model::check_log $name.log
+    set failures {}
+    foreach {name run} $runs {
+        if {[catch {close $run} message]} {
+            lappend failures "model: ngspice failed on $name.sp (see [file normalize $name.log]): $message"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    foreach name $names {
+        model::check_log $name.log
+    }
 }
 
 proc model::check_log {log} {
@@ -249,28 +261,32 @@ proc model::measure {header netlist vdd vddl} {
     model::spiceinit .
     set corner [list vdd $vdd vddl $vddl]
 
+    # DAC TABLES
     foreach deck {pdac ndac} {
         model::compose [file join $benches $deck.sp] $header $netlist $deck.sp $corner
-        model::spice $deck
     }
+    model::spice_all {pdac ndac}
     set table [model::dac_tables $vdd]
     set bias [list vbn [dict get $table vbn] vxn [dict get $table vxn]]
 
-    foreach deck {mc hold} {
+    # MC, HOLD AND PHASE DELAYS
+    # Each needs only the bias or the trims from the DAC tables, so they run together.
+    set decks {mc hold}
+    foreach deck $decks {
         model::compose [file join $benches $deck.sp] $header $netlist $deck.sp [concat $corner $bias]
-        model::spice $deck
     }
-    set mc [model::mc_rows $vdd]
-    set holds [list [model::hold_point hold_low.txt] [model::hold_point hold_high.txt]]
-
-    set delays [dict create]
     foreach code $delay_codes {
         set trim [model::sar $table $code $vdd]
-        set name delay_$code
-        model::compose [file join $benches delay.sp] $header $netlist $name.sp \
+        model::compose [file join $benches delay.sp] $header $netlist delay_$code.sp \
             [concat $corner [list code $code trim $trim]]
-        model::spice $name
-        dict set delays $code [lrange [model::delay_line $name.log $code] 2 end]
+        lappend decks delay_$code
+    }
+    model::spice_all $decks
+    set mc [model::mc_rows $vdd]
+    set holds [list [model::hold_point hold_low.txt] [model::hold_point hold_high.txt]]
+    set delays [dict create]
+    foreach code $delay_codes {
+        dict set delays $code [lrange [model::delay_line delay_$code.log $code] 2 end]
     }
 
     set stream [open params.txt w]

@@ -140,5 +140,43 @@ test model-14 {step and droop of a known hold} -body {
         [format %.3f [lindex $point 2]]
 } -result {9.00e-06 1.0000 -2.500} -cleanup {removeFile hold.txt}
 
+# BLOCK DECKS SIDE BY SIDE
+proc spice_case {names} {
+    set dir [file join $::runs spice]
+    file delete -force $dir
+    file mkdir $dir
+    foreach name $names {
+        file copy [file join $::cases spice_$name.sp] [file join $dir $name.sp]
+    }
+    set here [pwd]
+    cd $dir
+    set failed [catch {model::spice_all $names} message]
+    set middles {}
+    foreach name $names {
+        set middle none
+        if {[file exists $name.log]} {
+            regexp {v\(mid\) = (\S+)} [model::read_text $name.log] -> middle
+        }
+        lappend middles $middle
+    }
+    cd $here
+    return [list $failed $middles $message]
+}
+
+test model-15 {two decks run together, each into its own log} -body {
+    lrange [spice_case {divider_3v divider_1v}] 0 1
+} -result {0 {3.000000e+00 1.000000e+00}}
+
+test model-16 {a failed deck fails the set, after the others have run} -body {
+    lassign [spice_case {divider_1v unknown_cell}] failed middles message
+    list $failed $middles [regexp {ngspice failed on unknown_cell\.sp} $message] \
+        [regexp {divider_1v} $message]
+} -result {1 {1.000000e+00 none} 1 0}
+
+test model-17 {a failed deck fails the set in either order} -body {
+    lassign [spice_case {unknown_cell divider_3v}] failed middles message
+    list $failed $middles [regexp {ngspice failed on unknown_cell\.sp} $message]
+} -result {1 {none 3.000000e+00} 1}
+
 cleanupTests
 removeDirectory model_runs
