@@ -168,14 +168,14 @@ test model-15 {two decks run together, each into its own log} -body {
 } -result {0 {3.000000e+00 1.000000e+00}}
 
 test model-16 {a failed deck fails the set, after the others have run} -body {
-    lassign [spice_case {divider_1v unknown_cell}] failed middles message
-    list $failed $middles [regexp {ngspice failed on unknown_cell\.sp} $message] \
+    lassign [spice_case {divider_1v unknown_cell}] status middles message
+    list $status $middles [regexp {ngspice failed on unknown_cell\.sp} $message] \
         [regexp {divider_1v} $message]
 } -result {1 {1.000000e+00 none} 1 0}
 
 test model-17 {a failed deck fails the set in either order} -body {
-    lassign [spice_case {unknown_cell divider_3v}] failed middles message
-    list $failed $middles [regexp {ngspice failed on unknown_cell\.sp} $message]
+    lassign [spice_case {unknown_cell divider_3v}] status middles message
+    list $status $middles [regexp {ngspice failed on unknown_cell\.sp} $message]
 } -result {1 {none 3.000000e+00} 1}
 
 cleanupTests
