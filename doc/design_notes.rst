@@ -429,6 +429,105 @@ R24, cal_loop and CI time
    faster machine of the same kind; a residual31 run of the previous and
    the present design side by side here took 3.7 and 4.1 CPU-minutes.
 
+R27, truncation tolerance and KLU (side by side at tt, ncore extracted)
+   Every channel deck that cosimulates seq holds XSPICE devices, and ngspice
+   then lowers trtol from 7 to 1 for the whole circuit. Those decks now set
+   ``.options klu xtrtol=7``, which keeps ngspice's own truncation factor and
+   solves with KLU. reltol, abstol and vntol stay as they were. We ran each
+   transient bench at tt before and after the change, side by side on this
+   8-core machine with one ngspice run a core, nominal and two fixed-seed
+   mismatch samples each. The times are the wall seconds of each ngspice
+   run, which here equal its CPU time.
+
+   ================  ===========  ======================  ======================  ==========  =========
+   Bench             Run          Before                  After                   Seconds     Timepoints
+   ================  ===========  ======================  ======================  ==========  =========
+   residual          nominal      -0.806, 1.479, 0.083    -0.806, 1.479, 0.089    602 / 326   40960 / 25584
+   residual          sample 1     -0.649, 1.430, 0.199    -0.645, 1.428, 0.198    614 / 354   41364 / 25749
+   residual          sample 2     -0.902, 0.444, 2.298    -0.888, 0.450, 2.301    608 / 387   41257 / 25807
+   residual31        sample 1     0.1987 nA               0.1983 nA               195 / 110   14513 / 9073
+   residual31        sample 2     2.2975 nA               2.3037 nA               207 / 118   14477 / 9023
+   residual_supply   nominal      4.006 nA                4.008 nA                219 / 147   14457 / 9108
+   residual_supply   sample 1     47.40 nA                47.40 nA                244 / 125   14719 / 9205
+   residual_supply   sample 2     31.48 nA                31.47 nA                224 / 133   14689 / 9094
+   pulse_charge      nominal      9.33 nA                 9.86 nA                 489 / 266   30033 / 18647
+   pulse_charge      sample 1     8.75 nA                 7.68 nA                 435 / 266   30464 / 18868
+   pulse_charge      sample 2     9.11 nA                 9.57 nA                 444 / 284   30397 / 18767
+   settling          nominal      0.311, 0.233 us         0.324, 0.230 us         191 / 140   19042 / 17598
+   settling          sample 1     0.319, 0.236 us         0.311, 0.236 us         197 / 170   19028 / 17633
+   settling          sample 2     0.324, 0.236 us         0.327, 0.229 us         206 / 175   19062 / 17587
+   quiescent         nominal      74.141 uA               74.141 uA               73 / 33     2912 / 1877
+   agreement         nominal      1.604 nA                1.601 nA                240 / 130   14267 / 8967
+   ================  ===========  ======================  ======================  ==========  =========
+
+   The residual rows give codes 4, 17 and 31 in nA, settling gives the
+   anodic then the cathodic phase, and agreement gives the model's gap to
+   the transistors' code-31 residual, whose residual31 deck is timed. Every
+   trim is the same before and after (3, 13 and 25 or 24), and CAL at the
+   S5 opening reads the same to six digits (1.81485 and 2.08839 V). The
+   pulse-charge figure moves by up to 1.1 nA, because the code-31 charge
+   of a pulse (-2.19 against -2.32 pC at nominal) is the small difference
+   of two 15.5 nC phases, and the change is 8 ppm of either. The phase widths agree within
+   1.5 ns. settling keeps its own 20 ns step limit, so it gains least.
+   The same set of runs took 102 CPU-minutes before and 64 after (user
+   time of each ``signoff sim``).
+
+   residual_supply's mismatch samples read 47.4 and 31.5 nA against 4.0 nA
+   at nominal, because the two DACs no longer move together over the step.
+   At nominal the pDAC and the nDAC change by -45.4 and -49.1 nA, in sample
+   1 by -4.4 and -51.4 nA, and in sample 2 by -81.9 and -47.9 nA. The
+   largest, 0.053% of full scale, is just over the 0.05% that the bias was
+   designed for. The row is judged at the nominal corners, where it holds
+   with a wide margin, and no mismatch run of it is in CI.
+
+   A clean-clone CI of this change took 30 min 12 s and 191 CPU-minutes,
+   both configurations SIGNOFF PASS. The host ran slower than during the
+   side-by-side runs: residual31 took 142 to 175 s a sample there, and
+   154 s for one sample on the idle machine afterwards, against 110 to
+   118 s above. Its longest benches were residual31 (30 samples, 81
+   CPU-minutes), residual (21), compliance (19.5), pulse_charge (15), the
+   model (11, and 8 more in the fault that reruns it) and settling (9.5).
+
+compliance on held stairs (compliance, ncore extracted)
+   compliance has no XSPICE device, and KLU made it no faster (340 against
+   321 s at tt). Every point of its DC sweep started ngspice's dynamic gmin
+   stepping, as the DC sweeps of the model's DAC tables did, and a larger
+   iteration limit (itl2 400) did not stop it. The bench now holds ELEC on
+   20 mV stairs of 2 us from 0.4 V to VDD - 0.4 V, each step taking 50 ns,
+   and reads every stair at its end with Gear integration, as the model's
+   DAC tables are read. The figures move by 0.05 to 0.17 nA, at most about
+   1e-6 of the current, and a run takes 34 s at tt instead of 321 to 388 s.
+
+   =========  ==========================  ==========================
+   Corner     DC sweep: pDAC, nDAC        Stairs: pDAC, nDAC
+   =========  ==========================  ==========================
+   tt         0.000583 %, 0.000481 %      0.000689 %, 0.000548 %
+   ss_cold    0.000193 %, 0.000367 %      0.000224 %, 0.000458 %
+   ff_hot     0.00196 %, 0.000873 %       0.00207 %, 0.000928 %
+   =========  ==========================  ==========================
+
+   At tt, 4 us stairs read 0.000670 % and 0.000548 %, and reltol 1e-5
+   read 0.000671 % and 0.000548 %, so the 2 us stairs are settled. The DC
+   figures come from the CI run above and the stair figures from runs of
+   the bench alone.
+
+Model block benches side by side (model, ncore extracted)
+   The model ran its eight block decks one after another, 218 s at tt in
+   CI, of which the nDAC table took 85 s. The pDAC and nDAC tables now run
+   together, then Mc, the hold and the four delay decks, which need only
+   the tables' bias and trims. The model at tt takes 104 s and writes the
+   same parameter file to every digit. The fault that reruns the model at
+   every corner gains most, because it runs alone after the other rows.
+
+   The clean-clone CI with both changes took 27 min 17 s and 187
+   CPU-minutes (185.1 user, 1.8 system), both configurations SIGNOFF PASS,
+   every row's figure the same as in the run before apart from compliance.
+   The host was slower again (residual31 about 165 s a sample), so the
+   spec rows took 23.4 minutes as before, and the faults 3.3 minutes
+   instead of 5.4. Its longest benches: residual31 (30 samples, 4936 s in
+   all), residual (1385 s, three corners), pulse_charge (1085 s), settling
+   (873 s) and residual_supply (498 s), in wall seconds of each run.
+
 R25, supply step after the hold (residual_supply, ncore extracted)
    Code 31 from power-up, CHECK after READY, VDD stepped by 0.3 V over
    20 us starting 60 us after S5 opens (down from 3.3 and 3.6 V, up from

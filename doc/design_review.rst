@@ -10,7 +10,10 @@ and the built netlists were read again, and trains of pulses were run on the
 channel, which added R13 to R19. The plan for the four-channel array and the
 drawn drivers was read by hand calculation, and the built channel was run
 outside its benches (a supply step after the hold, mismatch at the fast
-corner), which added R20 to R26. The table keeps each failing case, what was done about it
+corner), which added R20 to R26. A round on the supply-proof channel, with
+its runs, added R27 and R28, and a reading of the planned modes (low-power
+idle and cathodic-first pulses) against the sequencer and the netlists
+added R29 to R32. The table keeps each failing case, what was done about it
 and what covers it now. A part that is not built yet says so, and its case
 stands in ``signoff/pending``.
 
@@ -252,7 +255,8 @@ stands in ``signoff/pending``.
      - A timed clean-clone CI run: 47 min 22 s and 272 CPU-minutes on
        this machine while a 4-job design run shared it, against 18 to 19
        minutes and 120 CPU-minutes for the previous design on a faster
-       machine of the same kind. Open in ``signoff/pending``.
+       machine of the same kind. Met after R27 (27 min 17 s and 187
+       CPU-minutes); the array's shared deck is still to come.
    * - R25
      - Code 31, CHECK: VDD falls 0.3 V 60 us after S5 opens. The pDAC's
        current fell 0.52 uA and the nDAC's 1.23 uA, and the residual read
@@ -277,3 +281,75 @@ stands in ``signoff/pending``.
        ``doc/design_notes.rst``. On the cascoded bias every sample stays
        inside 149.0 to 162.0 uA at the three corners.
 
+   * - R27
+     - A clean-clone CI of the supply-proof channel took 46.7 minutes and
+       300 CPU-minutes on an unshared 8-core machine, about 150 minutes on
+       2 cores. Every channel deck cosimulates seq, and ngspice lowers
+       trtol from 7 to 1 for the whole circuit once XSPICE devices are
+       present.
+     - high
+     - Every transient deck that cosimulates seq sets ``.options klu
+       xtrtol=7``. Tolerances are unchanged. Side by side at tt the
+       transient benches' figures agree within run-to-run differences and
+       take 33 to 55% less time, settling 14 to 27% because it keeps its
+       own 20 ns step limit (``doc/design_notes.rst``). compliance reads
+       held stairs instead of a DC sweep that gmin-stepped at every point,
+       and the model runs its block decks side by side.
+     - Timed clean-clone CI runs on an unshared 8-core machine: 30 min
+       12 s and 191 CPU-minutes with the deck options alone, then 27 min
+       17 s and 187 CPU-minutes once compliance read held stairs and the
+       model ran its block decks side by side, on a host about 40% slower
+       a run than during the side-by-side runs. Both ended SIGNOFF PASS on
+       both configurations with the same row figures, compliance apart.
+   * - R28
+     - The frozen noise stays at 40 nA rms at code 31. The largest parts
+       are the bias's reference branches and replicas (MN2, MN6, the n
+       replica, MP0 and MP2), whose noise every unit copies in step. The
+       backed-out attempt left 0.61 uA at code 17, probably because ACAL
+       starts from CAL at VMID and 12 pF slows CAL's rise to Mc's
+       working point.
+     - medium
+     - Open. Three attempts are recorded, and the next one starts from the
+       code-17 failure: a larger least current in Mc, or a lower ACAL
+       bandwidth through Mc's gm rather than CAL's capacitance. The bias's
+       current cannot grow much, because the low-power idle keeps it on.
+     - ``make noise`` (outside CI). The budget stands in
+       ``signoff/pending`` with its best figure on the present design,
+       40.4 nA rms.
+   * - R29
+     - Cathodic-first pulses at code 31: a GAP with the pDAC alone on CAL
+       pins CAL near VDD through the eq switch, so ANODIC starts with the
+       pDAC's spike and leaves tens of pC a pulse.
+     - high
+     - CATHODIC ends by steering the nDAC back to CAL, and GAP keeps both
+       DACs on CAL with eq closed, as the priming clock does.
+     - Comes with the modes (``pulse_charge_modes`` at codes 4 and 31 in
+       both orders, every corner).
+   * - R30
+     - The first phase loses the preamble (the priming clocks, or the
+       ACAL of a cathodic-first pulse) from its width: a 20-clock STIM
+       gives 13-clock phases with both mode pins high.
+     - medium
+     - The width is counted from STIM's synchronised rise to its fall,
+       capped at 255, and both phases last that count from their own
+       starts.
+     - Comes with the modes (the logic bench, each width against STIM in
+       all four pin combinations).
+   * - R31
+     - A booster that wakes by swinging its tail mirror's gate draws about
+       30 fC from IREF, which every unit copies: three neighbours waking
+       inside a code-31 phase take 2.3 to 2.8 pC from it.
+     - medium
+     - The mirror gates stay on IREF asleep and awake. A booster sleeps by
+       a switch in each mirror's drain and by cutting its own diode branch,
+       and the comparator and window reference sleep the same way.
+     - Comes with the array and the modes (``array_crosstalk`` with the
+       low-power idle).
+   * - R32
+     - The priming clocks follow the low-power pin's present value, so a
+       pin that falls on STIM's edge starts ANODIC 5 us after a wake that
+       needs 10 us.
+     - low
+     - Each channel counts the clocks since its boosters woke, and the
+       priming waits for that count.
+     - Comes with the modes (the logic bench and ``pulse_charge_modes``).

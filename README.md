@@ -56,16 +56,16 @@ is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
 | Residual before calibration, codes 4, 17, 31 | reported only | 1.8, 6.2, 3.5 uA | | residual, ncore extracted |
 | Trim codes found at 4, 17, 31 | | 3, 13, 25 | 3, 13, 24 at ss_cold; 3, 14, 25 at ff_hot | residual, ncore extracted |
 | Residual at code 31, 30 mismatch samples | at most 150 nA | 0.09 to 2.3 nA | | residual31, ncore extracted |
-| Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 9.3 nA | 13.6 nA, ff_hot | pulse_charge, ncore extracted |
+| Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 9.9 nA | 12.9 nA, ff_hot | pulse_charge, ncore extracted |
 | Residual at code 31 with VDD stepped 0.3 V 60 us after S5 opens | at most 150 nA | 4.0 nA | 7.2 nA, ff_hot | residual_supply, ncore extracted |
 | Anodic current at code 31 | 145 to 165 uA | 154.5 uA | 153.2 to 155.6 uA | dac_dc, ncore extracted |
-| pDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0006% | 0.0020%, ff_hot | compliance, ncore extracted |
+| pDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0007% | 0.0021%, ff_hot | compliance, ncore extracted |
 | nDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0005% | 0.0009%, ff_hot | compliance, ncore extracted |
 | pDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 83.5 deg | 83.4 deg, ss_cold | loop, ncore extracted |
 | nDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 79.1 deg | 78.4 deg, ff_hot | loop, ncore extracted |
-| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 83.9 deg, ss_cold | cal_loop, ncore extracted |
-| Anodic settling to 1% | at most 5 us | 0.31 us | 0.36 us, ff_hot | settling, ncore extracted |
-| Cathodic settling to 1% | at most 5 us | 0.23 us | 0.25 us, ff_hot | settling, ncore extracted |
+| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 84.0 deg, ss_cold | cal_loop, ncore extracted |
+| Anodic settling to 1% | at most 5 us | 0.32 us | 0.35 us, ff_hot | settling, ncore extracted |
+| Cathodic settling to 1% | at most 5 us | 0.23 us | 0.24 us, ff_hot | settling, ncore extracted |
 | Supply current, outputs idle | at most 130 uA | 74.1 uA | typical only | quiescent, ncore extracted |
 | Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | core_hold, extracted |
 | ncore DRC, LVS | zero errors, match | clean, 48 devices and 16 ports match | | signoff/ncore.toml |
@@ -78,8 +78,8 @@ is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
 | Sequencer outputs not driven by a flip-flop | 0 | 0 of 28 | | flow |
 
 The sequencer's setup slack now reads 1.5 us, because S5's path from its
-falling-edge flip-flop has only half a clock. The phase-edge delays that the pulse_charge bench
-reads were not collected from this run.
+falling-edge flip-flop has only half a clock. The phase-edge delays that
+pulse_charge reads are given in the datasheet.
 
 ![Drawn ncore](doc/figures/ncore_layout.png)
 
@@ -87,13 +87,13 @@ The plot is made by `make figures` (scripts/plot_layout.py) from the layout
 that `make layout` draws.
 
 The datasheet, with the model's residual at every code, the DAC and loop
-curves and a calibrated pulse, is `doc/datasheet.md`. Its plots come from
-the design before the cascoded bias and the channel level. `signoff/pending`,
-which CI prints, keeps the open items: Magic's extraction of ncore counts
-extra capacitance on the held node, so the schematic run of core_hold stands
-in for the hold figure; the noise that S5 freezes on Cs is over its 20 nA
-budget; and CI took longer than its 30-minute aim here. `make fullscale` runs the
-code-31 anodic current over 30 mismatch samples at each corner.
+curves and a calibrated pulse, is `doc/datasheet.md`. Its table and plots
+come from the same CI run. `signoff/pending`, which CI prints, keeps the
+open items: Magic's extraction of ncore counts extra capacitance on the held
+node, so the schematic run of core_hold stands in for the hold figure, and
+the noise that S5 freezes on Cs is over its 20 nA budget. That CI run took
+27 min 17 s and 187 CPU-minutes on an 8-core machine. `make fullscale` runs
+the code-31 anodic current over 30 mismatch samples at each corner.
 
 ## Sign-off
 

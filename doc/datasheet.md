@@ -20,61 +20,56 @@ SystemVerilog for sky130_fd_sc_hd.
 
 ## Figures
 
-Each figure names its run. Three runs are quoted:
+Every figure in the table comes from one clean-clone CI run, that is `signoff run` on
+both configurations at tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot
+(3.6 V, 85 C). The figures that no row prints (the LSB, DNL and unity-gain
+frequencies, the pulse's charges, widths and edge delays, the ACAL point)
+and the plots below are read from the files that the benches left in that
+run's folders. `make figures RUNS=build/signoff/lilstimtrim/spec
+MODEL_RUNS=build/signoff/lilstimtrim/spec` draws the plots from such a run.
+`make figures` alone first makes a plot run of dac_dc, loop and
+pulse_charge at tt and a model run at the three corners.
 
-- **CI**: the clean-clone CI run whose figures the project overview gives in
-  its Results section, that is `signoff run` on both configurations at tt
-  (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V, 85 C).
-- **Plot run**: `signoff sim signoff/lilstimtrim.toml dac_dc loop pulse_charge
-  --corner tt`, made by `make figures`, which also drew the plots below.
-- **Model run**: `signoff sim signoff/lilstimtrim.toml model --corner
-  tt,ss_cold,ff_hot`, also made by `make figures`. The model takes every
-  block figure from block benches at the run's corner and runs the real
-  sequencer over all 32 codes.
+The model takes every block figure from block benches at the run's corner
+and runs the real sequencer over all 32 codes. In every run ncore is the
+netlist that Magic extracted from its layout and every other block is a
+schematic ("ncore extracted" below). The core's hold is simulated on ncore
+alone, extracted.
 
-The plot run and its plots were made on the channel before the cascoded
-bias and the channel level, and have not been redrawn since. The CI figures
-in the table also come from that earlier design, apart from the supply,
-mismatch and noise figures in the section after it.
-
-In every run ncore is the netlist that Magic extracted from its layout and
-every other block is a schematic ("ncore extracted" below). The core's hold
-is simulated on ncore alone, extracted.
-
-| Parameter | Limit | Typical (tt) | Worst corner | Run, bench, netlist |
+| Parameter | Limit | Typical (tt) | Worst corner | Bench, netlist |
 |---|---|---|---|---|
-| Anodic current at code 31, ELEC at VMID | 145 to 165 uA | 157.2 uA | 155.8 to 158.1 uA | CI and plot run, dac_dc, ncore extracted |
-| pDAC LSB, endpoint fit | | 5.071 uA | | Plot run, dac_dc, ncore extracted |
-| nDAC current at code 31, no offset unit | | 187.3 uA (LSB 6.042 uA) | | Plot run, dac_dc, ncore extracted |
-| Worst DNL over all codes, no mismatch | | 0.0021 LSB (pDAC), 0.0004 LSB (nDAC) | | Plot run, dac_dc, ncore extracted |
-| pDAC code-31 deviation, ELEC 0.5 V to VDD - 0.5 V at 3.0 V | at most 1 % | 0.0007 % | 0.0022 %, ff_hot | CI, compliance, ncore extracted |
-| nDAC code-31 deviation, same sweep | at most 1 % | 0.0005 % | 0.0009 %, ff_hot | CI, compliance, ncore extracted |
-| pDAC loop phase margin, codes 1 and 31 | at least 50 deg | 83.5 deg (2.32 MHz), 87.1 deg (2.14 MHz) | 83.3 deg, ss_cold | Plot run and CI, loop, ncore extracted |
-| nDAC loop phase margin, codes 1 and 31 | at least 50 deg | 79.1 deg (4.75 MHz), 83.0 deg (4.46 MHz) | 78.7 deg, ff_hot | Plot run and CI, loop, ncore extracted |
-| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 83.9 deg, ss_cold | CI, cal_loop, ncore extracted |
-| Anodic settling to 1 % | at most 5 us | 0.31 us | 0.37 us, ff_hot | CI, settling, ncore extracted |
-| Cathodic settling to 1 % | at most 5 us | 0.24 us | 0.25 us, ff_hot | CI, settling, ncore extracted |
-| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.6 nA | 3.0 nA, ss_cold | CI, residual, ncore extracted |
-| Residual after calibration, code 31, 30 mismatch samples | at most 150 nA | 0.03 to 2.4 nA | | CI, residual31, ncore extracted |
-| Residual before calibration, codes 4, 17, 31 | reported only | 2.2, 1.6, 6.2 uA | | CI, residual, ncore extracted |
-| Trim codes found at codes 4, 17, 31 | | 3, 14, 25 | same at every corner | CI, residual, ncore extracted |
-| Net charge of a pulse, 20-clock phases, code 4 and code 31 | | -0.29 pC, -2.12 pC | | Plot run, pulse_charge, ncore extracted |
-| Net charge of a pulse over its shortest period (235 us) | at most 150 nA | 9.0 nA | 14.4 nA, ff_hot | CI and plot run, pulse_charge, ncore extracted |
-| Code-31 phase widths at 20 clocks, anodic and cathodic | | 99.986 us, 99.995 us | | Plot run, pulse_charge, ncore extracted |
-| Half-amplitude start after the clock edge, code 31, anodic and cathodic | | 54.1 ns, 46.3 ns | 50 to 60 ns, 45 to 49 ns over the corners | Plot run and CI, pulse_charge, ncore extracted |
-| Mc's current and CAL in the code-31 ACAL (Mc's range 0 to 9 uA, CAL's window 0.5 V to VDD - 0.5 V) | | 6.16 uA, 2.017 V | | Plot run, pulse_charge (its waveform file), ncore extracted |
-| Supply current, outputs idle, 3.3 V, 27 C | at most 130 uA | 72.8 uA | typical only | CI, quiescent, ncore extracted |
-| Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | CI, core_hold, ncore alone, extracted |
-| ncore area | | 5486 um2 (95.3 by 57.6 um) | | CI, drawn core configuration |
-| Model residual after calibration, all 32 codes | at most 150 nA | 1.85 nA (code 28) | 4.37 nA, ff_hot (code 30); ss_cold 1.22 nA (code 30) | Model run and CI, model, block benches with ncore extracted |
-| Model codes whose ACAL point leaves CAL's window | none | 0 | 0 at every corner, CAL at most 2.27 V (ss_cold) | Model run and CI, model |
-| Model residual of a CHECK 5 ms after READY, code 31 | | 1.70 nA | 4.25 nA, ff_hot | CI, model |
-| Model net charge of a pulse, worst code, widths 1, 20 and 255 clocks | | 2.48, 2.24, 3.93 pC | 3.93, 3.86, 5.89 pC at ss_cold; 3.75, 3.43, 7.46 pC at ff_hot | Model run and CI, model |
-| Model against transistors, code-31 residual | at most 40 nA | 0.08 nA (model 1.70 nA, residual31 1.62 nA) | typical only | CI, agreement, ncore extracted |
-| Sequencer, routed on sky130_fd_sc_hd at a 5 us clock: cells, core area | | 417 cells, 9774 um2 | | CI, flow |
-| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 3996.4 ns, 0.106 ns | | CI, flow |
-| Sequencer routing violations, outputs not driven by a flip-flop | 0, 0 | 0, 0 of 26 | | CI, flow |
-| Logic bench on the model with the real sequencer, failed checks and unknown outputs after reset | 0, 0 | 0 of 29605 checks, 0 | | CI, logic, ideal parameters |
+| Anodic current at code 31, ELEC at VMID | 145 to 165 uA | 154.5 uA | 153.2 to 155.6 uA | dac_dc, ncore extracted |
+| pDAC LSB, endpoint fit | | 4.984 uA | | dac_dc, ncore extracted |
+| nDAC current at code 31, no offset unit | | 187.3 uA (LSB 6.042 uA) | | dac_dc, ncore extracted |
+| Worst DNL over all codes, no mismatch | | 0.0021 LSB (pDAC), 0.0004 LSB (nDAC) | | dac_dc, ncore extracted |
+| pDAC code-31 deviation, ELEC 0.5 V to VDD - 0.5 V at 3.0 V | at most 1 % | 0.0007 % | 0.0021 %, ff_hot | compliance, ncore extracted |
+| nDAC code-31 deviation, same range | at most 1 % | 0.0005 % | 0.0009 %, ff_hot | compliance, ncore extracted |
+| pDAC loop phase margin, codes 1 and 31 | at least 50 deg | 83.5 deg (2.33 MHz), 87.1 deg (2.15 MHz) | 83.4 deg, ss_cold | loop, ncore extracted |
+| nDAC loop phase margin, codes 1 and 31 | at least 50 deg | 79.1 deg (4.77 MHz), 83.1 deg (4.47 MHz) | 78.4 deg, ff_hot | loop, ncore extracted |
+| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 84.0 deg, ss_cold | cal_loop, ncore extracted |
+| Anodic settling to 1 % | at most 5 us | 0.32 us | 0.35 us, ff_hot | settling, ncore extracted |
+| Cathodic settling to 1 % | at most 5 us | 0.23 us | 0.24 us, ff_hot | settling, ncore extracted |
+| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.5 nA | 3.7 nA, ss_cold | residual, ncore extracted |
+| Residual after calibration, code 31, 30 mismatch samples | at most 150 nA | 0.09 to 2.3 nA | | residual31, ncore extracted |
+| Residual before calibration, codes 4, 17, 31 | reported only | 1.8, 6.2, 3.5 uA | | residual, ncore extracted |
+| Trim codes found at codes 4, 17, 31 | | 3, 13, 25 | 3, 13, 24 at ss_cold; 3, 14, 25 at ff_hot | residual, ncore extracted |
+| Net charge of a pulse, 20-clock phases, code 4 and code 31 | | -0.27 pC, -2.32 pC | | pulse_charge, ncore extracted |
+| Net charge of a pulse over its shortest period (235 us) | at most 150 nA | 9.9 nA | 12.9 nA, ff_hot | pulse_charge, ncore extracted |
+| Code-31 phase widths at 20 clocks, anodic and cathodic | | 99.986 us, 99.995 us | | pulse_charge, ncore extracted |
+| Half-amplitude start after the clock edge, code 31, anodic and cathodic | | 54.2 ns, 45.8 ns | 48.9 to 59.3 ns, 45.8 to 48.4 ns over the corners | pulse_charge, ncore extracted |
+| Mc's current and CAL at the end of the code-31 ACAL (Mc's range 0 to 9 uA, CAL's window 0.5 V to VDD - 0.5 V) | | 3.46 uA, 1.820 V | | pulse_charge (its waveform file), ncore extracted |
+| Supply current, outputs idle, 3.3 V, 27 C | at most 130 uA | 74.1 uA | typical only | quiescent, ncore extracted |
+| Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | core_hold, ncore alone, extracted |
+| ncore area | | 5486 um2 (95.3 by 57.6 um) | | drawn core configuration |
+| Model residual after calibration, all 32 codes | at most 150 nA | 1.69 nA (code 31) | 4.07 nA, ff_hot (code 30); ss_cold 1.04 nA (code 26) | model, block benches with ncore extracted |
+| Model codes whose ACAL point leaves CAL's window | none | 0 | 0 at every corner, CAL at most 2.28 V (ss_cold) | model |
+| Model residual of a CHECK 5 ms after READY, code 31 | | 1.69 nA | 3.75 nA, ff_hot | model |
+| Model net charge of a pulse, worst code, widths 1, 20 and 255 clocks | | 2.65, 2.43, 3.40 pC | 6.86, 6.81, 8.50 pC at ss_cold; 3.66, 3.41, 7.70 pC at ff_hot | model |
+| Model against transistors, code-31 residual | at most 40 nA | 1.60 nA (model 1.69 nA, residual31 0.09 nA) | typical only | agreement, ncore extracted |
+| Sequencer, routed on sky130_fd_sc_hd at a 5 us clock: cells, core area | | 439 cells, 10936 um2 | | flow |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 1497.9 ns, 0.099 ns | | flow |
+| Sequencer routing violations, outputs not driven by a flip-flop | 0, 0 | 0, 0 of 28 | | flow |
+| Logic bench on the model with the real sequencer, failed checks and unknown outputs after reset | 0, 0 | 0 of 44235 checks, 0 | | logic, ideal parameters |
 
 ### Supply, mismatch and noise
 
@@ -84,7 +79,10 @@ so a supply step moves both DACs by about 0.03% and together. With VDD
 stepped by 0.3 V over 20 us, 60 us after S5 opens, the code-31 residual read
 200 us after the opening is 4.0 nA at tt, 1.6 nA at ss_cold and 7.2 nA at
 ff_hot (residual_supply, ncore extracted, run by hand and in a clean-clone CI
-run).
+run). The two DACs move together only as far as their units match. In two
+fixed-seed mismatch samples at tt the pDAC and the nDAC moved by -4.4 and
+-51.4 nA, and by -81.9 and -47.9 nA, and the residual read 47.4 and 31.5 nA
+(residual_supply run by hand with two samples, ncore extracted).
 
 The code-31 anodic current over 30 fixed-seed mismatch samples spans 150.3
 to 160.8 uA at tt, 151.3 to 162.0 uA at ss_cold and 149.0 to 159.9 uA at
@@ -113,9 +111,9 @@ ff_hot (Design notes, Drawn core).
 ## Plots
 
 Every plot is drawn by `make figures` with `scripts/plot_datasheet.tcl` from
-the files that the benches leave in their run folders, here the plot run at
-tt and the model run, with ncore extracted. `make figures RUNS=build/signoff/lilstimtrim/spec`
-draws them from a whole `signoff run` instead.
+the files that the benches leave in their run folders, here those of the CI
+run that the table quotes (tt, and the model at the three corners), with
+ncore extracted.
 
 ![DAC currents and DNL against code](figures/dac_codes.png)
 
@@ -135,8 +133,8 @@ input, at codes 1 and 31 (loop, tt, ncore extracted).
 One calibration and one biphasic pulse at code 31 (pulse_charge, tt, ncore
 extracted). CODE changes from 4 to 31 at 420 us and READY falls at 427.5 us.
 The SAR then drives CAL above or below VMID as it tries each bit, and the
-comparator reads the side. In the ACAL that follows, Mc settles at 6.16 uA with
-CAL at 2.017 V, S5 opens and READY rises at 517.5 us. STIM rises at 530 us,
+comparator reads the side. In the ACAL that follows, Mc settles at 3.46 uA with
+CAL at 1.820 V, S5 opens and READY rises at 517.5 us. STIM rises at 530 us,
 READY falls at 552.5 us for the priming clock, and the anodic phase starts
 one clock later. The gap repeats the ACAL, and Mc carries its held current
 through the cathodic phase. READY rises again at 782.5 us.
@@ -148,8 +146,8 @@ model at tt, ss_cold and ff_hot (model run, block benches with ncore
 extracted). The model's SAR finds the trim from the two DACs' currents into
 CAL, ACAL solves for Mc's gate on CAL, and the held gate then takes S5's
 step and 200 us of droop. The residual is largest where Mc carries least,
-because S5's step on the held gate is larger there (0.20 mV at Mc 0.5 uA
-against 0.03 mV at 9 uA, tt). It drops at the codes where the trim stays
+because S5's step on the held gate is larger there (0.18 mV at Mc 0.5 uA
+against 0.02 mV at 9 uA, tt). It drops at the codes where the trim stays
 and Mc takes one more LSB.
 
 ![Drawn ncore](figures/ncore_layout.png)
