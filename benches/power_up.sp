@@ -1,9 +1,6 @@
 lilstimtrim power-up with one supply late
 .include ../spice/lilstimtrim.spice
 .param vdd=3.3 vddl=1.8
-* ngspice drops trtol to 1 for the whole circuit once XSPICE devices are present,
-* which nearly doubles the timepoints of this deck. xtrtol keeps its default of 7.
-.options klu xtrtol=7
 
 * SUPPLY ORDER
 * vdd_late=0: VDD and IREF are present from the start, VDDL is held at 0 until tlate.

@@ -431,13 +431,14 @@ R24, cal_loop and CI time
 
 R27, truncation tolerance and KLU (side by side at tt, ncore extracted)
    Every channel deck that cosimulates seq holds XSPICE devices, and ngspice
-   then lowers trtol from 7 to 1 for the whole circuit. Those decks now set
-   ``.options klu xtrtol=7``, which keeps ngspice's own truncation factor and
-   solves with KLU. reltol, abstol and vntol stay as they were. We ran each
+   then lowers trtol from 7 to 1 for the whole circuit. The decks behind
+   CI's rows (residual, residual31, residual_supply, pulse_charge, settling
+   and quiescent) now set ``.options klu xtrtol=7``, which keeps ngspice's
+   own truncation factor and solves with KLU. reltol, abstol and vntol stay as they were. We ran each
    transient bench at tt before and after the change, side by side on this
    8-core machine with one ngspice run a core, nominal and two fixed-seed
    mismatch samples each. The times are the wall seconds of each ngspice
-   run, which here equal its CPU time.
+   run, from its run folder's file times, with one run a core.
 
    ================  ===========  ======================  ======================  ==========  =========
    Bench             Run          Before                  After                   Seconds     Timepoints
@@ -467,8 +468,8 @@ R27, truncation tolerance and KLU (side by side at tt, ncore extracted)
    S5 opening reads the same to six digits (1.81485 and 2.08839 V). The
    pulse-charge figure moves by up to 1.1 nA, because the code-31 charge
    of a pulse (-2.19 against -2.32 pC at nominal) is the small difference
-   of two 15.5 nC phases, and the change is 8 ppm of either. The phase widths agree within
-   1.5 ns. settling keeps its own 20 ns step limit, so it gains least.
+   of two 15.5 nC phases. The largest change, 0.25 pC in sample 1, is
+   16 ppm of either phase. The phase widths agree within 1.5 ns. settling keeps its own 20 ns step limit, so it gains least.
    The same set of runs took 102 CPU-minutes before and 64 after (user
    time of each ``signoff sim``).
 
@@ -483,16 +484,19 @@ R27, truncation tolerance and KLU (side by side at tt, ncore extracted)
    A clean-clone CI of this change took 30 min 12 s and 191 CPU-minutes,
    both configurations SIGNOFF PASS. The host ran slower than during the
    side-by-side runs: residual31 took 142 to 175 s a sample there, and
-   154 s for one sample on the idle machine afterwards, against 110 to
-   118 s above. Its longest benches were residual31 (30 samples, 81
-   CPU-minutes), residual (21), compliance (19.5), pulse_charge (15), the
-   model (11, and 8 more in the fault that reruns it) and settling (9.5).
+   153 and 154 s for two samples run together on the idle machine
+   afterwards, against 110 to 118 s above. Its longest benches, in minutes
+   of run time summed over their runs, were residual31 (30 samples, 81),
+   residual (21), compliance (19.5), pulse_charge (15), the model (11, and
+   8 more in the fault that reruns it) and settling (9.5).
 
 compliance on held stairs (compliance, ncore extracted)
    compliance has no XSPICE device, and KLU made it no faster (340 against
    321 s at tt). Every point of its DC sweep started ngspice's dynamic gmin
-   stepping, as the DC sweeps of the model's DAC tables did, and a larger
-   iteration limit (itl2 400) did not stop it. The bench now holds ELEC on
+   stepping, as the DC sweeps of the model's DAC tables did. An iteration
+   limit of 400 (itl2), gmin 1e-12 and rshunt 1e15 or 1e9 each still
+   stepped at every one of the first 27 to 42 points, where those runs were
+   stopped. The bench now holds ELEC on
    20 mV stairs of 2 us from 0.4 V to VDD - 0.4 V, each step taking 50 ns,
    and reads every stair at its end with Gear integration, as the model's
    DAC tables are read. The figures move by 0.05 to 0.17 nA, at most about
@@ -526,7 +530,18 @@ Model block benches side by side (model, ncore extracted)
    spec rows took 23.4 minutes as before, and the faults 3.3 minutes
    instead of 5.4. Its longest benches: residual31 (30 samples, 4936 s in
    all), residual (1385 s, three corners), pulse_charge (1085 s), settling
-   (873 s) and residual_supply (498 s), in wall seconds of each run.
+   (873 s) and residual_supply (498 s), in wall seconds of each run. A
+   last clean-clone CI, with only documents, plots and the pending list
+   changed on top, took 26 min 26 s and 182 CPU-minutes with the same
+   figures.
+
+   power_up keeps trtol 1. Its readings are peaks of short blips. Both
+   settings were run side by side at tt (power_up, ncore extracted), trtol 1
+   first: the worst reading after the first microsecond was 131.3 against
+   120.9 nA in the VDD ramp case (limit 150), 4.98 against 3.00 nA with
+   VDDL late, and 38.76 against 38.89 nA with VDD late. The runs took 10 to
+   16% less time with the options. The options were taken out of that deck
+   again, so that the review runs keep the finer step where a peak is read.
 
 R25, supply step after the hold (residual_supply, ncore extracted)
    Code 31 from power-up, CHECK after READY, VDD stepped by 0.3 V over

@@ -288,8 +288,9 @@ stands in ``signoff/pending``.
        trtol from 7 to 1 for the whole circuit once XSPICE devices are
        present.
      - high
-     - Every transient deck that cosimulates seq sets ``.options klu
-       xtrtol=7``. Tolerances are unchanged. Side by side at tt the
+     - Every transient deck behind a CI row that cosimulates seq sets
+       ``.options klu xtrtol=7``. power_up keeps trtol 1, because the
+       options lowered its peak reading by 10 nA. Tolerances are unchanged. Side by side at tt the
        transient benches' figures agree within run-to-run differences and
        take 33 to 55% less time, settling 14 to 27% because it keeps its
        own 20 ns step limit (``doc/design_notes.rst``). compliance reads
@@ -300,14 +301,16 @@ stands in ``signoff/pending``.
        17 s and 187 CPU-minutes once compliance read held stairs and the
        model ran its block decks side by side, on a host about 40% slower
        a run than during the side-by-side runs. Both ended SIGNOFF PASS on
-       both configurations with the same row figures, compliance apart.
+       both configurations with the same row figures, compliance apart. The
+       last, with only documents on top, took 26 min 26 s and 182
+       CPU-minutes.
    * - R28
      - The frozen noise stays at 40 nA rms at code 31. The largest parts
        are the bias's reference branches and replicas (MN2, MN6, the n
        replica, MP0 and MP2), whose noise every unit copies in step. The
-       backed-out attempt left 0.61 uA at code 17, probably because ACAL
-       starts from CAL at VMID and 12 pF slows CAL's rise to Mc's
-       working point.
+       backed-out attempt left 0.61 uA at code 17. A cause read from the
+       sequencer, not yet simulated: ACAL starts from CAL at VMID, and on
+       12 pF CAL rises too slowly to Mc's working point.
      - medium
      - Open. Three attempts are recorded, and the next one starts from the
        code-17 failure: a larger least current in Mc, or a lower ACAL
