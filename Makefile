@@ -1,4 +1,4 @@
-CELLS   := bias pdac ota_p ncore nsteer ota_n comp lshift vddl_sense
+CELLS   := bias pdac ota_p ncore nsteer ota_n comp lshift vddl_sense emon
 CONFIG  := signoff/lilstimtrim.toml
 BENCH   ?= residual
 CORNER  ?= tt
@@ -6,11 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-COSIM    := build/seq_cosim.vvp
+COSIM    := build/seq_cosim.vvp build/seq4_cosim.vvp
 LAYOUT   := build/layout/ncore.gds
 RTL      := rtl/seq.sv rtl/seq_cosim.sv
 
-.PHONY: all netlists cosim layout model model-ideal logic sim flow test test-logic test-seq4 test-tcl check reviews crossings \
+.PHONY: all netlists cosim layout model model-ideal logic sim flow flow4 test test-logic test-seq4 test-tcl check reviews crossings \
         noise crossing crossing-worst fullscale figures clean
 
 all: netlists cosim layout model logic
@@ -34,28 +34,39 @@ $(LAYOUT): layout/ncore.tcl
 
 cosim: $(COSIM)
 
-$(COSIM): $(RTL)
+build/seq_cosim.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+build/seq4_cosim.vvp: $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -P seq_cosim.CHANNELS=4 -o $@ $(RTL)
 
 # Real-number model of the channel, and its run on the ideal parameters
 MODEL := build/model_run.vvp
 
 model: $(MODEL)
 
-$(MODEL): model/lilstimtrim_model.sv model/model_run.sv rtl/seq.sv
+$(MODEL): model/channel_model.sv model/lilstimtrim_model.sv model/model_run.sv rtl/seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
 model-ideal: $(MODEL)
 	vvp -n $< +params=tests/cases/model_ideal.txt +out=build/model_ideal.txt
 
-# Logic testbench around the model, on the ideal parameters
-logic: build/logic_tb.vvp
+# Logic testbenches around the model, on the ideal parameters: one channel, and
+# four channel models around the sequencer with four channels
+logic: build/logic_tb.vvp build/logic4_tb.vvp
 
-build/logic_tb.vvp: rtl/seq.sv model/lilstimtrim_model.sv tests/logic_tb.sv tests/bench_common.svh
+build/logic_tb.vvp: rtl/seq.sv model/channel_model.sv model/lilstimtrim_model.sv tests/logic_tb.sv \
+                    tests/bench_common.svh
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -I tests -o $@ rtl/seq.sv model/lilstimtrim_model.sv tests/logic_tb.sv
+	iverilog -g2012 -I tests -o $@ rtl/seq.sv model/channel_model.sv model/lilstimtrim_model.sv tests/logic_tb.sv
+
+build/logic4_tb.vvp: rtl/seq.sv model/channel_model.sv model/lilstimtrim_model.sv tests/logic4_tb.sv \
+                     tests/bench_common.svh
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -I tests -o $@ rtl/seq.sv model/channel_model.sv model/lilstimtrim_model.sv tests/logic4_tb.sv
 
 tests/cases/model_ideal.txt: scripts/model.tcl
 	tclsh scripts/model.tcl ideal $@
@@ -64,9 +75,13 @@ tests/cases/model_ideal.txt: scripts/model.tcl
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The sequencer through the stock OpenROAD flow, into build/flow
+# The sequencer through the stock OpenROAD flow, into build/flow, and with four
+# channels into build/flow4
 flow:
 	tclsh flow/flow.tcl
+
+flow4:
+	tclsh flow/flow.tcl 4
 
 test: test-logic test-seq4 test-tcl
 
@@ -74,9 +89,9 @@ test-logic: build/seq_tb.vvp
 	vvp -n $< | tee build/seq_tb.log
 	@grep -q '^seq_tb: [0-9]* checks, 0 failures' build/seq_tb.log
 
-build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv tests/bench_common.svh
+build/seq_tb.vvp: rtl/seq.sv tests/seq_tb.sv tests/monitor_check.sv tests/bench_common.svh
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -I tests -o $@ rtl/seq.sv tests/seq_tb.sv
+	iverilog -g2012 -I tests -o $@ rtl/seq.sv tests/monitor_check.sv tests/seq_tb.sv
 
 # The sequencer with four channels: elaborated and synthesised alone, and its
 # READY times and shared comparator in a short directed testbench.
@@ -86,9 +101,9 @@ test-seq4: build/seq4_tb.vvp
 	vvp -n $< | tee build/seq4_tb.log
 	@grep -q '^seq4_tb: [0-9]* checks, 0 failures' build/seq4_tb.log
 
-build/seq4_tb.vvp: rtl/seq.sv tests/seq4_tb.sv tests/bench_common.svh
+build/seq4_tb.vvp: rtl/seq.sv tests/seq4_tb.sv tests/monitor_check.sv tests/bench_common.svh
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -I tests -o $@ rtl/seq.sv tests/seq4_tb.sv
+	iverilog -g2012 -I tests -o $@ rtl/seq.sv tests/monitor_check.sv tests/seq4_tb.sv
 
 test-tcl:
 	tclsh tests/all.tcl

@@ -4,7 +4,11 @@ export PLATFORM        = sky130hd
 
 FLOW_DIR := $(realpath $(dir $(lastword $(MAKEFILE_LIST))))
 
+# flow.tcl passes CHANNELS on the make command line.
+CHANNELS ?= 1
+
 export VERILOG_FILES      = $(realpath $(FLOW_DIR)/../rtl/seq.sv)
+export VERILOG_TOP_PARAMS = CHANNELS $(CHANNELS)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/seq.sdc
 

@@ -134,7 +134,8 @@ proc flow::read_netlist {path} {
 }
 
 # CELL KINDS
-# One line a cell: name, kind (flop, buffer, inverter or logic), output pins.
+# One line a cell: name, kind (flop, buffer, inverter, logic or passive), output
+# pins. A passive cell, such as the antenna diode, has none and drives no net.
 proc flow::read_kinds {path} {
     set kinds {}
     set number 0
@@ -142,7 +143,7 @@ proc flow::read_kinds {path} {
         incr number
         if {[string trim $line] eq ""} continue
         set outputs [lassign $line cell kind]
-        if {$kind ni {flop buffer inverter logic} || [llength $outputs] == 0} {
+        if {$kind ni {flop buffer inverter logic passive} || ([llength $outputs] == 0) != ($kind eq "passive")} {
             error "flow: $path line $number is not a cell kind: $line"
         }
         dict set kinds $cell [list $kind $outputs]
@@ -214,8 +215,39 @@ proc flow::unregistered {netlist kinds} {
     return $unregistered
 }
 
+# PORT WIDTH
+# Bits of one output port, to confirm that the netlist holds the channels asked for.
+proc flow::port_width {netlist port} {
+    set width 0
+    foreach bit [dict get $netlist outputs] {
+        if {$bit eq $port || [string match "$port\\\[*\\\]" $bit]} {
+            incr width
+        }
+    }
+    return $width
+}
+
+# ARGUMENTS
+# No argument runs the single channel, and a channel count runs seq with that many.
+proc flow::channels {arguments} {
+    if {[llength $arguments] == 0} {
+        return 1
+    }
+    set count [lindex $arguments 0]
+    if {[llength $arguments] > 1 || ![regexp {^[1-9][0-9]*$} $count]} {
+        error "flow: usage: tclsh flow/flow.tcl ?channels?, not '$arguments'"
+    }
+    return $count
+}
+
+# Each channel count has its own work folder, so that flows of both run side by side.
+proc flow::work {root channels} {
+    set name [expr {$channels == 1 ? "flow" : "flow$channels"}]
+    return [file join $root build $name]
+}
+
 # RUN
-proc flow::run {root} {
+proc flow::run {root {channels 1}} {
     foreach tool {make yosys openroad} {
         if {[auto_execok $tool] eq ""} {
             error "flow: missing tool $tool"
@@ -224,17 +256,20 @@ proc flow::run {root} {
     if {![info exists ::env(FLOW_HOME)] || ![file isfile $::env(FLOW_HOME)/Makefile]} {
         error "flow: FLOW_HOME does not hold the stock flow"
     }
-    set work [file join $root build flow]
+    set work [flow::work $root $channels]
     file delete -force $work
     file mkdir $work
     set log [file join $work flow.log]
     if {[catch {exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
-            WORK_HOME=$work NUM_CORES=2 finish >& $log}]} {
+            WORK_HOME=$work CHANNELS=$channels NUM_CORES=2 finish >& $log}]} {
         error "flow: the flow failed, see $log"
     }
     set reports [file join $work reports sky130hd seq base]
     set results [file join $work results sky130hd seq base]
     set netlist [flow::read_netlist [file join $results 6_final.v]]
+    if {[flow::port_width $netlist ready] != $channels} {
+        error "flow: the netlist has [flow::port_width $netlist ready] READY bits, not $channels"
+    }
     set unregistered [flow::unregistered $netlist [flow::read_kinds [file join $reports 6_cell_kinds.rpt]]]
     set figures [dict create route_violations [flow::route_violations [file join $reports 5_route_drc.rpt]]]
     set figures [dict merge $figures [flow::slack [file join $reports 6_figures.rpt]]]
@@ -246,7 +281,7 @@ proc flow::run {root} {
 
 if {[info exists argv0] && [file tail $argv0] eq "flow.tcl"} {
     set root [file dirname [file dirname [file normalize [info script]]]]
-    if {[catch {flow::run $root} result]} {
+    if {[catch {flow::run $root [flow::channels $argv]} result]} {
         puts stderr $result
         exit 1
     }

@@ -13,7 +13,8 @@ close $stream
 
 # CELL KINDS
 # One line a cell with a timing view: its kind from Liberty, then its output pins.
-# Fill, tap and decap cells have none, and the final netlist leaves them out.
+# Fill, tap and decap cells have none, and the final netlist leaves them out. The
+# antenna diode has a timing view but no output, so it is listed as passive.
 set flops {}
 foreach register [all_registers -edge_triggered -cells] {
   dict set flops [get_property $register ref_name] 1
@@ -40,6 +41,9 @@ foreach name [lsort -unique $names] {
     if {[get_property $pin direction] eq "output"} {
       lappend outputs [get_name $pin]
     }
+  }
+  if {[llength $outputs] == 0} {
+    set kind passive
   }
   puts $stream "$name $kind [lsort $outputs]"
 }

@@ -47,14 +47,15 @@ module model_run;
   // The residual is read 200 us after S5 opens in the ACAL that CHECK starts with.
   task automatic check_residual(input integer fd, input string kind, input integer value);
     @(negedge clk) check = 1'b1;
-    @(posedge u_model.s5_s);
-    @(negedge u_model.s5_s);
+    @(posedge u_model.u_channel.s5_s);
+    @(negedge u_model.u_channel.s5_s);
     #(HOLD_NS);
-    u_model.update();
+    u_model.u_channel.update();
     if (kind == "residual")
-      $fdisplay(fd, "acal %0d %0d %.9e %.9e %.9e %0d", value, trim, u_model.acal_cal_v,
-                u_model.acal_gate_v, u_model.acal_mc_a, u_model.acal_in_window);
-    $fdisplay(fd, "%s %0d %.9e %0d", kind, value, i_elec, u_model.acal_in_window);
+      $fdisplay(fd, "acal %0d %0d %.9e %.9e %.9e %0d", value, trim, u_model.u_channel.acal_cal_v,
+                u_model.u_channel.acal_gate_v, u_model.u_channel.acal_mc_a,
+                u_model.u_channel.acal_in_window);
+    $fdisplay(fd, "%s %0d %.9e %0d", kind, value, i_elec, u_model.u_channel.acal_in_window);
     @(negedge clk) check = 1'b0;
     wait_ready();
   endtask
@@ -70,10 +71,10 @@ module model_run;
     cathodic_clocks = 0;
     @(negedge clk) stim = 1'b1;
     clocks = 0;
-    while (clocks < width + 4 || u_model.p_elec_s || u_model.n_elec_s || !ready) begin
+    while (clocks < width + 4 || u_model.u_channel.p_elec_s || u_model.u_channel.n_elec_s || !ready) begin
       @(negedge clk);
-      if (u_model.p_elec_s) anodic_clocks++;
-      if (u_model.n_elec_s) cathodic_clocks++;
+      if (u_model.u_channel.p_elec_s) anodic_clocks++;
+      if (u_model.u_channel.n_elec_s) cathodic_clocks++;
       clocks++;
       if (clocks == width) stim = 1'b0;
       if (clocks > 2 * width + 40) $fatal(1, "model_run: the pulse of width %0d did not end", width);
@@ -88,7 +89,7 @@ module model_run;
   initial begin
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model_run: no +params=FILE");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "model_run: no +out=FILE");
-    u_model.load_params(params_path);
+    u_model.u_channel.load_params(params_path);
     fd = $fopen(out_path, "w");
     if (fd == 0) $fatal(1, "model_run: cannot write %s", out_path);
 

@@ -10,6 +10,8 @@ module seq #(
     input  logic [CHANNELS-1:0]   stim,
     input  logic [CHANNELS-1:0]   check,
     input  logic                  cmp,         // comparator: its input node above VMID
+    input  logic [CHANNELS-1:0]   above,       // monitor: ELEC above VMID + VW, while the strobe is high
+    input  logic [CHANNELS-1:0]   below,       // monitor: ELEC below VMID - VW
     output logic [CHANNELS-1:0]   ready,
     output logic [5*CHANNELS-1:0] trim,
     output logic [5*CHANNELS-1:0] pbits,       // pDAC bit switches
@@ -25,7 +27,10 @@ module seq #(
     output logic [CHANNELS-1:0]   eq,          // CAL shorted to VMID
     output logic [CHANNELS-1:0]   mux,         // CAL to the comparator's input node
     output logic                  strobe,
-    output logic                  cmp_reset    // comparator's input node shorted to VMID
+    output logic                  cmp_reset,   // comparator's input node shorted to VMID
+    output logic [CHANNELS-1:0]   monitor,     // monitor strobe, changes on the falling edge
+    output logic [CHANNELS-1:0]   ehi,         // ELEC above the window after the last pulse
+    output logic [CHANNELS-1:0]   elo
 );
 
   // STATES
@@ -399,6 +404,33 @@ module seq #(
       if (!reset_sync_n) s5_falling <= 1'b0;
       else s5_falling <= switches.s5;
 
+    // ELECTRODE MONITOR
+    // The monitor is strobed in the middle of the last clock of a CHECK, while both
+    // DACs still drive ELEC, and of the first clock after a cathodic phase, when no
+    // DAC does. It is read on the next rising edge. The flags hold until the next
+    // pulse starts, and a reading taken on that pulse's first edge belongs to the
+    // pulse before.
+    logic cathodic_ended, strobe_falling, pulse_start, ehi_held, elo_held;
+    assign pulse_start = (state == IDLE) && (state_next == PRIME);
+
+    always_ff @(posedge clk or negedge reset_sync_n)
+      if (!reset_sync_n) cathodic_ended <= 1'b0;
+      else cathodic_ended <= (state == CATHODIC) && (state_next == IDLE);
+
+    always_ff @(negedge clk or negedge reset_sync_n)
+      if (!reset_sync_n) strobe_falling <= 1'b0;
+      else strobe_falling <= cathodic_ended || (state == CHECKING && !check_acal && !check_level);
+
+    always_ff @(posedge clk or negedge reset_sync_n)
+      if (!reset_sync_n) {ehi_held, elo_held} <= 2'b00;
+      else begin
+        ehi_held <= (ehi_held & ~pulse_start) | (strobe_falling & above[k]);
+        elo_held <= (elo_held & ~pulse_start) | (strobe_falling & below[k]);
+      end
+
+    assign monitor[k]       = strobe_falling;
+    assign ehi[k]           = ehi_held;
+    assign elo[k]           = elo_held;
     assign ready[k]         = switches.ready;
     assign trim[5*k+:5]     = trim_held;
     assign pbits[5*k+:5]    = switches.pbits;

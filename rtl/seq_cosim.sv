@@ -4,8 +4,8 @@
 module seq_cosim #(
     parameter int CHANNELS = 1
 ) (
-    input  logic [7*CHANNELS+2:0]  din,    // {cmp, check, stim, code, rst_n, clk}
-    output logic [26*CHANNELS+1:0] dout    // {cmp_reset, strobe, mux, eq, mf_enable, mc_release, s5, offset, n_cal, n_elec, nbits, p_cal, p_elec, pbits, trim, ready}
+    input  logic [9*CHANNELS+2:0]  din,    // {below, above, cmp, check, stim, code, rst_n, clk}
+    output logic [29*CHANNELS+1:0] dout    // {elo, ehi, monitor, cmp_reset, strobe, mux, eq, mf_enable, mc_release, s5, offset, n_cal, n_elec, nbits, p_cal, p_elec, pbits, trim, ready}
 );
 
   localparam int C = CHANNELS;
@@ -17,6 +17,8 @@ module seq_cosim #(
       .stim      (din[2+5*C+:C]),
       .check     (din[2+6*C+:C]),
       .cmp       (din[2+7*C]),
+      .above     (din[3+7*C+:C]),
+      .below     (din[3+8*C+:C]),
       .ready     (dout[0+:C]),
       .trim      (dout[C+:5*C]),
       .pbits     (dout[6*C+:5*C]),
@@ -32,7 +34,10 @@ module seq_cosim #(
       .eq        (dout[24*C+:C]),
       .mux       (dout[25*C+:C]),
       .strobe    (dout[26*C]),
-      .cmp_reset (dout[26*C+1])
+      .cmp_reset (dout[26*C+1]),
+      .monitor   (dout[26*C+2+:C]),
+      .ehi       (dout[27*C+2+:C]),
+      .elo       (dout[28*C+2+:C])
   );
 
 endmodule

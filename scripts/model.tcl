@@ -341,8 +341,8 @@ proc model::run {params dir} {
     variable root
     file mkdir $dir
     set vvp [file join $dir model_run.vvp]
-    set sources [list [file join $root model lilstimtrim_model.sv] [file join $root model model_run.sv] \
-                     [file join $root rtl seq.sv]]
+    set sources [list [file join $root model channel_model.sv] [file join $root model lilstimtrim_model.sv] \
+                     [file join $root model model_run.sv] [file join $root rtl seq.sv]]
     if {[catch {exec iverilog -g2012 -o $vvp {*}$sources 2>@1} message]} {
         error "model: iverilog failed: $message"
     }

@@ -9,7 +9,7 @@
 + LP0 LP1 LP2 LP3 LP4 LPE LPC LN0 LN1 LN2 LN3 LN4 LNE LNC LOF LS5 LMCR LMFE LEQ LMUX LSTB LRST
 
 * BIAS
-xbias IREF VDD VSS VBP VBN VXP VXN bias
+xbias IREF VDD VSS VBP VBN VXP VXN VMID VWH VWL bias
 
 * CHANNEL
 xch VDD VSS VDDL IREF VBP VBN VXP VXN VMID CMPIN SAFE ELEC MCS XP XPS XN XNS CAL MFG
@@ -37,10 +37,12 @@ xcore VDD VSS VDDL IREF VMID ELEC MCS CMP XP XP XN XN CAL CAL
 * Icarus runs rtl/seq.sv with CHANNELS = 1. Inputs are read at mid-VDDL, and
 * each output leaves through a kit buffer on VDDL, as the synthesised block's
 * would, so that the outputs fall with VDDL.
-aseq_in [CMP_D CHECK_D STIM_D CODE4_D CODE3_D CODE2_D CODE1_D CODE0_D RST_D CLK_D]
-+ [cmp_q check_q stim_q code4_q code3_q code2_q code1_q code0_q rst_q clk_q] seq_in
-aseq [cmp_q check_q stim_q code4_q code3_q code2_q code1_q code0_q rst_q clk_q]
-+ [crst_q stb_q mux_q eq_q mfe_q mcr_q s5_q of_q nc_q ne_q n4_q n3_q n2_q n1_q n0_q pc_q pe_q
+* The single channel has no monitor, so its inputs read low and its strobe and
+* flags are left open.
+aseq_in [VSS VSS CMP_D CHECK_D STIM_D CODE4_D CODE3_D CODE2_D CODE1_D CODE0_D RST_D CLK_D]
++ [below_q above_q cmp_q check_q stim_q code4_q code3_q code2_q code1_q code0_q rst_q clk_q] seq_in
+aseq [below_q above_q cmp_q check_q stim_q code4_q code3_q code2_q code1_q code0_q rst_q clk_q]
++ [elo_q ehi_q mon_q crst_q stb_q mux_q eq_q mfe_q mcr_q s5_q of_q nc_q ne_q n4_q n3_q n2_q n1_q n0_q pc_q pe_q
 +  p4_q p3_q p2_q p1_q p0_q t4_q t3_q t2_q t1_q t0_q ready_q] seq_logic
 aseq_out [crst_q stb_q mux_q eq_q mfe_q mcr_q s5_q of_q nc_q ne_q n4_q n3_q n2_q n1_q n0_q pc_q pe_q
 +  p4_q p3_q p2_q p1_q p0_q t4_q t3_q t2_q t1_q t0_q ready_q]

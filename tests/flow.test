@@ -40,6 +40,20 @@ test flow-17 {an output from a falling-edge flip-flop through a buffer is regist
     flow::unregistered $netlist [flow::read_kinds [file join $cases flow_kinds.rpt]]
 } -result inverted
 
+test flow-22 {an antenna diode on an output net is passive and leaves the output registered} -body {
+    set netlist [flow::read_netlist [file join $cases flow_netlist_diode.v]]
+    set kinds [flow::read_kinds [file join $cases flow_kinds_diode.rpt]]
+    list [lindex [dict get $kinds sky130_fd_sc_hd__diode_2] 0] [flow::unregistered $netlist $kinds]
+} -result {passive {}}
+
+test flow-23 {a passive cell with an output fails} -body {
+    flow::read_kinds [file join $cases flow_kinds_diode_garbled.rpt]
+} -returnCodes error -match glob -result {*line 2 is not a cell kind*}
+
+test flow-24 {a cell of another kind without outputs fails} -body {
+    flow::read_kinds [file join $cases flow_kinds_no_outputs.rpt]
+} -returnCodes error -match glob -result {*line 2 is not a cell kind*}
+
 # SLACK
 test flow-6 {worst slack over both corners, negative hold kept} -body {
     set figures [flow::slack [file join $cases flow_slack.rpt]]
@@ -85,5 +99,23 @@ test flow-14 {a garbled report fails} -body {
 test flow-15 {a missing report fails} -body {
     flow::route_violations [file join $cases no_such_report.rpt]
 } -returnCodes error -match glob -result {*no report*}
+
+# ARGUMENTS AND CHANNELS
+test flow-18 {no argument runs one channel, a count runs that many} -body {
+    list [flow::channels {}] [flow::channels 4]
+} -result {1 4}
+
+test flow-19 {a channel count that is not a positive whole number fails} -body {
+    lmap arguments {0 04 x -1 1.5 {4 5}} {catch {flow::channels $arguments}}
+} -result {1 1 1 1 1 1}
+
+test flow-20 {each channel count has its own work folder} -body {
+    list [flow::work /project 1] [flow::work /project 4]
+} -result {/project/build/flow /project/build/flow4}
+
+test flow-21 {bits of an output port, a bus, a single bit and a name that is only a prefix} -body {
+    set netlist [flow::read_netlist [file join $cases flow_netlist.v]]
+    lmap port {pair held pai} {flow::port_width $netlist $port}
+} -result {2 1 0}
 
 cleanupTests

@@ -185,9 +185,9 @@ module logic_tb;
   function automatic logic [4:0] expected_trim(input logic [4:0] value);
     logic [4:0] best = '0;
     real source;
-    source = dut.pdac_cal_at(value, 0.5 * dut.vdd);
+    source = dut.u_channel.pdac_cal_at(value, 0.5 * dut.u_channel.vdd);
     for (int candidate = 0; candidate < 32; candidate++)
-      if (source > dut.ndac_cal_offset[candidate]) best = candidate[4:0];
+      if (source > dut.u_channel.ndac_cal_offset[candidate]) best = candidate[4:0];
     return best;
   endfunction
 
@@ -240,7 +240,7 @@ module logic_tb;
 
   initial begin
     $timeformat(-6, 3, " us", 0);
-    dut.load_params("tests/cases/model_ideal.txt");
+    dut.u_channel.load_params("tests/cases/model_ideal.txt");
 
     // RESET WITH UNKNOWN INPUTS
     {rst_n, stim, check, code} = 'x;

@@ -10,6 +10,8 @@ module seq_tb;
   logic       cmp;
   logic       ready, p_elec, p_cal, n_elec, n_cal, offset, s5, mc_release, mf_enable, eq, mux, strobe, cmp_reset;
   logic [4:0] trim, pbits, nbits;
+  logic       above = 1'b0, below = 1'b0;   // no monitor on the single channel
+  logic       monitor, ehi, elo;
 
   seq dut (.*);
 
@@ -110,12 +112,37 @@ module seq_tb;
   end
 
   // Anodic and cathodic clocks of each pulse.
-  int anodic_clocks = 0, cathodic_clocks = 0;
+  int anodic_clocks = 0, cathodic_clocks = 0, holding_clocks = 0;
   always @(posedge clk) begin
     #1;
     if (p_elec && !n_elec) anodic_clocks++;
     if (n_elec && !p_elec) cathodic_clocks++;
+    if (p_elec && n_elec) holding_clocks++;
   end
+
+  // ELECTRODE MONITOR STROBE
+  // The checker follows the strobe on every clock, from the switches. The tasks
+  // below check each case's count and timing against the edge that ends the drive
+  // of ELEC.
+  monitor_check check_monitor (.*);
+
+  realtime elec_off = 0, strobe_rose = 0;
+  int      strobe_count = 0;
+  always @(negedge n_elec) elec_off = $realtime;
+  always @(posedge monitor) begin
+    strobe_rose = $realtime;
+    strobe_count++;
+  end
+
+  task automatic expect_pulse_strobe(input int count_before, input string what);
+    expect_that(strobe_count - count_before == 1, $sformatf("%s: %0d monitor strobes, not 1", what, strobe_count - count_before));
+    expect_that(strobe_rose == elec_off + PERIOD / 2, {what, ": strobe not half a clock after the cathodic phase"});
+  endtask
+
+  task automatic expect_check_strobe(input int count_before, input string what);
+    expect_that(strobe_count - count_before == 1, $sformatf("%s: %0d monitor strobes, not 1", what, strobe_count - count_before));
+    expect_that(strobe_rose == elec_off - PERIOD / 2, {what, ": strobe not in the middle of CHECK's last clock"});
+  endtask
 
   task automatic wait_ready(input int limit, input string what);
     int waited = 0;
@@ -182,7 +209,7 @@ module seq_tb;
     @(negedge clk) stim = 1'b0;
   endtask
 
-  int latency;
+  int latency, strobes_before;
 
   initial begin
     $timeformat(-6, 3, " us", 0);
@@ -247,6 +274,7 @@ module seq_tb;
     expect_that(anodic_clocks == cathodic_clocks, "equal phases with a write during ANODIC");
     expect_calibrated("write during ANODIC");
 
+    strobes_before = strobe_count;
     @(negedge clk) check = 1'b1;
     clocks(12);
     code = 5'd25;
@@ -254,35 +282,46 @@ module seq_tb;
     @(negedge clk) check = 1'b0;
     clocks(4);
     wait_ready(80, "write during CHECK");
+    expect_check_strobe(strobes_before, "write during CHECK");
     expect_calibrated("write during CHECK");
 
     // PULSES
     anodic_clocks = 0;
     cathodic_clocks = 0;
+    strobes_before = strobe_count;
     pulse(30);
     wait_ready(80, "30-clock pulse");
     expect_that(anodic_clocks == 30 && cathodic_clocks == 30,
                 $sformatf("30-clock pulse gave %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
+    clocks(2);
+    expect_pulse_strobe(strobes_before, "30-clock pulse");
 
     // One-clock and two-clock STIM
     for (int width_clocks = 1; width_clocks <= 2; width_clocks++) begin
+      strobes_before = strobe_count;
       pulse(width_clocks);
       clocks(8);
       wait_ready(80, $sformatf("%0d-clock pulse", width_clocks));
       expect_that(anodic_clocks == width_clocks && cathodic_clocks == width_clocks,
                   $sformatf("%0d-clock pulse gave %0d anodic, %0d cathodic", width_clocks, anodic_clocks,
                             cathodic_clocks));
+      clocks(2);
+      expect_pulse_strobe(strobes_before, $sformatf("%0d-clock pulse", width_clocks));
     end
 
     // STIM held for 259 clocks: anodic ends at 255
+    strobes_before = strobe_count;
     pulse(259);
     wait_ready(300, "259-clock STIM");
     expect_that(anodic_clocks == 255 && cathodic_clocks == 255,
                 $sformatf("259-clock STIM gave %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
+    clocks(2);
+    expect_pulse_strobe(strobes_before, "259-clock STIM");
 
     // CHECK rising during ANODIC and CATHODIC is ignored
     anodic_clocks = 0;
     cathodic_clocks = 0;
+    strobes_before = strobe_count;
     fork
       pulse(20);
       begin
@@ -301,18 +340,22 @@ module seq_tb;
                 $sformatf("CHECK during a pulse: %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
     clocks(4);
     expect_that(dut.channel[0].state == dut.IDLE, "CHECK rising during a pulse was not taken later");
+    expect_pulse_strobe(strobes_before, "CHECK during a pulse");
 
     // STIM stuck high gives one pulse only
     anodic_clocks = 0;
     cathodic_clocks = 0;
+    strobes_before = strobe_count;
     @(negedge clk) stim = 1'b1;
     clocks(600);
     expect_that(anodic_clocks == 255 && cathodic_clocks == 255,
                 $sformatf("stuck STIM: %0d anodic, %0d cathodic", anodic_clocks, cathodic_clocks));
+    expect_pulse_strobe(strobes_before, "stuck STIM");
     @(negedge clk) stim = 1'b0;
     clocks(8);
 
     // CHECK enters through an ACAL
+    strobes_before = strobe_count;
     @(negedge clk) check = 1'b1;
     while (!p_elec) begin
       @(posedge clk);
@@ -322,6 +365,17 @@ module seq_tb;
     expect_that(n_elec && mc_release && !s5, "CHECK drives ELEC from both DACs on a fresh hold");
     @(negedge clk) check = 1'b0;
     clocks(8);
+    expect_check_strobe(strobes_before, "CHECK");
+
+    // CHECK falling during its ACAL drives ELEC for one clock, strobed as usual
+    strobes_before = strobe_count;
+    holding_clocks = 0;
+    @(negedge clk) check = 1'b1;
+    clocks(2);
+    @(negedge clk) check = 1'b0;
+    clocks(16);
+    expect_that(holding_clocks == 1, $sformatf("%0d holding clocks in a CHECK shorter than its ACAL", holding_clocks));
+    expect_check_strobe(strobes_before, "CHECK shorter than its ACAL");
 
     // CODE raised with STIM in the same clock: never the old amplitude
     set_code(5'd31, "code 31");
@@ -343,8 +397,9 @@ module seq_tb;
     expect_that(anodic_clocks > 0 && anodic_clocks == cathodic_clocks, "the pulse ahead of the new CODE ran whole");
     expect_calibrated("code queued behind a pulse");
 
-    // RESET during ANODIC ends the pulse
+    // RESET during ANODIC ends the pulse, with no strobe after it
     set_code(5'd20, "code 20");
+    strobes_before = strobe_count;
     @(negedge clk) stim = 1'b1;
     clocks(10);
     expect_that(p_elec, "ANODIC running before the reset");
@@ -357,7 +412,10 @@ module seq_tb;
     clocks(4);
     wait_ready(80, "after reset");
     expect_calibrated("after reset");
+    expect_that(strobe_count == strobes_before, "monitor strobed after a pulse ended by reset");
 
+    checks += check_monitor.checks;
+    failures += check_monitor.failures;
     $display("seq_tb: %0d checks, %0d failures", checks, failures);
     $display("%0d passed, %0d failed", checks - failures, failures);
     $display("failures = %0d", failures);

@@ -220,6 +220,50 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=C2 model=cap_mim_m3_1 W=32 
 C {devices/lab_pin.sym} 1300 170 0 1 {name=l141 lab=VBN}
 C {devices/lab_pin.sym} 1300 230 0 1 {name=l142 lab=VSS}
 T {2 pF: holds VBN against bit switching} 1280 140 0 0 0.2 0.2 {}
+T {WINDOW REFERENCE} 1600 -1000 0 0 0.3 0.3 {}
+T {Each edge sits one resistor drop from VMID, so only the p and n mismatch flows in VMID.} 1600 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -900 0 0 {name=MP8 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -930 0 1 {name=l143 lab=VDD}
+C {devices/lab_pin.sym} 1580 -900 0 0 {name=l144 lab=PREF}
+C {devices/lab_pin.sym} 1620 -870 0 1 {name=l145 lab=PY8}
+C {devices/lab_pin.sym} 1620 -900 0 1 {name=l146 lab=VDD}
+T {W/L 4/8: half of MP0, 2.5 uA into VWH} 1580 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -700 0 0 {name=MPC8 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -730 0 1 {name=l147 lab=PY8}
+C {devices/lab_pin.sym} 1580 -700 0 0 {name=l148 lab=VCP}
+C {devices/lab_pin.sym} 1620 -670 0 1 {name=l149 lab=VWH}
+C {devices/lab_pin.sym} 1620 -700 0 1 {name=l150 lab=VDD}
+T {cascode at MPC0's density} 1580 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -700 0 0 {name=R3 L=14.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -730 0 1 {name=l151 lab=VWH}
+C {devices/lab_pin.sym} 1900 -670 0 1 {name=l152 lab=VMID}
+C {devices/lab_pin.sym} 1880 -700 0 0 {name=l153 lab=VSS}
+T {about 15.5 kOhm: VW near 38 mV at 2.5 uA} 1820 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -500 0 0 {name=R4 L=14.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -530 0 1 {name=l154 lab=VMID}
+C {devices/lab_pin.sym} 1900 -470 0 1 {name=l155 lab=VWL}
+C {devices/lab_pin.sym} 1880 -500 0 0 {name=l156 lab=VSS}
+T {matches R3} 1820 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -700 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -730 0 1 {name=l157 lab=VWH}
+C {devices/lab_pin.sym} 2200 -670 0 1 {name=l158 lab=VMID}
+T {8 pF: takes the kickback of four monitors strobed together} 2180 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -500 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -530 0 1 {name=l159 lab=VWL}
+C {devices/lab_pin.sym} 2200 -470 0 1 {name=l160 lab=VMID}
+T {8 pF: takes the kickback of four monitors strobed together} 2180 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -400 0 0 {name=MNC8 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -430 0 1 {name=l161 lab=VWL}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l162 lab=VCN}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=l163 lab=NX8}
+C {devices/lab_pin.sym} 1620 -400 0 1 {name=l164 lab=VSS}
+T {cascode at MNC0's density} 1580 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -200 0 0 {name=MN8 W=3.8 L=16 nf=1 mult=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -230 0 1 {name=l165 lab=NX8}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l166 lab=IREF}
+C {devices/lab_pin.sym} 1620 -170 0 1 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 1620 -200 0 1 {name=l168 lab=VSS}
+T {W/L 3.8/16: half of MN0, 2.5 uA out of VWL} 1580 -260 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -1300 -1500 0 0 {name=p1 lab=IREF}
 C {devices/iopin.sym} -1300 -1470 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} -1300 -1440 0 0 {name=p3 lab=VSS}
@@ -227,3 +271,6 @@ C {devices/opin.sym} -1300 -1410 0 0 {name=p4 lab=VBP}
 C {devices/opin.sym} -1300 -1380 0 0 {name=p5 lab=VBN}
 C {devices/opin.sym} -1300 -1350 0 0 {name=p6 lab=VXP}
 C {devices/opin.sym} -1300 -1320 0 0 {name=p7 lab=VXN}
+C {devices/iopin.sym} -1300 -1290 0 0 {name=p8 lab=VMID}
+C {devices/opin.sym} -1300 -1260 0 0 {name=p9 lab=VWH}
+C {devices/opin.sym} -1300 -1230 0 0 {name=p10 lab=VWL}

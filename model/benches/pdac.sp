@@ -5,7 +5,7 @@ lilstimtrim pDAC current into ELEC at VMID and into CAL against CAL's voltage, e
 vsup VDD 0 {vdd}
 iref 0 IREF 5u
 vmid VMID 0 {vdd/2}
-xbias IREF VDD 0 VBP VBN VXP VXN bias
+xbias IREF VDD 0 VBP VBN VXP VXN VMID VWH VWL bias
 
 * SCHEDULE
 * One transient steps through every code in stairs of 5 us, read in their
