@@ -38,9 +38,9 @@ build/seq_cosim.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-build/seq4_cosim.vvp: $(RTL)
+build/seq4_cosim.vvp: rtl/seq.sv rtl/seq4_cosim.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -P seq_cosim.CHANNELS=4 -o $@ $(RTL)
+	iverilog -g2012 -o $@ $^
 
 # Real-number model of the channel, and its run on the ideal parameters
 MODEL := build/model_run.vvp

@@ -215,6 +215,72 @@ Sink spread after the copy of the p replica
    ss_cold to ff_hot ratio from 1.067 to 1.059 and leaves the source 1.5
    to 7.7 uA above the sink at trim 25 at every corner.
 
+Monitor comparator offset
+   The first emon comparator had a strobe-gated 0.42/4 tail, an 8/2 input
+   pair and a 1/0.5 latch whose nodes drove a NAND hold latch directly. It
+   decided within 10 ns, before its own kickback had settled (15 mV on VWH
+   behind 2 pF, 7 mV on ELEC), and the hold latch loaded the two latch nodes
+   unequally. At tt the upper edge read 26 mV against a VW of 39 mV, and 30
+   samples spread from 12 to 72 mV (emon, schematic). A weak 0.42/20 tail on
+   VDDL in series with the strobe switch now lets the pair integrate for
+   about 100 ns, the latch devices are 1 um long, both latch nodes see equal
+   inverters, and a NOR latch holds the decision.
+
+Monitor bench step
+   With a 10 ns maximum step the edges moved by up to 5 mV (the ff_hot lower
+   edge read 41.8 mV instead of 37.0 mV), because the kickback's settling
+   inside the integration was stepped over. The bench first kept a 2 ns
+   step over its whole 3.5 us trials, about 43 CPU-seconds a run, or 24
+   CPU-minutes for the corners and the 30 samples. It now strobes 0.2 us
+   into each trial, stops at the read 2.5 us later, halves from 24.6 to
+   50.2 mV in 8 steps of each edge (0.1 mV, with 25 and 50 mV on step
+   boundaries), and holds the step under 2 ns only for the 202 ns of the
+   decision, by a pulse source that sets a breakpoint every 3.6 ns there.
+   A pulse of zero width set no breakpoints after its first edge, so steps
+   grew to 15 ns and the edges moved by about 3 mV; every segment now has a
+   width. The 30 samples take about 4 CPU-minutes, and every edge moved by
+   at most 0.16 mV (emon, tt, 30 samples, schematic), which is about the
+   bench's own numerical floor: sample 29's lower edge lands in different
+   0.08 mV bins with uniform 2, 1 and 0.5 ns steps.
+
+Four monitors on one window
+   The four emon cells are strobed together after a common CHECK, and their
+   kickback lands on VWH and VWL at once. With 2 pF on each line the ff_hot
+   edges fell to 21.4 and rose to 47.0 mV (four cells on one bias, scratch
+   deck, schematic). 8 pF on each line, to VMID, brings them back to
+   30.9 to 43.0 mV at the three corners.
+
+Long 5 V nfets
+   nfet_g5v0d10v5 at L = 30 um has no model bin ("could not find a valid
+   modelname"). The monitor's tail stays at L = 20 um.
+
+Four-channel flow
+   The first run of the flow with four channels stopped while reading its
+   reports: the router had left one antenna violation, which the stock flow
+   repaired with a diode cell. The diode has a timing view and no output
+   pin, which the report and its reader did not expect. Such cells are now
+   listed as passive, and the reader accepts a passive cell only when it has
+   no output (tcltest cases flow-22 to flow-24).
+
+Cosimulation ports wider than 32 bits
+   The first array deck stopped advancing at 37.5 us, the clock edge at which
+   the sequencer leaves reset, with ngspice spinning inside the Icarus shim.
+   The shim keeps each port's value in 32 bits, and the four-channel wrapper
+   had one input vector of 39 bits and one output vector of 118. The array
+   now cosimulates ``rtl/seq4_cosim.sv``, whose nine ports are at most 28
+   bits wide; the single channel's two vectors (12 and 31 bits) were within
+   the limit all along.
+
+A failed calibration that has gone
+   A channel calibrated with 12 uA into its CAL during the SAR and the ACAL
+   after it is left trimmed two LSB high. If the current is gone by the next
+   CHECK, that CHECK's own ACAL leaves Ia - Inc = -5 uA on ELEC at code 17,
+   which is -25 mV, inside the window, and no flag rises (logic4 variant,
+   ideal parameters). The flag in CHECK comes only while the fault lasts
+   through CHECK's ACAL, where Mc takes 7 uA and ELEC then sees -12 uA, or
+   -60 mV. The array deck therefore keeps the 12 uA on through every ACAL of
+   channel 1, its last CHECK's included, as a lasting fault would.
+
 Review runs
 -----------
 

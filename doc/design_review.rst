@@ -209,8 +209,13 @@ stands in ``signoff/pending``.
        and the steering, eq and Mf's bias still change on the next rising
        edge.
      - ``tests/seq_tb.sv`` checks S5 at every falling edge and that nothing
-       else moves with it. The array's crosstalk row, with the victim's hold
-       0 to 3 clocks after the aggressor's edges, comes with the array.
+       else moves with it. The array's row ``array_crosstalk`` (bench
+       ``array``, every corner): channels 1 to 3 hold 0, 1, 2 and 3 clocks
+       after channel 0's PRIME, GAP and CATHODIC edges, twelve holds in all,
+       each read in its own load branch, with each victim's mean load
+       current over channel 0's new code, SAR and two pulses. The charge
+       shift a pulse is printed against the 2 pC budget
+       (``array_charge_shift``, a stretch row).
    * - R21
      - Without a mux, a comparator reset closed whenever no channel is
        selected would load CAL by about 4 uA in ACAL.
@@ -242,7 +247,13 @@ stands in ``signoff/pending``.
      - medium
      - The monitor is strobed at the last clock of every CHECK and one clock
        after each cathodic phase.
-     - Comes with the array and its monitor row (``emon_flags``).
+     - The row ``emon_flags`` (bench ``array_monitor``, every corner): a
+       20 uA leak on ELEC2 is flagged after its pulses, 12 uA into CAL1
+       through its SAR and ACALs is flagged in CHECK, and pulses at the
+       47-clock period raise no other flag. ``tests/seq4_tb.sv`` and
+       ``tests/logic4_tb.sv`` check the strobe's clocks and the flags'
+       hold and clear. The flag in CHECK needs the fault to last through
+       CHECK's own ACAL (``doc/design_notes.rst``).
    * - R24
      - The array's decks on top of today's CI would pass 30 minutes on
        8 cores and 200 CPU-minutes.

@@ -1,28 +1,31 @@
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
 namespace eval array4 {
-    variable columns {time supply load0 load1 load2 load3 s5_0 s5_1 s5_2 s5_3
-                      elec0 elec1 elec2 elec3 sink0 flags trim0 trim1 trim2 trim3}
+    variable columns {
+        array {time load0 load1 load2 load3 s5_0 s5_1 s5_2 s5_3 elec0 elec1 elec2 elec3 sink0
+               trim0 trim1 trim2 trim3}
+        monitor {time supply flags}
+    }
     variable clock 5e-6
     variable hold 200e-6
     variable settle 2e-6
 
-    # SCHEDULE OF benches/array.sp
-    # Each channel's first CHECK with its code, channel 0's activity as the
-    # aggressor (its CHECK's end, new code, SAR and two pulses), the times at
+    # SCHEDULES OF benches/array.sp AND benches/array_monitor.sp
+    # Each channel's first CHECK with its code, and channel 0's activity as the
+    # aggressor (its CHECK's end, new code, SAR and two pulses). The times at
     # which the flags are read with the flags expected there, and the idle window.
     variable checks {0 {4 140e-6 390e-6} 1 {17 195e-6 445e-6} 2 {31 250e-6 500e-6} 3 {9 305e-6 555e-6}}
     variable activity {390e-6 1020e-6}
     variable pulses {530e-6 1020e-6}
     variable pulse_span [expr {46 * 5e-6}]
     variable victims {1 2 3}
-    variable flag_reads {1030e-6 {ehi {} elo {}} 1510e-6 {ehi {2} elo {}} 1592e-6 {ehi {2} elo {1}}}
-    variable idle {1595e-6 1615e-6}
+    variable flag_reads {799e-6 {ehi {2} elo {}} 856e-6 {ehi {2} elo {1}}}
+    variable idle {860e-6 880e-6}
 }
 
-proc array4::load {path} {
+proc array4::load {path kind} {
     variable columns
-    return [waveform::load $path $columns array]
+    return [waveform::load $path [dict get $columns $kind] array]
 }
 
 # Times at which a column crosses a level, rising or falling, between two times.
@@ -116,8 +119,6 @@ proc array4::figures {table} {
     variable activity
     variable victims
     variable pulse_span
-    variable flag_reads
-    variable idle
     set figures {}
 
     # RESIDUAL 200 US AFTER EACH CHANNEL'S FIRST S5 OPENING
@@ -200,6 +201,13 @@ proc array4::figures {table} {
         }
     }
     lappend figures charge_shift_pc $worst_shift
+    return $figures
+}
+
+proc array4::monitor_figures {table} {
+    variable flag_reads
+    variable idle
+    set figures {}
 
     # MONITOR FLAGS
     # Bits 0 to 3 are EHI[3:0], bits 4 to 7 ELO[3:0].
@@ -223,13 +231,16 @@ proc array4::figures {table} {
     return $figures
 }
 
-# array_readings.tcl FILE
+# array_readings.tcl array|monitor FILE
 if {[info exists argv0] && [file tail $argv0] eq "array_readings.tcl"} {
     if {[catch {
-        if {[llength $argv] != 1} {
-            error "usage: array_readings.tcl FILE"
+        lassign $argv kind path
+        if {[llength $argv] != 2 || $kind ni {array monitor}} {
+            error "usage: array_readings.tcl array|monitor FILE"
         }
-        foreach {name value} [array4::figures [array4::load [lindex $argv 0]]] {
+        set table [array4::load $path $kind]
+        set figures [expr {$kind eq "array" ? [array4::figures $table] : [array4::monitor_figures $table]}]
+        foreach {name value} $figures {
             puts [format "%s = %.6g" $name $value]
         }
     } message]} {

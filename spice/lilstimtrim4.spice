@@ -53,56 +53,57 @@ cw_vwh VWH VSS 80f
 cw_vwl VWL VSS 80f
 
 * SEQUENCER
-* Icarus runs rtl/seq.sv with CHANNELS = 4. Inputs are read at mid-VDDL, and each
-* output leaves through a kit buffer on VDDL, as the synthesised block's would.
-aseq_in [BELOW3 BELOW2 BELOW1 BELOW0 ABOVE3 ABOVE2 ABOVE1 ABOVE0 CMP CHECK3_D
-+  CHECK2_D CHECK1_D CHECK0_D STIM3_D STIM2_D STIM1_D STIM0_D CODE3_4_D CODE3_3_D CODE3_2_D
-+  CODE3_1_D CODE3_0_D CODE2_4_D CODE2_3_D CODE2_2_D CODE2_1_D CODE2_0_D CODE1_4_D CODE1_3_D CODE1_2_D
-+  CODE1_1_D CODE1_0_D CODE0_4_D CODE0_3_D CODE0_2_D CODE0_1_D CODE0_0_D RST_D CLK_D]
-+ [below3_q below2_q below1_q below0_q above3_q above2_q above1_q above0_q cmp_q check3_q
-+  check2_q check1_q check0_q stim3_q stim2_q stim1_q stim0_q code3_4_q code3_3_q code3_2_q
-+  code3_1_q code3_0_q code2_4_q code2_3_q code2_2_q code2_1_q code2_0_q code1_4_q code1_3_q code1_2_q
-+  code1_1_q code1_0_q code0_4_q code0_3_q code0_2_q code0_1_q code0_0_q rst_q clk_q] seq_in
-aseq [below3_q below2_q below1_q below0_q above3_q above2_q above1_q above0_q cmp_q check3_q
-+  check2_q check1_q check0_q stim3_q stim2_q stim1_q stim0_q code3_4_q code3_3_q code3_2_q
-+  code3_1_q code3_0_q code2_4_q code2_3_q code2_2_q code2_1_q code2_0_q code1_4_q code1_3_q code1_2_q
-+  code1_1_q code1_0_q code0_4_q code0_3_q code0_2_q code0_1_q code0_0_q rst_q clk_q]
-+ [elo_3_q elo_2_q elo_1_q elo_0_q ehi_3_q ehi_2_q ehi_1_q ehi_0_q mon_3_q mon_2_q
-+  mon_1_q mon_0_q crst_q stb_q mux_3_q mux_2_q mux_1_q mux_0_q eq_3_q eq_2_q
-+  eq_1_q eq_0_q mfe_3_q mfe_2_q mfe_1_q mfe_0_q mcr_3_q mcr_2_q mcr_1_q mcr_0_q
-+  s5_3_q s5_2_q s5_1_q s5_0_q of_3_q of_2_q of_1_q of_0_q nc_3_q nc_2_q
-+  nc_1_q nc_0_q ne_3_q ne_2_q ne_1_q ne_0_q n3_4_q n3_3_q n3_2_q n3_1_q
-+  n3_0_q n2_4_q n2_3_q n2_2_q n2_1_q n2_0_q n1_4_q n1_3_q n1_2_q n1_1_q
-+  n1_0_q n0_4_q n0_3_q n0_2_q n0_1_q n0_0_q pc_3_q pc_2_q pc_1_q pc_0_q
-+  pe_3_q pe_2_q pe_1_q pe_0_q p3_4_q p3_3_q p3_2_q p3_1_q p3_0_q p2_4_q
-+  p2_3_q p2_2_q p2_1_q p2_0_q p1_4_q p1_3_q p1_2_q p1_1_q p1_0_q p0_4_q
-+  p0_3_q p0_2_q p0_1_q p0_0_q t3_4_q t3_3_q t3_2_q t3_1_q t3_0_q t2_4_q
-+  t2_3_q t2_2_q t2_1_q t2_0_q t1_4_q t1_3_q t1_2_q t1_1_q t1_0_q t0_4_q
-+  t0_3_q t0_2_q t0_1_q t0_0_q ready_3_q ready_2_q ready_1_q ready_0_q] seq4_logic
-aseq_out [elo_3_q elo_2_q elo_1_q elo_0_q ehi_3_q ehi_2_q ehi_1_q ehi_0_q mon_3_q mon_2_q
-+  mon_1_q mon_0_q crst_q stb_q mux_3_q mux_2_q mux_1_q mux_0_q eq_3_q eq_2_q
-+  eq_1_q eq_0_q mfe_3_q mfe_2_q mfe_1_q mfe_0_q mcr_3_q mcr_2_q mcr_1_q mcr_0_q
-+  s5_3_q s5_2_q s5_1_q s5_0_q of_3_q of_2_q of_1_q of_0_q nc_3_q nc_2_q
-+  nc_1_q nc_0_q ne_3_q ne_2_q ne_1_q ne_0_q n3_4_q n3_3_q n3_2_q n3_1_q
-+  n3_0_q n2_4_q n2_3_q n2_2_q n2_1_q n2_0_q n1_4_q n1_3_q n1_2_q n1_1_q
-+  n1_0_q n0_4_q n0_3_q n0_2_q n0_1_q n0_0_q pc_3_q pc_2_q pc_1_q pc_0_q
-+  pe_3_q pe_2_q pe_1_q pe_0_q p3_4_q p3_3_q p3_2_q p3_1_q p3_0_q p2_4_q
-+  p2_3_q p2_2_q p2_1_q p2_0_q p1_4_q p1_3_q p1_2_q p1_1_q p1_0_q p0_4_q
-+  p0_3_q p0_2_q p0_1_q p0_0_q t3_4_q t3_3_q t3_2_q t3_1_q t3_0_q t2_4_q
-+  t2_3_q t2_2_q t2_1_q t2_0_q t1_4_q t1_3_q t1_2_q t1_1_q t1_0_q t0_4_q
-+  t0_3_q t0_2_q t0_1_q t0_0_q ready_3_q ready_2_q ready_1_q ready_0_q]
-+ [DELO_3 DELO_2 DELO_1 DELO_0 DEHI_3 DEHI_2 DEHI_1 DEHI_0 DMON_3 DMON_2
-+  DMON_1 DMON_0 DCRST DSTB DMUX_3 DMUX_2 DMUX_1 DMUX_0 DEQ_3 DEQ_2
-+  DEQ_1 DEQ_0 DMFE_3 DMFE_2 DMFE_1 DMFE_0 DMCR_3 DMCR_2 DMCR_1 DMCR_0
-+  DS5_3 DS5_2 DS5_1 DS5_0 DOF_3 DOF_2 DOF_1 DOF_0 DNC_3 DNC_2
-+  DNC_1 DNC_0 DNE_3 DNE_2 DNE_1 DNE_0 DN3_4 DN3_3 DN3_2 DN3_1
-+  DN3_0 DN2_4 DN2_3 DN2_2 DN2_1 DN2_0 DN1_4 DN1_3 DN1_2 DN1_1
-+  DN1_0 DN0_4 DN0_3 DN0_2 DN0_1 DN0_0 DPC_3 DPC_2 DPC_1 DPC_0
-+  DPE_3 DPE_2 DPE_1 DPE_0 DP3_4 DP3_3 DP3_2 DP3_1 DP3_0 DP2_4
-+  DP2_3 DP2_2 DP2_1 DP2_0 DP1_4 DP1_3 DP1_2 DP1_1 DP1_0 DP0_4
-+  DP0_3 DP0_2 DP0_1 DP0_0 DT3_4 DT3_3 DT3_2 DT3_1 DT3_0 DT2_4
-+  DT2_3 DT2_2 DT2_1 DT2_0 DT1_4 DT1_3 DT1_2 DT1_1 DT1_0 DT0_4
-+  DT0_3 DT0_2 DT0_1 DT0_0 DREADY_3 DREADY_2 DREADY_1 DREADY_0] seq_out
+* Icarus runs rtl/seq.sv with CHANNELS = 4 inside rtl/seq4_cosim.sv, whose ports
+* are at most 32 bits wide. Inputs are read at mid-VDDL, and each output leaves
+* through a kit buffer on VDDL, as the synthesised block's would.
+aseq_in [CMP RST_D CLK_D CODE3_4_D CODE3_3_D CODE3_2_D CODE3_1_D CODE3_0_D CODE2_4_D CODE2_3_D
++  CODE2_2_D CODE2_1_D CODE2_0_D CODE1_4_D CODE1_3_D CODE1_2_D CODE1_1_D CODE1_0_D CODE0_4_D CODE0_3_D
++  CODE0_2_D CODE0_1_D CODE0_0_D BELOW3 BELOW2 BELOW1 BELOW0 ABOVE3 ABOVE2 ABOVE1
++  ABOVE0 CHECK3_D CHECK2_D CHECK1_D CHECK0_D STIM3_D STIM2_D STIM1_D STIM0_D]
++ [cmp_q rst_q clk_q code3_4_q code3_3_q code3_2_q code3_1_q code3_0_q code2_4_q code2_3_q
++  code2_2_q code2_1_q code2_0_q code1_4_q code1_3_q code1_2_q code1_1_q code1_0_q code0_4_q code0_3_q
++  code0_2_q code0_1_q code0_0_q below3_q below2_q below1_q below0_q above3_q above2_q above1_q
++  above0_q check3_q check2_q check1_q check0_q stim3_q stim2_q stim1_q stim0_q] seq_in
+aseq [cmp_q rst_q clk_q code3_4_q code3_3_q code3_2_q code3_1_q code3_0_q code2_4_q code2_3_q
++  code2_2_q code2_1_q code2_0_q code1_4_q code1_3_q code1_2_q code1_1_q code1_0_q code0_4_q code0_3_q
++  code0_2_q code0_1_q code0_0_q below3_q below2_q below1_q below0_q above3_q above2_q above1_q
++  above0_q check3_q check2_q check1_q check0_q stim3_q stim2_q stim1_q stim0_q]
++ [t3_4_q t3_3_q t3_2_q t3_1_q t3_0_q t2_4_q t2_3_q t2_2_q t2_1_q t2_0_q
++  t1_4_q t1_3_q t1_2_q t1_1_q t1_0_q t0_4_q t0_3_q t0_2_q t0_1_q t0_0_q
++  p3_4_q p3_3_q p3_2_q p3_1_q p3_0_q p2_4_q p2_3_q p2_2_q p2_1_q p2_0_q
++  p1_4_q p1_3_q p1_2_q p1_1_q p1_0_q p0_4_q p0_3_q p0_2_q p0_1_q p0_0_q
++  n3_4_q n3_3_q n3_2_q n3_1_q n3_0_q n2_4_q n2_3_q n2_2_q n2_1_q n2_0_q
++  n1_4_q n1_3_q n1_2_q n1_1_q n1_0_q n0_4_q n0_3_q n0_2_q n0_1_q n0_0_q
++  pe_3_q pe_2_q pe_1_q pe_0_q pc_3_q pc_2_q pc_1_q pc_0_q ne_3_q ne_2_q
++  ne_1_q ne_0_q nc_3_q nc_2_q nc_1_q nc_0_q of_3_q of_2_q of_1_q of_0_q
++  s5_3_q s5_2_q s5_1_q s5_0_q mcr_3_q mcr_2_q mcr_1_q mcr_0_q mfe_3_q mfe_2_q
++  mfe_1_q mfe_0_q eq_3_q eq_2_q eq_1_q eq_0_q mux_3_q mux_2_q mux_1_q mux_0_q
++  ready_3_q ready_2_q ready_1_q ready_0_q mon_3_q mon_2_q mon_1_q mon_0_q ehi_3_q ehi_2_q
++  ehi_1_q ehi_0_q elo_3_q elo_2_q elo_1_q elo_0_q crst_q stb_q] seq4_logic
+aseq_out [t3_4_q t3_3_q t3_2_q t3_1_q t3_0_q t2_4_q t2_3_q t2_2_q t2_1_q t2_0_q
++  t1_4_q t1_3_q t1_2_q t1_1_q t1_0_q t0_4_q t0_3_q t0_2_q t0_1_q t0_0_q
++  p3_4_q p3_3_q p3_2_q p3_1_q p3_0_q p2_4_q p2_3_q p2_2_q p2_1_q p2_0_q
++  p1_4_q p1_3_q p1_2_q p1_1_q p1_0_q p0_4_q p0_3_q p0_2_q p0_1_q p0_0_q
++  n3_4_q n3_3_q n3_2_q n3_1_q n3_0_q n2_4_q n2_3_q n2_2_q n2_1_q n2_0_q
++  n1_4_q n1_3_q n1_2_q n1_1_q n1_0_q n0_4_q n0_3_q n0_2_q n0_1_q n0_0_q
++  pe_3_q pe_2_q pe_1_q pe_0_q pc_3_q pc_2_q pc_1_q pc_0_q ne_3_q ne_2_q
++  ne_1_q ne_0_q nc_3_q nc_2_q nc_1_q nc_0_q of_3_q of_2_q of_1_q of_0_q
++  s5_3_q s5_2_q s5_1_q s5_0_q mcr_3_q mcr_2_q mcr_1_q mcr_0_q mfe_3_q mfe_2_q
++  mfe_1_q mfe_0_q eq_3_q eq_2_q eq_1_q eq_0_q mux_3_q mux_2_q mux_1_q mux_0_q
++  ready_3_q ready_2_q ready_1_q ready_0_q mon_3_q mon_2_q mon_1_q mon_0_q ehi_3_q ehi_2_q
++  ehi_1_q ehi_0_q elo_3_q elo_2_q elo_1_q elo_0_q crst_q stb_q]
++ [DT3_4 DT3_3 DT3_2 DT3_1 DT3_0 DT2_4 DT2_3 DT2_2 DT2_1 DT2_0
++  DT1_4 DT1_3 DT1_2 DT1_1 DT1_0 DT0_4 DT0_3 DT0_2 DT0_1 DT0_0
++  DP3_4 DP3_3 DP3_2 DP3_1 DP3_0 DP2_4 DP2_3 DP2_2 DP2_1 DP2_0
++  DP1_4 DP1_3 DP1_2 DP1_1 DP1_0 DP0_4 DP0_3 DP0_2 DP0_1 DP0_0
++  DN3_4 DN3_3 DN3_2 DN3_1 DN3_0 DN2_4 DN2_3 DN2_2 DN2_1 DN2_0
++  DN1_4 DN1_3 DN1_2 DN1_1 DN1_0 DN0_4 DN0_3 DN0_2 DN0_1 DN0_0
++  DPE_3 DPE_2 DPE_1 DPE_0 DPC_3 DPC_2 DPC_1 DPC_0 DNE_3 DNE_2
++  DNE_1 DNE_0 DNC_3 DNC_2 DNC_1 DNC_0 DOF_3 DOF_2 DOF_1 DOF_0
++  DS5_3 DS5_2 DS5_1 DS5_0 DMCR_3 DMCR_2 DMCR_1 DMCR_0 DMFE_3 DMFE_2
++  DMFE_1 DMFE_0 DEQ_3 DEQ_2 DEQ_1 DEQ_0 DMUX_3 DMUX_2 DMUX_1 DMUX_0
++  DREADY_3 DREADY_2 DREADY_1 DREADY_0 DMON_3 DMON_2 DMON_1 DMON_0 DEHI_3 DEHI_2
++  DEHI_1 DEHI_0 DELO_3 DELO_2 DELO_1 DELO_0 DCRST DSTB] seq_out
 
 * input pins
 rclk CLK CLK_D 100

@@ -98,7 +98,7 @@ the code-31 anodic current over 30 mismatch samples at each corner.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine.
-It runs two configurations. `signoff/lilstimtrim.toml` runs every channel
+It runs three configurations. `signoff/lilstimtrim.toml` runs every channel
 bench at the typical, slow-cold and fast-hot corners, and the code-31
 residual over 30 fixed-seed mismatch samples, with ncore extracted from its
 layout and every other block as a schematic. The same configuration runs the
@@ -109,8 +109,15 @@ puts the sequencer through the kit's stock OpenROAD flow (`flow`), and plants
 three faults that the rows must catch. `signoff/ncore.toml` checks the
 drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS
 against the ncore schematic, and the hold of Mc's gate on the extracted core.
-Each holds its figures to the specification's limits in a locked copy
-(`signoff/*.limits.toml`). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
+`signoff/lilstimtrim4.toml` runs the array's rows at the same three
+corners: two whole-array transients (`array` for the residuals after reset
+and the crosstalk from a neighbour, `array_monitor` for the monitor's flags
+and the idle current), the monitor with the bias alone at every corner and
+over 30 samples (`emon`), the four-channel logic bench (`logic4`) and the
+stock flow on the four-channel sequencer (`flow4`), and one planted fault in
+the shared SAR. Its corners are locked; its rows are the project's own. Each
+configuration holds its figures to the specification's limits in a locked
+copy (`signoff/*.limits.toml`). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
 ends `SIGNOFF OPEN` has failed only on rows that stand in `signoff/pending`.
 
 ## Set-up and use
@@ -141,15 +148,15 @@ gnuplot-nox) and `signoff`.
 
 | Path | What it holds |
 |---|---|
-| `xschem/` | Leaf cells: bias, pdac, ota_p, ncore, nsteer, ota_n, comp, lshift, vddl_sense |
+| `xschem/` | Leaf cells: bias (with the monitor's window reference), pdac, ota_p, ncore, nsteer, ota_n, comp, lshift, vddl_sense, emon |
 | `layout/ncore.tcl` | Magic script that draws ncore from the kit's device generators (`make layout`) |
-| `spice/` | One channel with its level shifters (`channel.spice`), and the analog core around it and the product with its sequencer (`lilstimtrim.spice`) |
-| `rtl/` | `seq.sv`, the SAR and mode control for one or more channels (parameter CHANNELS), and its cosimulation wrapper |
-| `model/` | Real-number model of the channel around `seq.sv`, its run over every code and width, and its block benches |
-| `flow/` | Stock OpenROAD flow settings, constraints and driver for `seq` |
+| `spice/` | One channel with its level shifters (`channel.spice`), the single channel's analog core and product (`lilstimtrim.spice`), and the four-channel array (`lilstimtrim4.spice`) |
+| `rtl/` | `seq.sv`, the SAR, mode and monitor control for one or more channels (parameter CHANNELS), and its cosimulation wrappers for one and four channels |
+| `model/` | Real-number model of the channel (`channel_model.sv`) and of the product around `seq.sv`, its run over every code and width, and its block benches |
+| `flow/` | Stock OpenROAD flow settings, constraints and driver for `seq`, with one or four channels |
 | `benches/` | ngspice benches, one a row group |
-| `scripts/` | Residual and pulse-charge readings from channel transients, the model's driver, the datasheet's plots and the layout plot |
-| `tests/` | Sequencer and logic testbenches, tcltest cases, and the planted faults |
+| `scripts/` | Residual and pulse-charge readings from channel and array transients, the model's driver, the datasheet's plots and the layout plot |
+| `tests/` | Sequencer and logic testbenches for one and four channels, tcltest cases, and the planted faults |
 | `doc/` | Datasheet, design review table, design notes and figures |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `reviews/` | Review configuration with the crossing corners, run by hand |
@@ -184,3 +191,60 @@ ignored. A rising STIM starts the anodic phase after one priming clock, in which
 both DACs settle into CAL. Pulses of 20-clock phases can repeat every 47
 clocks (235 us). A pulse never runs at an older code than the one present when STIM
 rose. Charge delivered before a reset is not returned.
+
+## Four-channel array
+
+lilstimtrim4 places four channels side by side on one bias, one comparator,
+one SAR engine, one VDDL detector and one window reference. Each channel keeps
+its own DACs, boosters, steering, CAL node, Mc hold and electrode, so each
+calibrates in its own interphase gap and drives its own electrode alone. An
+electrode monitor on every channel (emon) compares ELEC with VMID plus and
+minus a window of about 38 mV and flags an electrode left outside it after a
+pulse or at the end of a CHECK. Both products are built from the same leaf
+cells and the same `channel` subcircuit.
+
+```
+ IREF ─► bias ── VBP, VBN, VXP, VXN (voltages) ─┬───────────┬───────────┬───────────┐
+           └── VWH, VWL (VMID ± VW) ─► emon ×4  ch0         ch1         ch2         ch3
+                                               ELEC0       ELEC1       ELEC2       ELEC3
+ CAL0..3 ─► each channel's mux switch (closed only in its own SAR) ─► CMPIN ─► comp ─► CMP
+ ELEC0..3 ─► emon0..3 ─► ABOVE, BELOW
+ CLK, RST_N, CODE0..3, STIM[3:0], CHECK[3:0], CMP, ABOVE, BELOW ─► seq (CHANNELS = 4) ─► lshift ×86
+   READY[3:0], TRIM0..3, EHI[3:0], ELO[3:0] ◄──┘
+```
+
+The SAR engine serves the channels that ask for it in turn, starting after
+the channel last served, so no channel waits for more than three SARs. After
+reset READY[k] rises 22 + 11k clocks after RST_N. A channel's ACAL follows its
+SAR on its own CAL and overlaps the next channel's SAR, and a pulse or CHECK on
+one channel never waits for another channel's SAR. S5 opens on a falling clock
+edge, half a clock from every rising-edge switching of every channel, and the
+bias lines carry no per-channel filters, so a neighbour's kick has recovered
+long before any hold.
+
+The monitor is strobed in the middle of the last clock of every CHECK, while
+both DACs drive ELEC and ELEC - VMID is the residual times the load, and in
+the middle of the first clock after every cathodic phase, when no DAC drives
+ELEC. The sequencer reads it on the next rising edge. EHI[k] (ELEC above
+VWH) and ELO[k] (below VWL) hold until the channel's next pulse starts, and
+reset clears them. At the 47-clock period the reading after a pulse lands on
+the edge that starts the next one, and it is kept. A lead that leaks shows
+after the pulse. A calibration that went wrong shows in CHECK while its cause
+lasts, because CHECK's own ACAL would otherwise take up to 9 uA of it in Mc.
+
+### Ports of lilstimtrim4
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| VDD, VSS, VDDL, IREF, VMID | | | As the channel |
+| ELEC0 to ELEC3 | output | analog | Electrodes |
+| MCS0 to MCS3 | output | analog | Each channel's Mc source, tied to VSS on the chip |
+| CLK, RST_N | input | VDDL | As the channel |
+| CODE0[4:0] to CODE3[4:0] | input | VDDL | Each channel's anodic amplitude |
+| STIM[3:0], CHECK[3:0] | input | VDDL | As the channel, one a channel |
+| READY[3:0] | output | VDDL | Each channel calibrated and idle |
+| TRIM0[4:0] to TRIM3[4:0] | output | VDDL | Each channel's sink code |
+| EHI[3:0], ELO[3:0] | output | VDDL | The electrode above or below the monitor's window after the channel's last pulse or CHECK |
+
+In the SPICE subcircuit a bus is written bit by bit (CODE2_4 is bit 4 of
+CODE2).
