@@ -239,3 +239,37 @@ appeared or started to rise. From these runs the rules are:
 
 Ramps other than 10 us, the crossing corners and mismatch have not been run
 at power-up.
+
+## Four-channel array
+
+lilstimtrim4 is four channels on one bias, one comparator, one SAR engine,
+one VDDL detector and one window reference, with an electrode monitor on
+every channel. Each channel calibrates in its own interphase gap and drives
+its own electrode alone. The README gives its block diagram and ports.
+
+### Sequence
+
+| Event | Timing |
+|---|---|
+| READY[k] after RST_N is released | 22 + 11k clocks (110, 165, 220 and 275 us) |
+| SAR requests | served in turn, starting after the channel last served; at most three SARs of wait |
+| ACAL after a SAR | on the channel's own CAL, overlapping the next channel's SAR |
+| Monitor strobe | the middle of the last clock of a CHECK, and of the first clock after a cathodic phase |
+| Monitor read | the next rising edge; EHI[k] and ELO[k] hold until the channel's next pulse starts |
+
+A pulse or CHECK on one channel never waits for another channel's SAR. A
+channel that needs the SAR engine waits in IDLE with READY low and takes no
+STIM or CHECK.
+
+### Electrode monitor
+
+Each emon cell holds two StrongARM comparators, ELEC against VWH and VWL
+against ELEC, with 8/3 input pairs (24 um2 a device, about 2.4 mV sigma
+across a pair) and a weak 0.42/20 tail that lets the pair integrate for
+about 100 ns before the latch decides. The inputs are gates only, so the
+monitor adds no DC path to an electrode, and it draws no static current,
+about 1 pC a strobe. The window reference in the bias passes 2.5 uA, mirrored
+from the bias's own references, from VWH through two 15.5 kOhm poly
+resistors to VWL, with VMID between them, so that only the difference of the
+two mirrors is drawn from VMID. 8 pF to VMID on each line holds the kickback
+of four monitors strobed together.
