@@ -271,6 +271,27 @@ Cosimulation ports wider than 32 bits
    bits wide; the single channel's two vectors (12 and 31 bits) were within
    the limit all along.
 
+Array run time
+   The plan gave the array's transistor rows one deck a corner of about 16
+   CPU-minutes, from about 1 CPU-second a simulated microsecond. The first
+   deck held every array row in one 1620 us run from power-up (four SARs
+   after reset, each channel's CHECK, channel 0's new code, SAR and two
+   pulses with twelve victim holds, channel 1's SAR with its fault, pulses
+   on all four and a last CHECK). At tt it had run 81 CPU-minutes when it
+   was stopped, short of its end. Three things set the cost. ngspice spends
+   about 2 CPU-minutes expanding the array's subcircuits and parameters
+   before the first timepoint (``rusage``: 126 s of subckt and parameter
+   expansion against 2.6 s of analysis for the first microsecond), the array
+   has about 2300 MOS, four times the channel, at 40 to 60 ms a timepoint,
+   and every SAR and ACAL clock of any channel takes about 200 timepoints.
+   The deck's operating point was skipped with ``uic``, since every supply
+   starts from 0 V, and the rows were split into two decks a corner that run
+   side by side: ``array`` (residuals and crosstalk, 1025 us) and
+   ``array_monitor`` (flags and idle current, 882 us), whose fault-free
+   SARs after reset no longer wait for the residual readings. The monitor
+   deck decides flags on tens of millivolts and keeps ngspice's own
+   tolerances. The 16 CPU-minute figure is not met (``signoff/pending``).
+
 A failed calibration that has gone
    A channel calibrated with 12 uA into its CAL during the SAR and the ACAL
    after it is left trimmed two LSB high. If the current is gone by the next
