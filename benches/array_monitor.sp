@@ -1,10 +1,12 @@
 lilstimtrim4 monitor flags with a leaking lead and a failed calibration, and idle current
 .include ../spice/lilstimtrim4.spice
 .param vdd=3.3 vddl=1.8
-* The flags are decided on tens of millivolts and the idle current is read to a
-* tenth of a microampere, so this deck keeps ngspice's own tolerances, not the
-* tight ones of the residual benches. ngspice drops trtol to 1 for the whole
-* circuit once XSPICE devices are present; xtrtol keeps its default of 7.
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7
+* ngspice drops trtol to 1 for the whole circuit once XSPICE devices are present,
+* which nearly doubles the timepoints of this deck. xtrtol keeps its default of 7.
+* The tight tolerances are kept although the flags are decided on tens of
+* millivolts: with ngspice's own, a timestep rejected across a sequencer event
+* stopped the run at ff_hot ("time reversal in Icarus Shim VPI").
 .options klu xtrtol=7
 
 .include array_fixture.spice

@@ -287,10 +287,15 @@ Array run time
    The deck's operating point was skipped with ``uic``, since every supply
    starts from 0 V, and the rows were split into two decks a corner that run
    side by side: ``array`` (residuals and crosstalk, 1025 us) and
-   ``array_monitor`` (flags and idle current, 882 us), whose fault-free
-   SARs after reset no longer wait for the residual readings. The monitor
-   deck decides flags on tens of millivolts and keeps ngspice's own
-   tolerances. The 16 CPU-minute figure is not met (``signoff/pending``).
+   ``array_monitor`` (flags and idle current, 882 us), whose SARs after
+   reset no longer wait for the residual readings. With ngspice's own
+   tolerances the monitor deck took 23 CPU-minutes at tt and ff_hot, but at
+   ff_hot it stopped at 67.5 us with "time reversal in Icarus Shim VPI": a
+   timestep rejected after the sequencer had already moved on. The
+   quiescent bench, the only channel deck at ngspice's own tolerances, has
+   met the same error once. The monitor deck is back on the residual
+   benches' tolerances. The 16 CPU-minute figure is not met
+   (``signoff/pending``).
 
 A failed calibration that has gone
    A channel calibrated with 12 uA into its CAL during the SAR and the ACAL
