@@ -267,7 +267,13 @@ stands in ``signoff/pending``.
        this machine while a 4-job design run shared it, against 18 to 19
        minutes and 120 CPU-minutes for the previous design on a faster
        machine of the same kind. Met after R27 (27 min 17 s and 187
-       CPU-minutes); the array's shared deck is still to come.
+       CPU-minutes). Not met with the array: its rows take two decks a
+       corner of about 23 to 60 CPU-minutes each, far over the planned 16,
+       because ngspice spends about 2 CPU-minutes expanding the array's
+       netlist and 40 to 60 ms a timepoint on its 2300 MOS. CI runs the
+       array's six transients first, at full priority. Both figures stand in
+       ``signoff/pending`` (``array_cpu``, ``ci_time``), with CI's time in
+       the README.
    * - R25
      - Code 31, CHECK: VDD falls 0.3 V 60 us after S5 opens. The pDAC's
        current fell 0.52 uA and the nDAC's 1.23 uA, and the residual read

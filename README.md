@@ -248,3 +248,32 @@ lasts, because CHECK's own ACAL would otherwise take up to 9 uA of it in Mc.
 
 In the SPICE subcircuit a bus is written bit by bit (CODE2_4 is bit 4 of
 CODE2).
+
+### Array results
+
+The figures below come from the clean-clone CI run of `.ci/run` described
+under Results, on `signoff/lilstimtrim4.toml`, with ncore extracted in every
+whole-array transient and every other block a schematic. That run's
+`array_monitor` deck ran at ngspice's own tolerances, and at ss_cold and
+ff_hot it stopped in the cosimulation ("time reversal in Icarus Shim VPI"),
+so its figures below are from tt alone. The deck now runs at the residual
+benches' tolerances, as `array` does, and that deck has not been run to its
+end here. The emon figures come from the monitor cell with the bias alone.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
+|---|---|---|---|---|---|
+| Residual after reset, codes 4, 17, 31, 9, read 200 us after each S5 opening | at most 150 nA | RES_TT | RES_SS | RES_FF | array, ncore extracted |
+| Crosstalk: twelve victim holds 0 to 3 clocks after channel 0's PRIME, GAP and CATHODIC edges, and each victim's mean load current over channel 0's activity, worst | at most 150 nA | XT_TT | XT_SS | XT_FF | array, ncore extracted |
+| Charge shift of a victim over one of channel 0's pulses (stretch row) | 2 pC budget | CS_TT | CS_SS | CS_FF | array, ncore extracted |
+| Wrong monitor flags after the pulses and after CHECK | 0 | 0 (EHI[2] after the pulses; EHI[2] and ELO[1] after CHECK) | stopped in the cosimulation | stopped in the cosimulation | array_monitor, ncore extracted, ngspice's own tolerances |
+| Idle current of the array | at most 200 uA | 187.7 uA | typical only | typical only | array_monitor, ncore extracted, ngspice's own tolerances |
+| Monitor window edges from VMID, upper and lower | 25 to 50 mV | 39.35, 37.75 mV | 42.35, 40.35 mV | 35.85, 34.65 mV | emon, schematic |
+| The same over 30 mismatch samples | 25 to 50 mV | upper 34.65 to 42.85 mV (sigma 2.29), lower 32.65 to 41.05 mV (sigma 2.48) | | | emon, schematic |
+| Window reference current from VMID | at most 1 uA | 0.076 uA (0.035 to 0.138 over 30 samples) | 0.123 uA | 0.035 uA | emon, schematic |
+| Window reference supply current | at most 10 uA | 2.50 uA | 2.51 uA | 2.49 uA | emon, schematic |
+| Four-channel logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic4, Icarus |
+| Routed four-channel sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.4 ns, 0.097 ns | slow and fast Liberty, 5% derate | | flow4, 39007 um2 core, 1679 cells |
+| Four-channel sequencer outputs not driven by a flip-flop | 0 | 0 of 118 | | | flow4 |
+
+The planted fault in the shared SAR (`tests/faults/seq_mux_late.patch`, the
+mux select one clock late) gives FAULT_RESULT.
