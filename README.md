@@ -41,8 +41,14 @@ whenever no mux is closed.
 ## Results
 
 Every figure below comes from one clean-clone CI run of `.ci/run` on the
-present design, that is `signoff run` on both configurations, which ended
-`SIGNOFF PASS` on both. The three planted faults of the channel and the
+channel as it was before the array, that is `signoff run` on both
+configurations, which ended `SIGNOFF PASS` on both. The array added the
+monitor's window reference to the bias, which the channel shares. The
+clean-clone CI of the array (Array results, below) read the rows that it
+moved: the supply current (74.1 uA before) and the mismatch samples of
+residual31 (0.09 to 2.3 nA before), whose draws moved with the bias's new
+devices. In that run the residuals at codes 4, 17 and 31 read 1.477, 3.682
+and 2.019 nA at tt, ss_cold and ff_hot. The three planted faults of the channel and the
 layout fault of ncore were each caught. In every channel bench ncore is the
 netlist that Magic extracted from its layout and every other block is a
 schematic ("ncore extracted" below). signoff's own table marks such rows
@@ -55,7 +61,7 @@ is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
 | Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.5 nA (-0.8, 1.5, 0.1) | 3.7 nA, ss_cold | residual, ncore extracted |
 | Residual before calibration, codes 4, 17, 31 | reported only | 1.8, 6.2, 3.5 uA | | residual, ncore extracted |
 | Trim codes found at 4, 17, 31 | | 3, 13, 25 | 3, 13, 24 at ss_cold; 3, 14, 25 at ff_hot | residual, ncore extracted |
-| Residual at code 31, 30 mismatch samples | at most 150 nA | 0.09 to 2.3 nA | | residual31, ncore extracted |
+| Residual at code 31, 30 mismatch samples | at most 150 nA | 0.11 to 2.4 nA | | residual31, ncore extracted |
 | Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 9.9 nA | 12.9 nA, ff_hot | pulse_charge, ncore extracted |
 | Residual at code 31 with VDD stepped 0.3 V 60 us after S5 opens | at most 150 nA | 4.0 nA | 7.2 nA, ff_hot | residual_supply, ncore extracted |
 | Anodic current at code 31 | 145 to 165 uA | 154.5 uA | 153.2 to 155.6 uA | dac_dc, ncore extracted |
@@ -66,7 +72,7 @@ is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
 | ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 84.0 deg, ss_cold | cal_loop, ncore extracted |
 | Anodic settling to 1% | at most 5 us | 0.32 us | 0.35 us, ff_hot | settling, ncore extracted |
 | Cathodic settling to 1% | at most 5 us | 0.23 us | 0.24 us, ff_hot | settling, ncore extracted |
-| Supply current, outputs idle | at most 130 uA | 74.1 uA | typical only | quiescent, ncore extracted |
+| Supply current, outputs idle | at most 130 uA | 76.6 uA | typical only | quiescent, ncore extracted |
 | Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | core_hold, extracted |
 | ncore DRC, LVS | zero errors, match | clean, 48 devices and 16 ports match | | signoff/ncore.toml |
 | ncore area | | 5486 um2 (95.3 by 57.6 um) | | signoff/ncore.toml |
