@@ -273,3 +273,25 @@ from the bias's own references, from VWH through two 15.5 kOhm poly
 resistors to VWL, with VMID between them, so that only the difference of the
 two mirrors is drawn from VMID. 8 pF to VMID on each line holds the kickback
 of four monitors strobed together.
+
+| Monitor figure (emon, schematic, bias and monitor alone) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Upper edge from VMID | 39.35 mV | 42.35 mV | 35.85 mV |
+| Lower edge from VMID | 37.75 mV | 40.35 mV | 34.65 mV |
+| Upper edge, 30 samples: range, sigma | 34.65 to 42.85 mV, 2.29 mV | | |
+| Lower edge, 30 samples: range, sigma | 32.65 to 41.05 mV, 2.48 mV | | |
+| Window reference current from VMID | 0.076 uA (at most 0.138 over 30 samples) | 0.123 uA | 0.035 uA |
+| Window reference supply current | 2.50 uA | 2.51 uA | 2.49 uA |
+
+The edges are found by halving from 24.6 to 50.2 mV with one strobe a
+trial, read 2.5 us after the strobe as the sequencer reads it. Four monitors
+strobed together on the one window moved the edges by up to 4 mV in a
+scratch run (Design notes, Four monitors on one window).
+
+### Idle current
+
+The array draws 187.7 uA from VDD over 20 us of IDLE at tt
+(array_monitor, ncore extracted, at ngspice's own tolerances), against
+200 uA. The single channel draws 76.6 uA (quiescent, ncore extracted), of
+which the bias with the window reference is about 30 uA and the comparator
+and vddl_sense about 11 uA; each further channel adds its boosters.
