@@ -294,4 +294,5 @@ The array draws 187.7 uA from VDD over 20 us of IDLE at tt
 (array_monitor, ncore extracted, at ngspice's own tolerances), against
 200 uA. The single channel draws 76.6 uA (quiescent, ncore extracted), of
 which the bias with the window reference is about 30 uA and the comparator
-and vddl_sense about 11 uA; each further channel adds its boosters.
+and vddl_sense about 11 uA. Each further channel adds about 37 uA, mostly its
+boosters, as the difference of the two runs gives.
