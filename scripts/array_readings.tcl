@@ -149,7 +149,13 @@ proc array4::figures {table} {
         set span 0.0
         set windows {}
         foreach opening [array4::openings $table $victim 0 $to] {
-            lassign [array4::hold_window $table $victim $opening] start stop
+            # An opening that ends a SAR's ACAL is followed by IDLE, not by a hold.
+            set case [array4::case $edges $opening]
+            if {[catch {array4::hold_window $table $victim $opening} window]} {
+                if {$case ne ""} {error $window}
+                continue
+            }
+            lassign $window start stop
             if {$stop < $from} continue
             set start [expr {max($start, $from)}]
             set stop [expr {min($stop, $to)}]
@@ -157,7 +163,6 @@ proc array4::figures {table} {
             lappend windows $start $stop
             set charge [expr {$charge + [waveform::integral $table load$victim $start $stop array]}]
             set span [expr {$span + $stop - $start}]
-            set case [array4::case $edges $opening]
             if {$case ne ""} {
                 lassign $case kind offset
                 set reading [array4::mean $table load$victim $start $stop]
