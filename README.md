@@ -264,13 +264,15 @@ whole-array transient and every other block a schematic. That run's
 ff_hot it stopped in the cosimulation ("time reversal in Icarus Shim VPI"),
 so its figures below are from tt alone. The deck now runs at the residual
 benches' tolerances, as `array` does, and that deck has not been run to its
-end here. The emon figures come from the monitor cell with the bias alone.
+end here. The `array` runs at tt and ss_cold had not ended when this was
+written (about 69 CPU-minutes each; ff_hot took 46010 timepoints), and the
+crosstalk row, unmet at ff_hot, stands in `signoff/pending`. The emon figures come from the monitor cell with the bias alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Residual after reset, codes 4, 17, 31, 9, read 200 us after each S5 opening | at most 150 nA | RES_TT | RES_SS | RES_FF | array, ncore extracted |
-| Crosstalk: twelve victim holds 0 to 3 clocks after channel 0's PRIME, GAP and CATHODIC edges, and each victim's mean load current over channel 0's activity, worst | at most 150 nA | XT_TT | XT_SS | XT_FF | array, ncore extracted |
-| Charge shift of a victim over one of channel 0's pulses (stretch row) | 2 pC budget | CS_TT | CS_SS | CS_FF | array, ncore extracted |
+| Residual after reset, codes 4, 17, 31, 9, read 200 us after each S5 opening | at most 150 nA | not read (the run had not ended when this was written) | not read (as tt) | 38.2 nA (1.7, 38.2, 2.1, 0.7) | array, ncore extracted |
+| Crosstalk: twelve victim holds 0 to 3 clocks after channel 0's PRIME, GAP and CATHODIC edges, and each victim's mean load current over channel 0's activity, worst | at most 150 nA | not read | not read | 196.2 nA, unmet: channel 2 0 clocks after CATHODIC (ch1 0 clocks after PRIME 150.2 nA; means 16 to 35 nA) | array, ncore extracted |
+| Charge shift of a victim over one of channel 0's pulses (stretch row) | 2 pC budget | not read | not read | 22.7 pC | array, ncore extracted |
 | Wrong monitor flags after the pulses and after CHECK | 0 | 0 (EHI[2] after the pulses; EHI[2] and ELO[1] after CHECK) | stopped in the cosimulation | stopped in the cosimulation | array_monitor, ncore extracted, ngspice's own tolerances |
 | Idle current of the array | at most 200 uA | 187.7 uA | typical only | typical only | array_monitor, ncore extracted, ngspice's own tolerances |
 | Monitor window edges from VMID, upper and lower | 25 to 50 mV | 39.35, 37.75 mV | 42.35, 40.35 mV | 35.85, 34.65 mV | emon, schematic |
@@ -282,4 +284,6 @@ end here. The emon figures come from the monitor cell with the bias alone.
 | Four-channel sequencer outputs not driven by a flip-flop | 0 | 0 of 118 | | | flow4 |
 
 The planted fault in the shared SAR (`tests/faults/seq_mux_late.patch`, the
-mux select one clock late) gives FAULT_RESULT.
+mux select one clock late) made logic4 report 396 failures against 0 without it, in a copy of the
+project run by hand; that CI run had not reached its fault check when this
+was written.
