@@ -297,6 +297,23 @@ Array run time
    benches' tolerances. The 16 CPU-minute figure is not met
    (``signoff/pending``).
 
+Crosstalk at ff_hot
+   In the first whole run of the array deck at ff_hot (clean-clone CI, ncore
+   extracted), two of the twelve victim holds read more than 150 nA: channel
+   2's hold 0 clocks after channel 0's CATHODIC edge read 196.2 nA and
+   channel 1's 0 clocks after its PRIME edge 150.2 nA, against 0.9 to
+   78.3 nA for the other ten. The victims' charge over one of channel 0's
+   pulses moved by up to 22.7 pC, against the 2 pC budget. The cause is not
+   simulated yet; the row stands in ``signoff/pending``. The same run read
+   the array's residuals after reset at 1.7, 38.2, 2.1 and 0.7 nA, channel
+   1's hold spanning channel 0's new SAR.
+
+Array readings after a SAR
+   The first readings of that run stopped at channel 1's S5 opening at
+   190 us, which ends the ACAL after its SAR and is followed by IDLE, not by
+   a hold. Openings with no drive on ELEC after them are now passed over,
+   unless they fall 0 to 3 clocks after one of channel 0's edges.
+
 A failed calibration that has gone
    A channel calibrated with 12 uA into its CAL during the SAR and the ACAL
    after it is left trimmed two LSB high. If the current is gone by the next
