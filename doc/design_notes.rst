@@ -306,7 +306,9 @@ Crosstalk at ff_hot
    pulses moved by up to 22.7 pC, against the 2 pC budget. The cause is not
    simulated yet; the row stands in ``signoff/pending``. The same run read
    the array's residuals after reset at 1.7, 38.2, 2.1 and 0.7 nA, channel
-   1's hold spanning channel 0's new SAR.
+   1's hold spanning channel 0's new SAR. At tt the worst hold read 49.0 nA
+   (channel 2, 1 clock after GAP), the residuals after reset 0.1 to 5.2 nA,
+   and the charge shift 5.5 pC.
 
 Array readings after a SAR
    The first readings of that run stopped at channel 1's S5 opening at
