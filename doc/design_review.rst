@@ -268,7 +268,7 @@ stands in ``signoff/pending``.
        minutes and 120 CPU-minutes for the previous design on a faster
        machine of the same kind. Met after R27 (27 min 17 s and 187
        CPU-minutes). Not met with the array: its rows take two decks a
-       corner of about 23 to 60 CPU-minutes each, far over the planned 16,
+       corner of about 23 to 70 CPU-minutes each, far over the planned 16,
        because ngspice spends about 2 CPU-minutes expanding the array's
        netlist and 40 to 60 ms a timepoint on its 2300 MOS. CI runs the
        array's six transients first, at full priority. Both figures stand in

@@ -272,7 +272,7 @@ crosstalk row, unmet at ff_hot, stands in `signoff/pending`. The emon figures co
 |---|---|---|---|---|---|
 | Residual after reset, codes 4, 17, 31, 9, read 200 us after each S5 opening | at most 150 nA | 5.2 nA (-0.3, -5.2, 0.1, -0.5) | not read (the run had not ended when this was written) | 38.2 nA (1.7, -38.2, 2.1, 0.7) | array, ncore extracted |
 | Crosstalk: twelve victim holds 0 to 3 clocks after channel 0's PRIME, GAP and CATHODIC edges, and each victim's mean load current over channel 0's activity, worst | at most 150 nA | 49.0 nA (channel 2, 1 clock after GAP; means 5.8 to 10.0 nA) | not read | 196.2 nA, unmet: channel 2 0 clocks after CATHODIC (channel 1 0 clocks after PRIME 150.2 nA; means 16 to 35 nA) | array, ncore extracted |
-| Charge shift of a victim over one of channel 0's pulses (stretch row) | 2 pC budget | 5.5 pC | not read | 22.7 pC | array, ncore extracted |
+| Charge shift of a victim over one of channel 0's pulses, estimated from its mean load current over its holds inside the pulse less its residual before, times 46 clocks (stretch row) | 2 pC budget | 5.5 pC | not read | 22.7 pC | array, ncore extracted |
 | Wrong monitor flags after the pulses and after CHECK | 0 | 0 (EHI[2] after the pulses; EHI[2] and ELO[1] after CHECK) | stopped in the cosimulation | stopped in the cosimulation | array_monitor, ncore extracted, ngspice's own tolerances |
 | Idle current of the array | at most 200 uA | 187.7 uA | typical only | typical only | array_monitor, ncore extracted, ngspice's own tolerances |
 | Monitor window edges from VMID, upper and lower | 25 to 50 mV | 39.35, 37.75 mV | 42.35, 40.35 mV | 35.85, 34.65 mV | emon, schematic |

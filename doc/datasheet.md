@@ -285,14 +285,13 @@ of four monitors strobed together.
 
 The edges are found by halving from 24.6 to 50.2 mV with one strobe a
 trial, read 2.5 us after the strobe as the sequencer reads it. Four monitors
-strobed together on the one window moved the edges by up to 4 mV in a
+strobed together on the one window moved the edges by up to 5 mV in a
 scratch run (Design notes, Four monitors on one window).
 
 ### Idle current
 
 The array draws 187.7 uA from VDD over 20 us of IDLE at tt
 (array_monitor, ncore extracted, at ngspice's own tolerances), against
-200 uA. The single channel draws 76.6 uA (quiescent, ncore extracted), of
-which the bias with the window reference is about 30 uA and the comparator
-and vddl_sense about 11 uA. Each further channel adds about 37 uA, mostly its
-boosters, as the difference of the two runs gives.
+200 uA. The single channel draws 76.6 uA (quiescent, ncore extracted). The
+difference of the two runs, about 37 uA for each further channel, is each
+channel's own share; it was not split by block in these runs.
