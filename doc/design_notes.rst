@@ -297,18 +297,81 @@ Array run time
    benches' tolerances. The 16 CPU-minute figure is not met
    (``signoff/pending``).
 
+   A profile of the array deck's first 150 us at tt (``rusage``, one
+   thread, schematic cells but ncore extracted) shows where the time goes:
+   10501 circuit equations from about 2450 MOS, 58% of them in the 86
+   level shifters and the sequencer's 118 output buffers; 118 s of subcircuit and parameter expansion and 34 s of parsing;
+   then 357 s of analysis for 6639 accepted and 2128 rejected timepoints,
+   275 s of it in device loading (9 ms an iteration, 3.5 iterations a
+   timepoint). The timepoints crowd at the clock edges: in 100 us of SAR
+   and ACAL, 58% of them fell in the first 100 ns after a rising edge,
+   where the level shifters and output buffers switch at steps of about
+   13 ps for 1.6 ns, and 11% at the falling edge; a quiet clock with no
+   output change still costs about 60. Gear integration instead of the
+   trapezoidal rule, on the same 150 us, took 11552 timepoints and 497 s of
+   analysis against 8768 and 357 s, and was dropped. No setting short of
+   looser tolerances than the residual benches' own brings the deck near
+   16 CPU-minutes: a whole array of transistors costs about 4 CPU-seconds a
+   simulated microsecond, and the rows need about 1000 us of it.
+
 Crosstalk at ff_hot
    In the first whole run of the array deck at ff_hot (clean-clone CI, ncore
    extracted), two of the twelve victim holds read more than 150 nA: channel
    2's hold 0 clocks after channel 0's CATHODIC edge read 196.2 nA and
    channel 1's 0 clocks after its PRIME edge 150.2 nA, against 0.9 to
    78.3 nA for the other ten. The victims' charge over one of channel 0's
-   pulses moved by up to 22.7 pC, against the 2 pC budget. The cause is not
-   simulated yet; the row stands in ``signoff/pending``. The same run read
+   pulses moved by up to 22.7 pC, against the 2 pC budget. The same run read
    the array's residuals after reset at 1.7, 38.2, 2.1 and 0.7 nA, channel
    1's hold spanning channel 0's new SAR. At tt the worst hold read 49.0 nA
    (channel 2, 1 clock after GAP), the residuals after reset 0.1 to 5.2 nA,
    and the charge shift 5.5 pC.
+
+   Cause, simulated on scratch copies of the array deck at ff_hot (ncore
+   extracted, 330 us each) in which channel 2 at code 31 opens S5 half a
+   clock after one edge of a code-31 pulse on channel 0. At the GAP to
+   CATHODIC edge VBP rose 12.8 mV within 15 ns and fell back with a time
+   constant of about 0.4 us. Channel 2's CAL fell 100 mV and its Mc from
+   5.33 to 4.41 uA, and Mc had come back only to 5.17 uA when S5 opened:
+   153 nA frozen on Cs, against 0.3 nA without the pulse. With VMID ideal
+   the figure was the same, so the loads' common return is not the path.
+   The fast part of the kick came from the pDAC's five bit switches, which
+   the sequencer opened at that edge: their gates swing by VDD and push
+   charge through the units' drains and gate-drain capacitance onto VBP. A
+   scratch bench of the bias and two channels (schematic, ff_hot, channel
+   1 in ACAL with S5 opening 2.5 us after channel 0's GAP to CATHODIC
+   edge) read 101.6 nA with the bits switching at the edge, -40.4 nA with
+   them left on, and 2.0 nA with no edge.
+
+   First attempt, backed out: seq kept both codes on the bit switches in
+   every state but SAR, so that the steering alone turned a DAC on and
+   off. The model's figures did not move (model_ideal.txt equal byte for
+   byte), the logic benches passed with their mode tables changed to
+   match, and on the scratch array decks at ff_hot channel 2's frozen Mc
+   error half a clock after channel 0's edge went from 153 to -58 nA at
+   CATHODIC and from -251 to -9 nA at PRIME. The whole array deck at
+   ff_hot (``signoff sim``, ncore extracted) then read the CATHODIC case at
+   -21.7 nA but channel 1's hold 0 clocks after PRIME at 182.6 nA, 1 of 15
+   readings over the limit, and a charge shift of 29.1 pC; the residuals
+   after reset and the monitor's flags did not move. The array's idle
+   current at tt rose from 187.7 to 583.2 uA (array_monitor): with both
+   steering cascodes off, each booster's output is parked on its DAC node
+   (XP or XN), so with the bits left on the units' whole current flows
+   through the park switch into the booster's output, which then sits at
+   its rail. That also leaves every booster railed in IDLE, and PRIME
+   starts from there, which is the likely cause of the worse PRIME case.
+   The change was taken back. The channel's own rows at tt had held
+   (residual 1.479 nA, pulse_charge 8.87 nA, settling 0.32 and 0.24 us,
+   ``signoff sim``, ncore extracted), but its idle current would have broken
+   iq.
+
+   What is left after the bit switches is the units' own change from
+   saturation to triode as XP or XN follows the steering. A buffer between
+   the bias's replica and the shared lines would take that charge: the
+   two-channel bench with an ideal unity-gain buffer of 20 kOhm output
+   resistance driving VBP and VBN read 19.4 nA with the bits switching as
+   they do, and 3.4 nA with them left on. No such buffer is built; a real
+   one costs supply current and headroom that the idle-current row and
+   ss_cold leave little of.
 
 Array readings after a SAR
    The first readings of that run stopped at channel 1's S5 opening at
