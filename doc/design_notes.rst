@@ -334,13 +334,15 @@ Crosstalk at ff_hot
    5.33 to 4.41 uA, and Mc had come back only to 5.17 uA when S5 opened:
    153 nA frozen on Cs, against 0.3 nA without the pulse. With VMID ideal
    the figure was the same, so the loads' common return is not the path.
-   The fast part of the kick came from the pDAC's five bit switches, which
-   the sequencer opened at that edge: their gates swing by VDD and push
-   charge through the units' drains and gate-drain capacitance onto VBP. A
+   The kick came with the pDAC's five bit switches opening at that edge. A
    scratch bench of the bias and two channels (schematic, ff_hot, channel
    1 in ACAL with S5 opening 2.5 us after channel 0's GAP to CATHODIC
-   edge) read 101.6 nA with the bits switching at the edge, -40.4 nA with
-   them left on, and 2.0 nA with no edge.
+   edge) read 101.6 nA with the bits opening at the edge, -40.4 nA with
+   them left on, and 2.0 nA with no edge. Half-size dummy switches on the
+   units' side of each bit switch, driven in antiphase to cancel the
+   switches' gate feedthrough, left it at 101.8 nA, so the charge comes
+   from the units themselves as their drains float up to VDD, not from
+   the switches' gates.
 
    First attempt, backed out: seq kept both codes on the bit switches in
    every state but SAR, so that the steering alone turned a DAC on and
@@ -364,14 +366,27 @@ Crosstalk at ff_hot
    ``signoff sim``, ncore extracted), but its idle current would have broken
    iq.
 
-   What is left after the bit switches is the units' own change from
-   saturation to triode as XP or XN follows the steering. A buffer between
-   the bias's replica and the shared lines would take that charge: the
-   two-channel bench with an ideal unity-gain buffer of 20 kOhm output
-   resistance driving VBP and VBN read 19.4 nA with the bits switching as
-   they do, and 3.4 nA with them left on. No such buffer is built; a real
-   one costs supply current and headroom that the idle-current row and
-   ss_cold leave little of.
+   On the same two-channel bench, a buffer between the bias's replica and
+   the shared lines took most of the kick: an ideal unity-gain buffer of
+   20 kOhm output resistance driving VBP and VBN read 19.4 nA. A real one,
+   matched source followers of 2 uA a line with the replica inside the
+   loop, read 21.1 nA at ff_hot and 6.3 nA at tt, but at ss_cold the p
+   follower's 1.15 V gate-source drop left the replica's cascoded sink
+   0.38 V and the channel failed (-5.1 uA). A larger capacitor on VBP made
+   it worse (2 pF to 10 pF: 584.5 nA), because the same kick then lasts
+   longer into the victim's ACAL.
+
+   Second attempt: the bias's two 2 pF capacitors on VBP and VBN are gone,
+   so that the shared lines carry only the units' gates and recover
+   faster from a neighbour's edge. Two-channel bench: 36.8 nA at ff_hot
+   (101.6 before), 10.2 nA at tt (24.2), 20.1 nA at ss_cold (28.8). Scratch
+   array decks at ff_hot (ncore extracted), channel 2's frozen Mc error
+   half a clock after channel 0's edge: 62 nA at CATHODIC (153 before) and
+   -111 nA at PRIME (-251), where the kick is on VBN as the n-units turn
+   on. The channel's residual rows did not move (residual, ``signoff
+   sim``, ncore extracted: 1.477 nA at tt, 3.683 nA at ss_cold, as before).
+   The array's rows at every corner come from the CI run (README, Array
+   results).
 
 Array readings after a SAR
    The first readings of that run stopped at channel 1's S5 opening at

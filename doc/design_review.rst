@@ -207,7 +207,10 @@ stands in ``signoff/pending``.
      - No filter on VBP or VBN. S5 opens on the falling clock edge from a
        negative-edge flip-flop, half a clock from every rising-edge switch,
        and the steering, eq and Mf's bias still change on the next rising
-       edge.
+       edge. The array's first run at ff_hot showed the shared lines too
+       slow for that half clock; the bias's 2 pF capacitors on VBP and VBN
+       are gone, so that the lines carry only the units' gates (Design
+       notes, Crosstalk at ff_hot).
      - ``tests/seq_tb.sv`` checks S5 at every falling edge and that nothing
        else moves with it. The array's row ``array_crosstalk`` (bench
        ``array``, every corner): channels 1 to 3 hold 0, 1, 2 and 3 clocks

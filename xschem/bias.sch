@@ -167,10 +167,7 @@ C {devices/lab_pin.sym} 720 -580 0 1 {name=l104 lab=P1_1}
 C {devices/lab_pin.sym} 680 -550 0 0 {name=l105 lab=VBP}
 C {devices/lab_pin.sym} 720 -520 0 1 {name=l106 lab=RPS}
 C {devices/lab_pin.sym} 720 -550 0 1 {name=l107 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -600 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -630 0 1 {name=l108 lab=VBP}
-C {devices/lab_pin.sym} 1300 -570 0 1 {name=l109 lab=VDD}
-T {2 pF: holds VBP against bit switching} 1280 -660 0 0 0.2 0.2 {}
+T {No capacitor on VBP: the four channels' gates alone, so that a neighbour's phase edge is gone well within the half clock before a victim's S5 opens} 1280 -660 0 0 0.2 0.2 {}
 T {N REPLICA} 400 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -100 0 0 {name=R2 L=49 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -130 0 1 {name=l110 lab=VXN}
@@ -216,10 +213,7 @@ C {devices/lab_pin.sym} 720 220 0 1 {name=l137 lab=N1_1}
 C {devices/lab_pin.sym} 680 250 0 0 {name=l138 lab=VBN}
 C {devices/lab_pin.sym} 720 280 0 1 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l140 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 170 0 1 {name=l141 lab=VBN}
-C {devices/lab_pin.sym} 1300 230 0 1 {name=l142 lab=VSS}
-T {2 pF: holds VBN against bit switching} 1280 140 0 0 0.2 0.2 {}
+T {No capacitor on VBN, for the same reason} 1280 140 0 0 0.2 0.2 {}
 T {WINDOW REFERENCE} 1600 -1000 0 0 0.3 0.3 {}
 T {Each edge sits one resistor drop from VMID, so only the p and n mismatch flows in VMID.} 1600 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -900 0 0 {name=MP8 W=4 L=8 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
