@@ -383,7 +383,7 @@ Crosstalk at ff_hot
    array decks at ff_hot (ncore extracted), channel 2's frozen Mc error
    half a clock after channel 0's edge: 62 nA at CATHODIC (153 before) and
    -111 nA at PRIME (-251), where the kick is on VBN as the n-units turn
-   on. The channel's residual rows did not move (residual, ``signoff
+   on. The channel's residual row did not move (residual, ``signoff
    sim``, ncore extracted: 1.477 nA at tt, 3.683 nA at ss_cold, as before).
    The array's rows at every corner come from the CI run (README, Array
    results).

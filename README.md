@@ -224,9 +224,11 @@ the channel last served, so no channel waits for more than three SARs. After
 reset READY[k] rises 22 + 11k clocks after RST_N. A channel's ACAL follows its
 SAR on its own CAL and overlaps the next channel's SAR, and a pulse or CHECK on
 one channel never waits for another channel's SAR. S5 opens on a falling clock
-edge, half a clock from every rising-edge switching of every channel, and the
-bias lines carry no per-channel filters, so a neighbour's kick has recovered
-long before any hold.
+edge, half a clock from every rising-edge switching of every channel. The
+shared unit gate lines VBP and VBN carry no per-channel filter and no
+capacitor of their own, only the units' gates, so that a neighbour's kick is
+short; what a victim's hold still freezes of it is the `array_crosstalk` row
+(Array results).
 
 The monitor is strobed in the middle of the last clock of every CHECK, while
 both DACs drive ELEC and ELEC - VMID is the residual times the load, and in
@@ -257,24 +259,20 @@ CODE2).
 
 ### Array results
 
-The figures below come from the clean-clone CI run of `.ci/run` described
-under Results, on `signoff/lilstimtrim4.toml`, with ncore extracted in every
-whole-array transient and every other block a schematic. That run's
-`array_monitor` deck ran at ngspice's own tolerances, and at ss_cold and
-ff_hot it stopped in the cosimulation ("time reversal in Icarus Shim VPI"),
-so its figures below are from tt alone. The deck now runs at the residual
-benches' tolerances, as `array` does, and that deck has not been run to its
-end here. The `array` runs at tt and ss_cold had not ended when this was
-written (about 69 CPU-minutes each; ff_hot took 46010 timepoints), and the
-crosstalk row, unmet at ff_hot, stands in `signoff/pending`. The emon figures come from the monitor cell with the bias alone.
+The figures below come from the clean-clone CI run of `.ci/run` on the bias
+without capacitors on VBP and VBN (Design notes, Crosstalk at ff_hot), on
+`signoff/lilstimtrim4.toml`, with ncore extracted in every whole-array
+transient and every other block a schematic. Both whole-array decks ran at
+the residual benches' tolerances at all three corners. The emon figures come
+from the monitor cell with the bias alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Residual after reset, codes 4, 17, 31, 9, read 200 us after each S5 opening | at most 150 nA | 5.2 nA (-0.3, -5.2, 0.1, -0.5) | not read (the run had not ended when this was written) | 38.2 nA (1.7, -38.2, 2.1, 0.7) | array, ncore extracted |
-| Crosstalk: twelve victim holds 0 to 3 clocks after channel 0's PRIME, GAP and CATHODIC edges, and each victim's mean load current over channel 0's activity, worst | at most 150 nA | 49.0 nA (channel 2, 1 clock after GAP; means 5.8 to 10.0 nA) | not read | 196.2 nA, unmet: channel 2 0 clocks after CATHODIC (channel 1 0 clocks after PRIME 150.2 nA; means 16 to 35 nA) | array, ncore extracted |
-| Charge shift of a victim over one of channel 0's pulses, estimated from its mean load current over its holds inside the pulse less its residual before, times 46 clocks (stretch row) | 2 pC budget | 5.5 pC | not read | 22.7 pC | array, ncore extracted |
-| Wrong monitor flags after the pulses and after CHECK | 0 | 0 (EHI[2] after the pulses; EHI[2] and ELO[1] after CHECK) | stopped in the cosimulation | stopped in the cosimulation | array_monitor, ncore extracted, ngspice's own tolerances |
-| Idle current of the array | at most 200 uA | 187.7 uA | typical only | typical only | array_monitor, ncore extracted, ngspice's own tolerances |
+| Residual after reset, codes 4, 17, 31, 9, read 200 us after each S5 opening | at most 150 nA | 0.94 nA (-0.51, -0.94, 0.08, -0.49) | 3.73 nA (0.33, 2.00, 3.73, 0.46) | 22.9 nA (0.90, -22.9, 2.03, 0.69) | array, ncore extracted |
+| Crosstalk: twelve victim holds 0 to 3 clocks after channel 0's PRIME, GAP and CATHODIC edges, and each victim's mean load current over channel 0's activity, worst | at most 150 nA | 46.3 nA (channel 2, 1 clock after GAP; means 2.1 to 4.1 nA) | 33.3 nA (channel 2, 1 clock after GAP; means 2.8 to 4.4 nA) | 81.7 nA (channel 2, 0 clocks after CATHODIC; channel 1 0 clocks after PRIME -72.4 nA; means 6.3 to 20.3 nA) | array, ncore extracted |
+| Charge shift of a victim over one of channel 0's pulses, estimated from its mean load current over its holds inside the pulse less its residual before, times 46 clocks (stretch row) | 2 pC budget | 1.89 pC | 2.14 pC | 9.05 pC | array, ncore extracted |
+| Wrong monitor flags after the pulses and after CHECK | 0 | 0 | 0 | 0 | array_monitor, ncore extracted |
+| Idle current of the array | at most 200 uA | 187.7 uA | 181.5 uA (not judged) | 193.9 uA (not judged) | array_monitor, ncore extracted |
 | Monitor window edges from VMID, upper and lower | 25 to 50 mV | 39.35, 37.75 mV | 42.35, 40.35 mV | 35.85, 34.65 mV | emon, schematic |
 | The same over 30 mismatch samples | 25 to 50 mV | upper 34.65 to 42.85 mV (sigma 2.29), lower 32.65 to 41.05 mV (sigma 2.48) | | | emon, schematic |
 | Window reference current from VMID | at most 1 uA | 0.076 uA (0.035 to 0.138 over 30 samples) | 0.123 uA | 0.035 uA | emon, schematic |
@@ -282,6 +280,10 @@ crosstalk row, unmet at ff_hot, stands in `signoff/pending`. The emon figures co
 | Four-channel logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic4, Icarus |
 | Routed four-channel sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.4 ns, 0.097 ns | slow and fast Liberty, 5% derate | | flow4, 39007 um2 core, 1679 cells |
 | Four-channel sequencer outputs not driven by a flip-flop | 0 | 0 of 118 | | | flow4 |
+
+In this run the emon edges and reference currents at the three corners,
+logic4 and flow4 read as in the CI run before it. The 30-sample emon figures
+are from that earlier run and were not read again here.
 
 The planted fault in the shared SAR (`tests/faults/seq_mux_late.patch`, the
 mux select one clock late) made logic4 report 396 failures against 0 without it, in a copy of the
