@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 720 -580 0 1 {name=l104 lab=P1_1}
 C {devices/lab_pin.sym} 680 -550 0 0 {name=l105 lab=VBP}
 C {devices/lab_pin.sym} 720 -520 0 1 {name=l106 lab=RPS}
 C {devices/lab_pin.sym} 720 -550 0 1 {name=l107 lab=VDD}
-T {No capacitor on VBP: the four channels' gates alone, so that a neighbour's phase edge is gone well within the half clock before a victim's S5 opens} 1280 -660 0 0 0.2 0.2 {}
+T {No capacitor on VBP, only the units' gates: 2 pF here stretched a neighbour's phase-edge kick into a victim's ACAL (array crosstalk at ff_hot 196 nA with it, 82 nA without)} 1280 -660 0 0 0.2 0.2 {}
 T {N REPLICA} 400 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -100 0 0 {name=R2 L=49 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -130 0 1 {name=l110 lab=VXN}
