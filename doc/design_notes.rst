@@ -432,8 +432,10 @@ R3, power-up with one supply late (power_up, ncore extracted)
    10 us, and each run ends 50 us after it starts to rise. RST_N is low
    throughout. The first microsecond is counted from the moment VDD appears
    or starts to rise, which is time 0 in the first and third cases and
-   500 us in the second. The requirement is a load current below 150 nA
-   after that microsecond.
+   500 us in the second. The criterion is a current below 150 nA in the
+   load's 5 kOhm branch (i(vload)) after that microsecond. The 10 pF load
+   capacitor returns to VMID outside that branch, and its current is not
+   read.
 
    ===========  =========  ========  ============  ============  ==========  ============  ===============
    Late supply  VDD        Corner    Peak, first   Charge,       Worst       Charge,       SAFE
@@ -451,17 +453,22 @@ R3, power-up with one supply late (power_up, ncore extracted)
    VDDL         10 us      ff_hot    16.3 nA       -0.015 pC     121.7 nA    -0.163 pC     high at 4.17 us
    ===========  =========  ========  ============  ============  ==========  ============  ===============
 
-   Every case meets the requirement. With VDDL late and VDD instant, the
-   peak of the first microsecond is the charge of the switches that ``.ic``
-   turned on, which SAFE clears within about 1 ns. With VDD late, SAFE
-   stays low because VDDL is already present, and each shifter takes the
-   state of its input as VDD rises. While VDD was still absent the load
-   carried at most 0.68 nA (tt), 0.33 nA (ss_cold) and 0.99 nA (ff_hot).
+   Every case meets that criterion. The load as a whole is not held to
+   150 nA after the first microsecond. With VDD ramped from 0 and VDDL
+   late, its 10 pF carries a spike of a few nanoseconds, far above 150 nA,
+   as SAFE rises. No requirement limits the current at power-up.
 
-   During the ramp of VDD the load carries about 14 nA, because VMID follows
-   VDD and charges ELEC's own capacitance through the 5 kOhm load. The worst
-   reading of the second and third cases is a blip of about 0.1 us as SAFE
-   or the shifters settle at a VDD of 0.9 to 1.2 V. The pull-downs on XP
+   With VDDL late and VDD instant, the peak of the first microsecond is the
+   charge of the switches that ``.ic`` turned on, which SAFE clears within
+   about 1 ns. With VDD late, SAFE stays low because VDDL is already
+   present, and each shifter takes the state of its input as VDD rises.
+   While VDD was still absent the 5 kOhm branch carried at most 0.68 nA
+   (tt), 0.33 nA (ss_cold) and 0.99 nA (ff_hot).
+
+   During the ramp of VDD the 5 kOhm branch carries about 14 nA, because
+   VMID follows VDD and charges ELEC's own capacitance through the 5 kOhm
+   load. The worst reading of the second and third cases is a blip of
+   about 0.1 us as SAFE or the shifters settle at a VDD of 0.9 to 1.2 V. The pull-downs on XP
    (gates PEB and PCB) then discharge XP from 0.7 to 0.9 V in about 30 ns,
    and the step couples into ELEC through the off cascode (power_up deck
    rerun by hand with XP, ELEC and the shifter outputs saved, tt, both

@@ -55,8 +55,9 @@ stands in ``signoff/pending``.
      - ``benches/power_up.sp`` at tt, ss_cold and ff_hot in both supply
        orders: VDDL at 0 for 500 us with every shifter started unsafe by
        ``.ic``, and VDD at 0 for 500 us with VDDL present. A third case
-       ramps VDD from 0 with VDDL late. Every case stays below 150 nA after
-       the first microsecond, the third after the eq switch was made weaker.
+       ramps VDD from 0 with VDDL late. In every case the load's 5 kOhm
+       branch stays below 150 nA after the first microsecond, the third
+       after the eq switch was made weaker. The 10 pF is not read.
        Run outside CI, figures in ``doc/design_notes.rst``.
    * - R4
      - A stuck or long STIM, CHECK during a pulse, or a reset ends a pulse

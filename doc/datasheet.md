@@ -222,8 +222,8 @@ and rise again.
 The channel was powered up in both supply orders at tt, ss_cold and ff_hot
 (power_up bench, ncore extracted, outside CI; Design notes, Review runs,
 R3). RST_N was held low throughout, VMID followed VDD, and the late supply
-rose in 10 us. The load current was held to 150 nA from 1 us after VDD
-appeared or started to rise. From these runs the rules are:
+rose in 10 us. Each run read the current in the load's 5 kOhm branch from
+1 us after VDD appeared or started to rise. From these runs the rules are:
 
 - VDD and VDDL may come up in either order. While VDDL is below about 1.2 V,
   vddl_sense holds every level shifter in the off state of its switch.
@@ -232,10 +232,13 @@ appeared or started to rise. From these runs the rules are:
 - When VDD appears before VDDL, a peak of up to 24.1 uA (ss_cold) and up
   to -1.28 pC flow in the first microsecond. In those runs every shifter was
   started in its unsafe state, and SAFE rose within about 1 ns.
-- After the first microsecond the load carries less than 150 nA in every
-  case. The worst reading was 131.1 nA (tt), with VDD ramped from 0 and
-  VDDL late. With VDD late and VDDL present it was 41.7 nA (ss_cold), and
-  with VDD instant and VDDL late 6.16 nA (ff_hot).
+- After the first microsecond the load's 5 kOhm branch carries less than
+  150 nA in every case. The worst reading was 131.1 nA (tt), with VDD
+  ramped from 0 and VDDL late. With VDD late and VDDL present it was
+  41.7 nA (ss_cold), and with VDD instant and VDDL late 6.16 nA (ff_hot).
+- The load as a whole is not held to 150 nA after the first microsecond.
+  With VDD ramped from 0 and VDDL late, its 10 pF carries a spike of a few
+  nanoseconds, far above 150 nA, as SAFE rises.
 
 Ramps other than 10 us, the crossing corners and mismatch have not been run
 at power-up.
