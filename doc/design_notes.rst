@@ -176,7 +176,8 @@ Composite replica against VDD
    the unit switch's drop moves 1.1 mV with VDD and the composite answers
    its drain voltage less than one unit does. Two stacks of two track to
    0.026 to 0.031% and still halve the replica's mismatch, so each replica
-   has four units.
+   had four units until the drift of the DAC ratio against temperature
+   (below) replaced them with single units.
 
 Cascode bias headroom
    The first cascode biases left the mirrors at 0.42 V of Vds against a
@@ -187,7 +188,7 @@ Cascode bias headroom
 Full scale after the composite replica
    The composite draws about 3% less than one unit at the same gate, which
    raised the code-31 anodic current to 159.7 uA. MN2's and MP2's widths
-   re-centre it near 155 uA, so that 30 mismatch samples keep about 3 uA
+   re-centred it near 155 uA, so that 30 mismatch samples keep about 3 uA
    of margin on each side at every corner.
 
 Sequencer checks of the new S5 edge
@@ -403,6 +404,42 @@ A failed calibration that has gone
    through CHECK's ACAL, where Mc takes 7 uA and ELEC then sees -12 uA, or
    -60 mV. The array deck therefore keeps the 12 uA on through every ACAL of
    channel 1, its last CHECK's included, as a lasting fault would.
+
+DAC ratio against temperature
+   A trim found by the SAR at 85 C and held at -20 C left 713.9 nA at
+   code 28 and 127.0 nA at code 22 (temp_swing, tt, ncore extracted). The
+   replicas were composites of four units in two stacks of two, fed 5.68
+   and 4.86 uA so that the units came to 6 and 5 uA at 27 C. A stacked
+   unit does not behave as one unit of twice the length, and the error
+   moves with temperature: from 85 to -20 C the nDAC's code-31 current
+   rose 2.5% and the pDAC's 0.5% (DC operating points of the core, tt,
+   3.3 V), so the ratio went from 1.2001 to 1.2237 and at code 28 the sink
+   outgrew the source by more than the offset unit's 1.5 uA. Each replica
+   is now one unit at one unit's current, fed 5 uA by a copy of MN0 and
+   6 uA by six fifths of MP0. The ratio then moves by 0.05% at most over
+   -20 to 85 C and 3.0 to 3.6 V at tt, ss and ff (same operating points),
+   and temp_swing reads at most 0.55 nA at tt and 0.76 nA at ff_hot in
+   both directions. The single unit's mismatch widens the code-31 anodic
+   current over 30 fixed-seed samples to 148.7 to 162.0 uA at tt, 148.1
+   to 162.7 uA at ss_cold and 148.6 to 161.5 uA at ff_hot (sigma 3.4, 3.8
+   and 3.3 uA, make fullscale, ncore extracted), still inside 145 to
+   165 uA. Two pDAC units at 10 uA with a bit-1 switch copy, 5 uA more
+   from VDD, gave sigma 2.9 to 3.3 uA but 165.2 uA in one ss_cold sample,
+   and was not kept.
+
+SAR trial start at ss, 3.0 V, 85 C
+   At ss_cold's process and supply the SAR at 85 C trims code 28 to 24,
+   whose sink exceeds the source by 3.58 uA, so the residual misses at
+   85 C itself and at -20 C (temp_swing, and its use deck rerun at 85 C
+   with trim 24, ncore extracted). Each trial after the first is set on the
+   edge that starts its free clock. In the eq clock before it the previous
+   trial still drives CAL, and the eq switch's 20 kOhm cannot hold CAL
+   near VMID against tens of microamps: CAL sat at 2.74 V (3.0 V supply)
+   after trial 16, the DACs into CAL left regulation, and under trial 24
+   CAL fell only to 2.63 V by the strobe, so bit 3 was kept (swing_sar
+   rerun with CAL saved). The fix must start every trial from CAL at VMID,
+   through the sequencer's SAR timing or an eq path used only in the SAR.
+   It is not built yet, and the row stands in ``signoff/pending``.
 
 Review runs
 -----------

@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} -120 -1400 0 0 {name=l22 lab=VCN}
 C {devices/lab_pin.sym} -80 -1370 0 1 {name=l23 lab=NX2}
 C {devices/lab_pin.sym} -80 -1400 0 1 {name=l24 lab=VSS}
 T {cascode} -120 -1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 -1200 0 0 {name=MN2 W=7.38 L=16 nf=1 mult=1 ad=2.1402 as=2.1402 pd=15.34 ps=15.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 -1200 0 0 {name=MN2 W=7.6 L=16 nf=1 mult=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -1230 0 1 {name=l25 lab=NX2}
 C {devices/lab_pin.sym} -120 -1200 0 0 {name=l26 lab=IREF}
 C {devices/lab_pin.sym} -80 -1170 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} -80 -1200 0 1 {name=l28 lab=VSS}
-T {W 7.38: 4.86 uA, which gives 5 uA units through the composite replica} -120 -1260 0 0 0.2 0.2 {}
+T {W 7.6: MN0 copied, one p unit's 5 uA} -120 -1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -1400 0 0 {name=MNC6 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1430 0 1 {name=l29 lab=PREF}
 C {devices/lab_pin.sym} 180 -1400 0 0 {name=l30 lab=VCN}
@@ -91,13 +91,13 @@ C {devices/lab_pin.sym} -420 -700 0 0 {name=l54 lab=VCP}
 C {devices/lab_pin.sym} -380 -670 0 1 {name=l55 lab=VGN}
 C {devices/lab_pin.sym} -380 -700 0 1 {name=l56 lab=VDD}
 T {cascode} -420 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -900 0 0 {name=MP2 W=9.1 L=8 nf=1 mult=1 ad=2.639 as=2.639 pd=18.78 ps=18.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -900 0 0 {name=MP2 W=9.6 L=8 nf=1 mult=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -930 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} -120 -900 0 0 {name=l58 lab=PREF}
 C {devices/lab_pin.sym} -80 -870 0 1 {name=l59 lab=PY2}
 C {devices/lab_pin.sym} -80 -900 0 1 {name=l60 lab=VDD}
-T {W 9.1: 5.68 uA, which gives 6 uA units through the composite replica} -120 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -700 0 0 {name=MPC2 W=18.2 L=4 nf=1 mult=1 ad=5.278 as=5.278 pd=36.98 ps=36.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {W 9.6: six fifths of MP0, one n unit's 6 uA} -120 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -700 0 0 {name=MPC2 W=19.2 L=4 nf=1 mult=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -730 0 1 {name=l61 lab=PY2}
 C {devices/lab_pin.sym} -120 -700 0 0 {name=l62 lab=VCP}
 C {devices/lab_pin.sym} -80 -670 0 1 {name=l63 lab=VBN}
@@ -149,24 +149,9 @@ T {pDAC unit switch copy, always on} 1280 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -700 0 0 {name=MU00 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l93 lab=VBP}
-C {devices/lab_pin.sym} 420 -670 0 1 {name=l94 lab=P0_1}
+C {devices/lab_pin.sym} 420 -670 0 1 {name=l94 lab=RPS}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l95 lab=VDD}
-T {pDAC units in two stacks of two: one unit's W/L over four units' area} 380 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -550 0 0 {name=MU01 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -580 0 1 {name=l96 lab=P0_1}
-C {devices/lab_pin.sym} 380 -550 0 0 {name=l97 lab=VBP}
-C {devices/lab_pin.sym} 420 -520 0 1 {name=l98 lab=RPS}
-C {devices/lab_pin.sym} 420 -550 0 1 {name=l99 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -700 0 0 {name=MU10 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -730 0 1 {name=l100 lab=VDD}
-C {devices/lab_pin.sym} 680 -700 0 0 {name=l101 lab=VBP}
-C {devices/lab_pin.sym} 720 -670 0 1 {name=l102 lab=P1_1}
-C {devices/lab_pin.sym} 720 -700 0 1 {name=l103 lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -550 0 0 {name=MU11 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -580 0 1 {name=l104 lab=P1_1}
-C {devices/lab_pin.sym} 680 -550 0 0 {name=l105 lab=VBP}
-C {devices/lab_pin.sym} 720 -520 0 1 {name=l106 lab=RPS}
-C {devices/lab_pin.sym} 720 -550 0 1 {name=l107 lab=VDD}
+T {One pDAC unit at one unit's 5 uA. A composite of stacked units tracks the DAC's own units only at one temperature.} 380 -760 0 0 0.2 0.2 {}
 T {No capacitor on VBP, only the units' gates: 2 pF here stretched a neighbour's phase-edge kick into a victim's ACAL (array crosstalk at ff_hot 196 nA with it, 82 nA without)} 1280 -660 0 0 0.2 0.2 {}
 T {N REPLICA} 400 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -100 0 0 {name=R2 L=49 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -185,7 +170,7 @@ C {devices/lab_pin.sym} 1020 -130 0 1 {name=l117 lab=VBN}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l118 lab=VGN}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l119 lab=RN}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l120 lab=VSS}
-T {W 4.8: the replica's 5.68 uA near the shifter's density} 980 -160 0 0 0.2 0.2 {}
+T {W 4.8: the replica's 6 uA at the shifter's density} 980 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -100 0 0 {name=MS1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l121 lab=RN}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l122 lab=VDD}
@@ -195,24 +180,9 @@ T {nDAC unit switch copy, always on} 1280 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 100 0 0 {name=MV00 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l125 lab=RNS}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l126 lab=VBN}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l127 lab=N0_1}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l128 lab=VSS}
-T {nDAC units in two stacks of two: one unit's W/L over four units' area} 380 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 250 0 0 {name=MV01 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 220 0 1 {name=l129 lab=N0_1}
-C {devices/lab_pin.sym} 380 250 0 0 {name=l130 lab=VBN}
-C {devices/lab_pin.sym} 420 280 0 1 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 420 250 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 100 0 0 {name=MV10 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 720 70 0 1 {name=l133 lab=RNS}
-C {devices/lab_pin.sym} 680 100 0 0 {name=l134 lab=VBN}
-C {devices/lab_pin.sym} 720 130 0 1 {name=l135 lab=N1_1}
-C {devices/lab_pin.sym} 720 100 0 1 {name=l136 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 250 0 0 {name=MV11 W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 720 220 0 1 {name=l137 lab=N1_1}
-C {devices/lab_pin.sym} 680 250 0 0 {name=l138 lab=VBN}
-C {devices/lab_pin.sym} 720 280 0 1 {name=l139 lab=VSS}
-C {devices/lab_pin.sym} 720 250 0 1 {name=l140 lab=VSS}
+T {One nDAC unit at one unit's 6 uA, for the same reason} 380 40 0 0 0.2 0.2 {}
 T {No capacitor on VBN, for the same reason} 1280 140 0 0 0.2 0.2 {}
 T {WINDOW REFERENCE} 1600 -1000 0 0 0.3 0.3 {}
 T {Each edge sits one resistor drop from VMID, so only the p and n mismatch flows in VMID.} 1600 -1060 0 0 0.2 0.2 {}
