@@ -1,6 +1,9 @@
 lilstimtrim supply current with outputs idle
 .include ../spice/lilstimtrim.spice
 .param vdd=3.3 vddl=1.8
+* The residual benches' tolerances: at ngspice's own, a timestep rejected after the
+* sequencer had moved on stopped the run with a time reversal in the Icarus shim.
+.options reltol=1e-5 abstol=1e-13 vntol=1e-7
 * ngspice drops trtol to 1 for the whole circuit once XSPICE devices are present,
 * which nearly doubles the timepoints of this deck. xtrtol keeps its default of 7.
 .options klu xtrtol=7
