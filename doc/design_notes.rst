@@ -425,7 +425,11 @@ DAC ratio against temperature
    and 3.3 uA, make fullscale, ncore extracted), still inside 145 to
    165 uA. Two pDAC units at 10 uA with a bit-1 switch copy, 5 uA more
    from VDD, gave sigma 2.9 to 3.3 uA but 165.2 uA in one ss_cold sample,
-   and was not kept.
+   and was not kept. In the clean-clone CI of the single-unit replicas
+   residual_supply read 22.9, 24.5 and 14.0 nA at tt, ss_cold and ff_hot
+   (4.0, 1.6 and 7.2 nA before), and the array's worst crosstalk hold
+   100.5 nA at ff_hot (81.7 nA before), both inside 150 nA. Neither change
+   was traced further.
 
 SAR trial start at ss, 3.0 V, 85 C
    At ss_cold's process and supply the SAR at 85 C trims code 28 to 24,

@@ -13,7 +13,8 @@ outside its benches (a supply step after the hold, mismatch at the fast
 corner), which added R20 to R26. A round on the supply-proof channel, with
 its runs, added R27 and R28, and a reading of the planned modes (low-power
 idle and cathodic-first pulses) against the sequencer and the netlists
-added R29 to R32. The table keeps each failing case, what was done about it
+added R29 to R32. A trim held across the temperature range on the built
+channel added S1. The table keeps each failing case, what was done about it
 and what covers it now. A part that is not built yet says so, and its case
 stands in ``signoff/pending``.
 
@@ -238,7 +239,7 @@ stands in ``signoff/pending``.
      - A budget of 20 nA rms a hold, estimated from ``.noise`` in ACAL as
        the rms at Mf's source times Mc's gm, with S5's kT/C added by hand.
        The cascoded bias with the composite replicas of R26 cut it from 66
-       to 40 nA. The budget is not met yet (``signoff/pending``).
+       to 40 nA, before the replicas became single units (S1). The budget is not met yet (``signoff/pending``).
      - ``benches/noise.sp`` (``make noise`` at tt and ff_hot, ss_cold run
        by hand), codes 4 and 31: 39.7, 40.3 and 40.4 nA rms at code 31 and about 6.5 nA
        at code 4 (ncore extracted), 66 nA before the cascoded bias. An
@@ -295,12 +296,11 @@ stands in ``signoff/pending``.
        147.6 to 165.6 uA, one above its window, because one replica unit
        set all 31.
      - medium
-     - Each replica is a composite of four units (two stacks of two), the
-       mirrors are larger, and the nominal full scale is centred near
-       155 uA.
+     - The mirrors are larger and the nominal full scale is centred near
+       155 uA. Each replica is one unit (S1).
      - ``make fullscale``: 30 samples at tt, ss_cold and ff_hot, recorded in
-       ``doc/design_notes.rst``. On the cascoded bias every sample stays
-       inside 149.0 to 162.0 uA at the three corners.
+       ``doc/design_notes.rst``. With single-unit replicas every sample
+       stays inside 148.1 to 162.7 uA at the three corners.
 
    * - R27
      - A clean-clone CI of the supply-proof channel took 46.7 minutes and
@@ -377,3 +377,9 @@ stands in ``signoff/pending``.
      - Each channel counts the clocks since its boosters woke, and the
        priming waits for that count.
      - Comes with the modes (the logic bench and ``pulse_charge_modes``).
+   * - S1
+     - A trim found by the SAR at 85 C leaves 714 nA at -20 C (code 28,
+       tt): stacked replica units drift against the DAC units.
+     - high
+     - One unit per replica. The SAR's trim at ss, 3.0 V, 85 C stays open.
+     - ``temp_swing``, every corner (``signoff/pending``).

@@ -41,47 +41,45 @@ whenever no mux is closed.
 ## Results
 
 Every figure below comes from one clean-clone CI run of `.ci/run` on the
-channel as it was before the array, that is `signoff run` on both
-configurations, which ended `SIGNOFF PASS` on both. The array added the
-monitor's window reference to the bias, which the channel shares. The
-clean-clone CI of the array (Array results, below) read the rows that it
-moved: the supply current (74.1 uA before) and the mismatch samples of
-residual31 (0.09 to 2.3 nA before), whose draws moved with the bias's new
-devices. In that run the residuals at codes 4, 17 and 31 read 1.477, 3.682
-and 2.019 nA at tt, ss_cold and ff_hot. The three planted faults of the channel and the
-layout fault of ncore were each caught. In every channel bench ncore is the
-netlist that Magic extracted from its layout and every other block is a
-schematic ("ncore extracted" below). signoff's own table marks such rows
-"met on the schematic", because most blocks are schematics. The worst corner
-is taken over tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot (3.6 V,
-85 C).
+bias with single-unit replicas, that is `signoff run` on every
+configuration, except the supply current. In that run the quiescent deck
+stopped on a time reversal in ngspice's Icarus shim, and its figure comes
+from the channel's configuration run again in a clean clone once the deck
+was on the residual benches' tolerances. The three planted faults of the
+channel and the layout fault of ncore were each caught. In every channel
+bench ncore is the netlist that Magic extracted from its layout and every
+other block is a schematic ("ncore extracted" below). signoff's own table
+marks such rows "met on the schematic", because most blocks are
+schematics. The worst corner is taken over tt (3.3 V, 27 C), ss_cold
+(3.0 V, -20 C) and ff_hot (3.6 V, 85 C).
 
 | Row | Limit | Typical | Worst corner | Bench, netlist |
 |---|---|---|---|---|
-| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.5 nA (-0.8, 1.5, 0.1) | 3.7 nA, ss_cold | residual, ncore extracted |
-| Residual before calibration, codes 4, 17, 31 | reported only | 1.8, 6.2, 3.5 uA | | residual, ncore extracted |
-| Trim codes found at 4, 17, 31 | | 3, 13, 25 | 3, 13, 24 at ss_cold; 3, 14, 25 at ff_hot | residual, ncore extracted |
-| Residual at code 31, 30 mismatch samples | at most 150 nA | 0.11 to 2.4 nA | | residual31, ncore extracted |
-| Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 9.9 nA | 12.9 nA, ff_hot | pulse_charge, ncore extracted |
-| Residual at code 31 with VDD stepped 0.3 V 60 us after S5 opens | at most 150 nA | 4.0 nA | 7.2 nA, ff_hot | residual_supply, ncore extracted |
-| Anodic current at code 31 | 145 to 165 uA | 154.5 uA | 153.2 to 155.6 uA | dac_dc, ncore extracted |
+| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.3 nA (-0.7, -0.9, 1.3) | 2.5 nA, ss_cold | residual, ncore extracted |
+| Residual before calibration, codes 4, 17, 31 | reported only | 2.1, 1.3, 5.5 uA | | residual, ncore extracted |
+| Trim codes found at 4, 17, 31 | | 3, 14, 25 | the same at ss_cold and ff_hot | residual, ncore extracted |
+| Residual at code 31, 30 mismatch samples | at most 150 nA | 0.0006 to 2.7 nA | | residual31, ncore extracted |
+| Residual at codes 22 and 28 with the SAR's trims from the other end of -20 to 85 C, both directions | at most 150 nA | 0.55 nA | 3583 nA, ss_cold (missed, `signoff/pending`); 0.76 nA, ff_hot | temp_swing, ncore extracted |
+| Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 7.8 nA | 14.9 nA, ff_hot | pulse_charge, ncore extracted |
+| Residual at code 31 with VDD stepped 0.3 V 60 us after S5 opens | at most 150 nA | 22.9 nA | 24.5 nA, ss_cold | residual_supply, ncore extracted |
+| Anodic current at code 31 | 145 to 165 uA | 155.3 uA | 155.2 to 155.4 uA | dac_dc, ncore extracted |
 | pDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0007% | 0.0021%, ff_hot | compliance, ncore extracted |
 | nDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0005% | 0.0009%, ff_hot | compliance, ncore extracted |
-| pDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 83.5 deg | 83.4 deg, ss_cold | loop, ncore extracted |
-| nDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 79.1 deg | 78.4 deg, ff_hot | loop, ncore extracted |
-| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 84.0 deg, ss_cold | cal_loop, ncore extracted |
-| Anodic settling to 1% | at most 5 us | 0.32 us | 0.35 us, ff_hot | settling, ncore extracted |
+| pDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 83.4 deg | 83.3 deg, ss_cold | loop, ncore extracted |
+| nDAC regulated-cascode phase margin, codes 1 and 31 | at least 50 deg | 79.0 deg | 78.3 deg, ff_hot | loop, ncore extracted |
+| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 83.8 deg, ss_cold | cal_loop, ncore extracted |
+| Anodic settling to 1% | at most 5 us | 0.30 us | 0.35 us, ff_hot | settling, ncore extracted |
 | Cathodic settling to 1% | at most 5 us | 0.23 us | 0.24 us, ff_hot | settling, ncore extracted |
-| Supply current, outputs idle | at most 130 uA | 76.6 uA | typical only | quiescent, ncore extracted |
+| Supply current, outputs idle | at most 130 uA | 77.1 uA | typical only | quiescent, ncore extracted |
 | Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | core_hold, extracted |
 | ncore DRC, LVS | zero errors, match | clean, 48 devices and 16 ports match | | signoff/ncore.toml |
 | ncore area | | 5486 um2 (95.3 by 57.6 um) | | signoff/ncore.toml |
-| Model residual after calibration, all 32 codes | at most 150 nA | 1.69 nA (code 31) | 4.07 nA, ff_hot (code 30) | model, block benches with ncore extracted |
-| Model against transistors, code-31 residual | at most 40 nA | 1.60 nA (1.69 against 0.08 nA) | typical only | agreement, ncore extracted |
+| Model residual after calibration, all 32 codes | at most 150 nA | 1.41 nA (code 29) | 2.99 nA, ff_hot (code 4) | model, block benches with ncore extracted |
+| Model against transistors, code-31 residual | at most 40 nA | 0.52 nA (0.78 against 1.30 nA) | typical only | agreement, ncore extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 44235 checks, 0 | | logic, Icarus |
-| Sequencer testbench failures | 0 | 0 of 2378 checks | | sequences, Icarus |
-| Routed sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.9 ns, 0.099 ns | slow and fast Liberty, 5% derate | flow, 10936 um2 core |
-| Sequencer outputs not driven by a flip-flop | 0 | 0 of 28 | | flow |
+| Sequencer testbench failures | 0 | 0 of 4392 checks | | sequences, Icarus |
+| Routed sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.8 ns, 0.098 ns | slow and fast Liberty, 5% derate | flow, 10888 um2 core |
+| Sequencer outputs not driven by a flip-flop | 0 | 0 of 31 | | flow |
 
 The sequencer's setup slack now reads 1.5 us, because S5's path from its
 falling-edge flip-flop has only half a clock. The phase-edge delays that
@@ -96,9 +94,10 @@ The datasheet, with the model's residual at every code, the DAC and loop
 curves and a calibrated pulse, is `doc/datasheet.md`. Its table and plots
 come from the same CI run. `signoff/pending`, which CI prints, keeps the
 open items: Magic's extraction of ncore counts extra capacitance on the held
-node, so the schematic run of core_hold stands in for the hold figure, and
-the noise that S5 freezes on Cs is over its 20 nA budget. That CI run took
-27 min 17 s and 187 CPU-minutes on an 8-core machine. `make fullscale` runs
+node, so the schematic run of core_hold stands in for the hold figure, the
+noise that S5 freezes on Cs is over its 20 nA budget, the SAR at the slow
+process, 3.0 V and 85 C trims code 28 one code high (temp_swing), and the
+array's run time and CI's time are over their budgets. `make fullscale` runs
 the code-31 anodic current over 30 mismatch samples at each corner.
 
 ## Sign-off
@@ -107,8 +106,10 @@ The project needs `signoff`, the sign-off command installed on the machine.
 It runs three configurations. `signoff/lilstimtrim.toml` runs every channel
 bench at the typical, slow-cold and fast-hot corners, and the code-31
 residual over 30 fixed-seed mismatch samples, with ncore extracted from its
-layout and every other block as a schematic. The same configuration runs the
-real-number model at each corner from block benches (`model`), compares it
+layout and every other block as a schematic. Its temperature bench
+(`temp_swing`) runs the SAR at 85 C and at -20 C at the corner's process and
+supply and holds each run's trims into a CHECK at the other end. The same
+configuration runs the real-number model at each corner from block benches (`model`), compares it
 with the transistors at tt (`agreement`), runs the sequencer's directed
 testbench (`sequences`) and the logic testbench around the model (`logic`),
 puts the sequencer through the kit's stock OpenROAD flow (`flow`), and plants
@@ -259,33 +260,32 @@ CODE2).
 
 ### Array results
 
-The figures below come from the clean-clone CI run of `.ci/run` on the bias
-without capacitors on VBP and VBN (Design notes, Crosstalk at ff_hot), on
-`signoff/lilstimtrim4.toml`, with ncore extracted in every whole-array
-transient and every other block a schematic. Both whole-array decks ran at
-the residual benches' tolerances at all three corners. The emon figures come
-from the monitor cell with the bias alone.
+The figures below come from the same clean-clone CI run of `.ci/run` as the
+channel's, on `signoff/lilstimtrim4.toml`, with ncore extracted in every
+whole-array transient and every other block a schematic. Both whole-array
+decks ran at the residual benches' tolerances at all three corners. The emon
+figures come from the monitor cell with the bias alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Residual after reset, codes 4, 17, 31, 9, read 200 us after each S5 opening | at most 150 nA | 0.94 nA (-0.51, -0.94, 0.08, -0.49) | 3.73 nA (0.33, 2.00, 3.73, 0.46) | 22.9 nA (0.90, -22.9, 2.03, 0.69) | array, ncore extracted |
-| Crosstalk: twelve victim holds 0 to 3 clocks after channel 0's PRIME, GAP and CATHODIC edges, and each victim's mean load current over channel 0's activity, worst | at most 150 nA | 46.3 nA (channel 2, 1 clock after GAP; means 2.1 to 4.1 nA) | 33.3 nA (channel 2, 1 clock after GAP; means 2.8 to 4.4 nA) | 81.7 nA (channel 2, 0 clocks after CATHODIC; channel 1 0 clocks after PRIME -72.4 nA; means 6.3 to 20.3 nA) | array, ncore extracted |
-| Charge shift of a victim over one of channel 0's pulses, estimated from its mean load current over its holds inside the pulse less its residual before, times 46 clocks (stretch row) | 2 pC budget | 1.89 pC | 2.14 pC | 9.05 pC | array, ncore extracted |
+| Residual after reset, codes 4, 17, 31, 9, read 200 us after each S5 opening | at most 150 nA | 10.1 nA (-0.53, -10.1, 1.29, -0.18) | 5.57 nA (0.49, -5.57, 2.52, 1.05) | 24.5 nA (0.92, -24.5, 2.22, 0.74) | array, ncore extracted |
+| Crosstalk: twelve victim holds 0 to 3 clocks after channel 0's PRIME, GAP and CATHODIC edges, and each victim's mean load current over channel 0's activity, worst | at most 150 nA | 46.7 nA (channel 1, 0 clocks after PRIME; means 1.5 to 13.0 nA) | 57.6 nA (channel 1, 0 clocks after PRIME; means 2.5 to 13.4 nA) | 100.5 nA (channel 2, 0 clocks after CATHODIC; channel 1 0 clocks after PRIME -82.1 nA; means 7.3 to 22.2 nA) | array, ncore extracted |
+| Charge shift of a victim over one of channel 0's pulses, estimated from its mean load current over its holds inside the pulse less its residual before, times 46 clocks (stretch row) | 2 pC budget | 3.08 pC | 5.17 pC | 11.18 pC | array, ncore extracted |
 | Wrong monitor flags after the pulses and after CHECK | 0 | 0 | 0 | 0 | array_monitor, ncore extracted |
-| Idle current of the array | at most 200 uA | 187.7 uA | 181.5 uA (not judged) | 193.9 uA (not judged) | array_monitor, ncore extracted |
+| Idle current of the array | at most 200 uA | 188.2 uA | 182.0 uA (not judged) | 194.4 uA (not judged) | array_monitor, ncore extracted |
 | Monitor window edges from VMID, upper and lower | 25 to 50 mV | 39.35, 37.75 mV | 42.35, 40.35 mV | 35.85, 34.65 mV | emon, schematic |
 | The same over 30 mismatch samples | 25 to 50 mV | upper 34.65 to 42.85 mV (sigma 2.29), lower 32.65 to 41.05 mV (sigma 2.48) | | | emon, schematic |
 | Window reference current from VMID | at most 1 uA | 0.076 uA (0.035 to 0.138 over 30 samples) | 0.123 uA | 0.035 uA | emon, schematic |
 | Window reference supply current | at most 10 uA | 2.50 uA | 2.51 uA | 2.49 uA | emon, schematic |
-| Four-channel logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic4, Icarus |
-| Routed four-channel sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.4 ns, 0.097 ns | slow and fast Liberty, 5% derate | | flow4, 39007 um2 core, 1679 cells |
+| Four-channel logic bench failures, unknown outputs after reset | 0, 0 | 0 of 221623 checks, 0 | | | logic4, Icarus |
+| Routed four-channel sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.4 ns, 0.097 ns | slow and fast Liberty, 5% derate | | flow4, 39007 um2 core |
 | Four-channel sequencer outputs not driven by a flip-flop | 0 | 0 of 118 | | | flow4 |
 
-In this run the emon edges and reference currents at the three corners,
-logic4 and flow4 read as in the CI run before it. The 30-sample emon figures
-are from that earlier run and were not read again here.
+The 30-sample emon figures are from an earlier CI run and were not read
+again here. The single-unit replicas raised the worst crosstalk at ff_hot
+from 81.7 to 100.5 nA and the charge shift from 9.05 to 11.18 pC against the
+composite replicas' run (Design notes, DAC ratio against temperature).
 
 The planted fault in the shared SAR (`tests/faults/seq_mux_late.patch`, the
 mux select one clock late) made logic4 report 396 failures against 0 without it, in a copy of the
-project run by hand; that CI run had not reached its fault check when this
-was written.
+project run by hand, and the CI run above caught it in its fault check.

@@ -10,7 +10,9 @@ the source on an internal calibration node (CAL). In every interphase gap an
 auxiliary sink Mc, driven through a source follower and held on a 1 pF MIM
 capacitor, removes what the SAR left. The electrode never carries
 calibration current, and the DC current left in the electrode after
-calibration stays below 150 nA.
+calibration stays below 150 nA. One case is open: with the slow process at
+3.0 V and 85 C the SAR can trim one code high (Temperature after
+calibration, below).
 
 The channel runs from a 3.0 to 3.6 V supply over -20 to 85 C, with a 1.8 V
 logic supply, a 200 kHz clock and a 5 uA reference current. The analog blocks
@@ -21,8 +23,11 @@ SystemVerilog for sky130_fd_sc_hd.
 ## Figures
 
 Every figure in the table comes from one clean-clone CI run, that is `signoff run` on
-both configurations at tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot
-(3.6 V, 85 C). The figures that no row prints (the LSB, DNL and unity-gain
+every configuration at tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot
+(3.6 V, 85 C), except the supply current. In that run the quiescent deck
+stopped on a time reversal in ngspice's Icarus shim, and its figure comes
+from a clean-clone run of the channel's configuration after the deck moved
+to the residual benches' tolerances. The figures that no row prints (the LSB, DNL and unity-gain
 frequencies, the pulse's charges, widths and edge delays, the ACAL point)
 and the plots below are read from the files that the benches left in that
 run's folders. `make figures RUNS=build/signoff/lilstimtrim/spec
@@ -38,66 +43,94 @@ alone, extracted.
 
 | Parameter | Limit | Typical (tt) | Worst corner | Bench, netlist |
 |---|---|---|---|---|
-| Anodic current at code 31, ELEC at VMID | 145 to 165 uA | 154.5 uA | 153.2 to 155.6 uA | dac_dc, ncore extracted |
-| pDAC LSB, endpoint fit | | 4.984 uA | | dac_dc, ncore extracted |
-| nDAC current at code 31, no offset unit | | 187.3 uA (LSB 6.042 uA) | | dac_dc, ncore extracted |
+| Anodic current at code 31, ELEC at VMID | 145 to 165 uA | 155.3 uA | 155.2 to 155.4 uA | dac_dc, ncore extracted |
+| pDAC LSB, endpoint fit | | 5.009 uA | | dac_dc, ncore extracted |
+| nDAC current at code 31, no offset unit | | 185.7 uA (LSB 5.990 uA) | | dac_dc, ncore extracted |
 | Worst DNL over all codes, no mismatch | | 0.0021 LSB (pDAC), 0.0004 LSB (nDAC) | | dac_dc, ncore extracted |
 | pDAC code-31 deviation, ELEC 0.5 V to VDD - 0.5 V at 3.0 V | at most 1 % | 0.0007 % | 0.0021 %, ff_hot | compliance, ncore extracted |
 | nDAC code-31 deviation, same range | at most 1 % | 0.0005 % | 0.0009 %, ff_hot | compliance, ncore extracted |
-| pDAC loop phase margin, codes 1 and 31 | at least 50 deg | 83.5 deg (2.33 MHz), 87.1 deg (2.15 MHz) | 83.4 deg, ss_cold | loop, ncore extracted |
-| nDAC loop phase margin, codes 1 and 31 | at least 50 deg | 79.1 deg (4.77 MHz), 83.1 deg (4.47 MHz) | 78.4 deg, ff_hot | loop, ncore extracted |
-| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 84.0 deg, ss_cold | cal_loop, ncore extracted |
-| Anodic settling to 1 % | at most 5 us | 0.32 us | 0.35 us, ff_hot | settling, ncore extracted |
+| pDAC loop phase margin, codes 1 and 31 | at least 50 deg | 83.4 deg (2.33 MHz), 86.2 deg (2.14 MHz) | 83.3 deg, ss_cold | loop, ncore extracted |
+| nDAC loop phase margin, codes 1 and 31 | at least 50 deg | 79.0 deg (4.77 MHz), 81.0 deg (4.39 MHz) | 78.3 deg, ff_hot | loop, ncore extracted |
+| ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 83.8 deg, ss_cold | cal_loop, ncore extracted |
+| Anodic settling to 1 % | at most 5 us | 0.30 us | 0.35 us, ff_hot | settling, ncore extracted |
 | Cathodic settling to 1 % | at most 5 us | 0.23 us | 0.24 us, ff_hot | settling, ncore extracted |
-| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.5 nA | 3.7 nA, ss_cold | residual, ncore extracted |
-| Residual after calibration, code 31, 30 mismatch samples | at most 150 nA | 0.09 to 2.3 nA | | residual31, ncore extracted |
-| Residual before calibration, codes 4, 17, 31 | reported only | 1.8, 6.2, 3.5 uA | | residual, ncore extracted |
-| Trim codes found at codes 4, 17, 31 | | 3, 13, 25 | 3, 13, 24 at ss_cold; 3, 14, 25 at ff_hot | residual, ncore extracted |
-| Net charge of a pulse, 20-clock phases, code 4 and code 31 | | -0.27 pC, -2.32 pC | | pulse_charge, ncore extracted |
-| Net charge of a pulse over its shortest period (235 us) | at most 150 nA | 9.9 nA | 12.9 nA, ff_hot | pulse_charge, ncore extracted |
-| Code-31 phase widths at 20 clocks, anodic and cathodic | | 99.986 us, 99.995 us | | pulse_charge, ncore extracted |
-| Half-amplitude start after the clock edge, code 31, anodic and cathodic | | 54.2 ns, 45.8 ns | 48.9 to 59.3 ns, 45.8 to 48.4 ns over the corners | pulse_charge, ncore extracted |
-| Mc's current and CAL at the end of the code-31 ACAL (Mc's range 0 to 9 uA, CAL's window 0.5 V to VDD - 0.5 V) | | 3.46 uA, 1.820 V | | pulse_charge (its waveform file), ncore extracted |
-| Supply current, outputs idle, 3.3 V, 27 C | at most 130 uA | 74.1 uA | typical only | quiescent, ncore extracted |
+| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.3 nA | 2.5 nA, ss_cold | residual, ncore extracted |
+| Residual after calibration, code 31, 30 mismatch samples | at most 150 nA | 0.0006 to 2.7 nA | | residual31, ncore extracted |
+| Residual at codes 22 and 28 with the trims that the SAR found at the other end of -20 to 85 C | at most 150 nA | 0.55 nA | 3.58 uA at ss_cold (open, Temperature after calibration); 0.76 nA at ff_hot | temp_swing, ncore extracted |
+| Residual before calibration, codes 4, 17, 31 | reported only | 2.1, 1.3, 5.5 uA | | residual, ncore extracted |
+| Trim codes found at codes 4, 17, 31 | | 3, 14, 25 | the same at ss_cold and ff_hot | residual, ncore extracted |
+| Net charge of a pulse, 20-clock phases, code 4 and code 31 | | -0.26 pC, -1.83 pC | | pulse_charge, ncore extracted |
+| Net charge of a pulse over its shortest period (235 us) | at most 150 nA | 7.8 nA | 14.9 nA, ff_hot | pulse_charge, ncore extracted |
+| Code-31 phase widths at 20 clocks, anodic and cathodic | | 99.987 us, 99.993 us | | pulse_charge, ncore extracted |
+| Half-amplitude start after the clock edge, code 31, anodic and cathodic | | 54.3 ns, 48.0 ns | 49.5 to 61.7 ns, 46.7 to 49.0 ns over the corners | pulse_charge, ncore extracted |
+| Mc's current and CAL at the end of the code-31 ACAL (Mc's range 0 to 9 uA, CAL's window 0.5 V to VDD - 0.5 V) | | 5.55 uA, 1.975 V | | pulse_charge (its waveform file), ncore extracted |
+| Supply current, outputs idle, 3.3 V, 27 C | at most 130 uA | 77.1 uA | typical only | quiescent, ncore extracted |
 | Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | core_hold, ncore alone, extracted |
 | ncore area | | 5486 um2 (95.3 by 57.6 um) | | drawn core configuration |
-| Model residual after calibration, all 32 codes | at most 150 nA | 1.69 nA (code 31) | 4.07 nA, ff_hot (code 30); ss_cold 1.04 nA (code 26) | model, block benches with ncore extracted |
-| Model codes whose ACAL point leaves CAL's window | none | 0 | 0 at every corner, CAL at most 2.28 V (ss_cold) | model |
-| Model residual of a CHECK 5 ms after READY, code 31 | | 1.69 nA | 3.75 nA, ff_hot | model |
-| Model net charge of a pulse, worst code, widths 1, 20 and 255 clocks | | 2.65, 2.43, 3.40 pC | 6.86, 6.81, 8.50 pC at ss_cold; 3.66, 3.41, 7.70 pC at ff_hot | model |
-| Model against transistors, code-31 residual | at most 40 nA | 1.60 nA (model 1.69 nA, residual31 0.09 nA) | typical only | agreement, ncore extracted |
-| Sequencer, routed on sky130_fd_sc_hd at a 5 us clock: cells, core area | | 439 cells, 10936 um2 | | flow |
-| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 1497.9 ns, 0.099 ns | | flow |
-| Sequencer routing violations, outputs not driven by a flip-flop | 0, 0 | 0, 0 of 28 | | flow |
+| Model residual after calibration, all 32 codes | at most 150 nA | 1.41 nA (code 29) | 2.99 nA, ff_hot (code 4); ss_cold 1.09 nA (code 29) | model, block benches with ncore extracted |
+| Model codes whose ACAL point leaves CAL's window | none | 0 | 0 at every corner, CAL at most 2.27 V (ss_cold) | model |
+| Model residual of a CHECK 5 ms after READY, code 31 | | 0.78 nA | 2.36 nA, ff_hot | model |
+| Model net charge of a pulse, worst code, widths 1, 20 and 255 clocks | | 2.68, 2.54, 4.07 pC | 5.85, 5.78, 7.32 pC at ss_cold; 3.68, 3.56, 7.62 pC at ff_hot | model |
+| Model against transistors, code-31 residual | at most 40 nA | 0.52 nA (model 0.78 nA, residual31 1.30 nA) | typical only | agreement, ncore extracted |
+| Sequencer, routed on sky130_fd_sc_hd at a 5 us clock: core area | | 10888 um2 | | flow |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 1497.8 ns, 0.098 ns | | flow |
+| Sequencer routing violations, outputs not driven by a flip-flop | 0, 0 | 0, 0 of 31 | | flow |
 | Logic bench on the model with the real sequencer, failed checks and unknown outputs after reset | 0, 0 | 0 of 44235 checks, 0 | | logic, ideal parameters |
 
 ### Supply, mismatch and noise
 
 The calibration holds only while both DACs keep the currents that they had
 when S5 opened. Every mirror of the bias is therefore a wide-swing cascode,
-so a supply step moves both DACs by about 0.03% and together. With VDD
-stepped by 0.3 V over 20 us, 60 us after S5 opens, the code-31 residual read
-200 us after the opening is 4.0 nA at tt, 1.6 nA at ss_cold and 7.2 nA at
-ff_hot (residual_supply, ncore extracted, run by hand and in a clean-clone CI
-run). The two DACs move together only as far as their units match. In two
+so a supply step moves both DACs together. With VDD stepped by 0.3 V over
+20 us, 60 us after S5 opens, the code-31 residual read 200 us after the
+opening is 22.9 nA at tt, 24.5 nA at ss_cold and 14.0 nA at ff_hot
+(residual_supply, ncore extracted, clean-clone CI run). The two DACs move together only as far as their units match. In two
 fixed-seed mismatch samples at tt the pDAC and the nDAC moved by -4.4 and
 -51.4 nA, and by -81.9 and -47.9 nA, and the residual read 47.4 and 31.5 nA
-(residual_supply run by hand with two samples, ncore extracted).
+(residual_supply run by hand with two samples, ncore extracted, on the
+earlier composite replicas; not rerun since).
 
-The code-31 anodic current over 30 fixed-seed mismatch samples spans 150.3
-to 160.8 uA at tt, 151.3 to 162.0 uA at ss_cold and 149.0 to 159.9 uA at
-ff_hot, sigma 2.3 to 2.4 uA, inside its 145 to 165 uA window (`make
-fullscale`, fullscale bench, ncore extracted).
+The code-31 anodic current over 30 fixed-seed mismatch samples spans 148.7
+to 162.0 uA at tt, 148.1 to 162.7 uA at ss_cold and 148.6 to 161.5 uA at
+ff_hot, sigma 3.4, 3.8 and 3.3 uA, inside its 145 to 165 uA window (`make
+fullscale`, fullscale bench, ncore extracted). Each replica is a single unit,
+whose own mismatch sets most of that spread. Three sigma reaches about
+11 uA, beyond the window's 10 uA from the centre.
 
 When S5 opens, Cs keeps the noise that Mc's gate carried at that instant,
 and no noiseless transient shows it. We estimate it from `.noise` in ACAL
 as the rms at Mf's source times Mc's gm, with S5's kT/C added by hand: at
 code 31 it is 39.7 nA rms at tt, 40.3 nA at ss_cold and 40.4 nA at ff_hot,
 and at code 4 about 6.5 nA (`make noise`, noise bench, ncore extracted; an
-estimate, since ngspice has no periodic noise analysis). The band runs from
+estimate, since ngspice has no periodic noise analysis). These figures were
+taken with the bias's earlier line capacitors and composite replicas and
+have not been rerun. The band runs from
 1/(2 pi 200 us), below which the hold and its use see the same noise, to
 S5's noise bandwidth into Cs. The budget of 20 nA rms a hold is not met at
 code 31, so three sigma of the frozen noise can reach about 120 nA there.
+
+### Temperature after calibration
+
+Nothing reruns the SAR when the die warms or cools, so the trim found at one
+temperature must serve at every other. Each replica in the bias is one DAC
+unit at one unit's current, so both DACs' currents keep their ratio to
+0.05% over -20 to 85 C and 3.0 to 3.6 V (DC operating points of the core at
+tt, ss and ff). The temp_swing bench runs the SAR at 85 C and at -20 C, then
+holds each run's trims into a CHECK at the other end and reads the residual
+200 us after S5 opens, at codes 22 and 28 (ncore extracted):
+
+| Corner | SAR at 85 C, CHECK at -20 C: trims, residuals at 22 and 28 | SAR at -20 C, CHECK at 85 C: trims, residuals at 22 and 28 |
+|---|---|---|
+| tt (3.3 V) | 18 and 23; -0.55 and -0.49 nA | 18 and 23; 0.14 and 0.18 nA |
+| ss, 3.0 V, high res and cap | 18 and 24; -0.01 nA and -3.58 uA | 18 and 23; 0.56 and 0.66 nA |
+| ff, 3.6 V, low res and cap | 18 and 23; -0.75 and -0.76 nA | 18 and 23; -0.27 and -0.36 nA |
+
+At tt and ff_hot every swing in either direction stays within 1 nA. With the
+slow process at 3.0 V, the SAR at 85 C trims code 28 to 24, one code high,
+and the residual is about -3.6 uA at 85 C itself and at -20 C. Each SAR
+trial starts from CAL where the weak eq switch left it against the previous
+trial, and there CAL does not cross VMID within the trial's clock. This
+case is open (signoff/pending).
 
 The DNL comes from one nominal run with no mismatch, so it shows only the
 systematic steps of the two arrays. The mismatch DNL has not been run.
@@ -133,8 +166,8 @@ input, at codes 1 and 31 (loop, tt, ncore extracted).
 One calibration and one biphasic pulse at code 31 (pulse_charge, tt, ncore
 extracted). CODE changes from 4 to 31 at 420 us and READY falls at 427.5 us.
 The SAR then drives CAL above or below VMID as it tries each bit, and the
-comparator reads the side. In the ACAL that follows, Mc settles at 3.46 uA with
-CAL at 1.820 V, S5 opens and READY rises at 517.5 us. STIM rises at 530 us,
+comparator reads the side. In the ACAL that follows, Mc settles at 5.55 uA with
+CAL at 1.975 V, S5 opens and READY rises at 517.5 us. STIM rises at 530 us,
 READY falls at 552.5 us for the priming clock, and the anodic phase starts
 one clock later. The gap repeats the ACAL, and Mc carries its held current
 through the cathodic phase. READY rises again at 782.5 us.
@@ -293,8 +326,8 @@ scratch run (Design notes, Four monitors on one window).
 
 ### Idle current
 
-The array draws 187.7 uA from VDD over 20 us of IDLE at tt
-(array_monitor, ncore extracted, at ngspice's own tolerances), against
-200 uA. The single channel draws 76.6 uA (quiescent, ncore extracted). The
-difference of the two runs, about 37 uA for each further channel, is each
-channel's own share; it was not split by block in these runs.
+The array draws 188.2 uA from VDD over 20 us of IDLE at tt
+(array_monitor, ncore extracted), against 200 uA. The single channel draws
+77.1 uA (quiescent, ncore extracted). The difference of the two runs, about
+37 uA for each further channel, is each channel's own share; it was not
+split by block in these runs.
