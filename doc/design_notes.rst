@@ -416,8 +416,9 @@ DAC ratio against temperature
    3.3 V), so the ratio went from 1.2001 to 1.2237 and at code 28 the sink
    outgrew the source by more than the offset unit's 1.5 uA. Each replica
    is now one unit at one unit's current, fed 5 uA by a copy of MN0 and
-   6 uA by six fifths of MP0. The ratio then moves by 0.05% at most over
-   -20 to 85 C and 3.0 to 3.6 V at tt, ss and ff (same operating points),
+   6 uA by six fifths of MP0. The ratio then moves by 0.05% at most from
+   -20 to 85 C at ss and ff at 3.0 and 3.6 V, and at tt at 3.3 V (same
+   operating points, code 31, run by hand; tt at 3.0 and 3.6 V not run),
    and temp_swing reads at most 0.55 nA at tt and 0.76 nA at ff_hot in
    both directions. The single unit's mismatch widens the code-31 anodic
    current over 30 fixed-seed samples to 148.7 to 162.0 uA at tt, 148.1

@@ -113,9 +113,10 @@ code 31, so three sigma of the frozen noise can reach about 120 nA there.
 
 Nothing reruns the SAR when the die warms or cools, so the trim found at one
 temperature must serve at every other. Each replica in the bias is one DAC
-unit at one unit's current, so both DACs' currents keep their ratio to
-0.05% over -20 to 85 C and 3.0 to 3.6 V (DC operating points of the core at
-tt, ss and ff). The temp_swing bench runs the SAR at 85 C and at -20 C, then
+unit at one unit's current, so both DACs' code-31 currents keep their
+ratio to 0.05% from -20 to 85 C at ss and ff at 3.0 and 3.6 V, and at tt at
+3.3 V (DC operating points of the core, run by hand outside the benches;
+tt was not run at 3.0 or 3.6 V). The temp_swing bench runs the SAR at 85 C and at -20 C, then
 holds each run's trims into a CHECK at the other end and reads the residual
 200 us after S5 opens, at codes 22 and 28 (ncore extracted):
 
