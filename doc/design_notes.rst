@@ -433,18 +433,32 @@ DAC ratio against temperature
    was traced further.
 
 SAR trial start at ss, 3.0 V, 85 C
-   At ss_cold's process and supply the SAR at 85 C trims code 28 to 24,
-   whose sink exceeds the source by 3.58 uA, so the residual misses at
+   At ss_cold's process and supply the SAR at 85 C trimmed code 28 to 24,
+   whose sink exceeded the source by 3.58 uA, so the residual missed at
    85 C itself and at -20 C (temp_swing, and its use deck rerun at 85 C
-   with trim 24, ncore extracted). Each trial after the first is set on the
-   edge that starts its free clock. In the eq clock before it the previous
-   trial still drives CAL, and the eq switch's 20 kOhm cannot hold CAL
-   near VMID against tens of microamps: CAL sat at 2.74 V (3.0 V supply)
-   after trial 16, the DACs into CAL left regulation, and under trial 24
-   CAL fell only to 2.63 V by the strobe, so bit 3 was kept (swing_sar
-   rerun with CAL saved). The fix must start every trial from CAL at VMID,
-   through the sequencer's SAR timing or an eq path used only in the SAR.
-   It is not built yet, and the row stands in ``signoff/pending``.
+   with trim 24, ncore extracted). Each trial after the first was set on
+   the edge that started its free clock. In the eq clock before it the
+   previous trial still drove CAL, and the eq switch's 20 kOhm could not
+   hold CAL near VMID against tens of microamps: CAL sat at 2.74 V (3.0 V
+   supply) after trial 16, the DACs into CAL left regulation, and under
+   trial 24 CAL fell only to 2.63 V by the strobe, so bit 3 was kept
+   (swing_sar rerun with CAL saved). The comparator was strobed at the end
+   of the free clock and read a clock later, so the next trial could not be
+   set before that eq clock. The strobe now rises on the falling edge in
+   the middle of the free clock, the decision is read on the rising edge
+   that ends it, and that edge sets the next trial with eq closed. Every
+   trial so starts from CAL held against that trial's own imbalance, on the
+   side to which the free clock then moves it. The last of the 11 clocks
+   holds the trim with eq closed, so READY keeps its timing. CAL runs free
+   for half a clock before the strobe instead of a whole one; at the
+   offset unit's 1.5 uA that still moves CAL by about 0.9 V on CCAL's
+   4 pF (hand figure). Besides S5 and the monitor's strobe, the strobe is
+   the only falling-edge output, and it drives only the comparator's latch.
+   temp_swing at ss_cold then trims code 28 to 23 at both ends and reads
+   0.66 nA worst, and at tt and ff_hot 0.55 and 0.76 nA (signoff sim,
+   one corner each, ncore extracted). The residual bench at ss_cold trims
+   code 17 to 13, where Ia - Inc is 7.24 uA and the offset unit rejects
+   14, and reads 3.2 nA worst.
 
 Review runs
 -----------

@@ -378,8 +378,9 @@ stands in ``signoff/pending``.
        priming waits for that count.
      - Comes with the modes (the logic bench and ``pulse_charge_modes``).
    * - S1
-     - A trim found by the SAR at 85 C leaves 714 nA at -20 C (code 28,
-       tt): stacked replica units drift against the DAC units.
+     - A trim from the SAR at 85 C leaves 714 nA at -20 C (code 28, tt):
+       stacked replicas drift against the DAC units.
      - high
-     - One unit per replica. The SAR's trim at ss, 3.0 V, 85 C stays open.
-     - ``temp_swing``, every corner (``signoff/pending``).
+     - One unit per replica; each SAR trial set with eq closed, strobed mid
+       free clock.
+     - ``temp_swing``, every corner.

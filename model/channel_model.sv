@@ -300,8 +300,8 @@ module channel_model (
   // The model reads the sequencer's outputs 1 ps after each edge, once every
   // register has taken its new value, data before enables, and times every
   // phase from the edge itself. Watching the outputs directly would let a
-  // process wake between two registers' updates in zero time. S5 changes on
-  // the falling edge and is read there.
+  // process wake between two registers' updates in zero time. S5 and the
+  // comparator's strobe change on the falling edge and are read there.
   localparam real SETTLE_NS = 0.001;
   logic [4:0] pbits_s, nbits_s;
   logic       p_elec_s, n_elec_s, offset_s, s5_s, mc_release_s, strobe_s;
@@ -320,12 +320,12 @@ module channel_model (
     mc_release_s = mc_release;
     p_elec_s = p_elec;
     n_elec_s = n_elec;
-    strobe_s = strobe;
   end
 
   always @(negedge clk or negedge rst_n) begin
     #(SETTLE_NS);
     s5_s = s5;
+    strobe_s = strobe;
   end
 
   function automatic real after_edge(input real delay_s);

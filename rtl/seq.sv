@@ -57,12 +57,14 @@ module seq #(
     else        {reset_sync_n, reset_meta} <= {reset_meta, 1'b1};
 
   // SHARED SAR ENGINE
-  // A bit is tried for two clocks, CAL held at VMID and then free. The comparator
-  // is strobed at the end of the free clock and read one clock later, while the
-  // next bit's first clock holds CAL at VMID again. cmp needs no synchroniser
-  // because the strobe comes from this clock.
+  // A bit is tried for two clocks: its trial set with CAL held at VMID, then CAL
+  // free. The comparator is strobed on the falling edge in the middle of the free
+  // clock and read on the rising edge that ends it, which also sets the next
+  // trial with CAL held again. Every trial so starts from CAL at VMID with the
+  // DACs in regulation. The last clock holds the trim with CAL at VMID. cmp needs
+  // no synchroniser because the strobe comes from this clock.
   function automatic logic deciding(input logic busy, input logic [3:0] n);
-    return busy && !n[0] && (n != 4'd0);
+    return busy && n[0];
   endfunction
 
   // Requests are served in turn, starting after the channel last served. The
@@ -107,7 +109,7 @@ module seq #(
     trial_next     = trial;
     bit_index_next = bit_index;
 
-    // steps 2, 4, 6, 8 and 10 decide bits 4 to 0
+    // steps 1, 3, 5, 7 and 9 decide bits 4 to 0
     if (sar_busy) begin
       sar_step_next = sar_step + 4'd1;
       if (decide) begin
@@ -148,10 +150,16 @@ module seq #(
     end
 
   // SHARED OUTPUTS
-  // The comparator's input node is reset whenever no channel's mux is closed.
+  // The comparator's input node is reset whenever no channel's mux is closed. The
+  // strobe rises half a clock into each free clock and falls half a clock into
+  // the next, on falling edges; it moves only the comparator's latch.
   always_ff @(posedge clk or negedge reset_sync_n)
-    if (!reset_sync_n) {strobe, cmp_reset} <= 2'b01;
-    else {strobe, cmp_reset} <= {deciding(sar_busy_next, sar_step_next), !sar_busy_next};
+    if (!reset_sync_n) cmp_reset <= 1'b1;
+    else cmp_reset <= !sar_busy_next;
+
+  always_ff @(negedge clk or negedge reset_sync_n)
+    if (!reset_sync_n) strobe <= 1'b0;
+    else strobe <= decide;
 
   // CHANNEL OUTPUTS
   typedef struct packed {
@@ -317,7 +325,7 @@ module seq #(
 
         SAR: begin
           if (sar_last && owner == k) begin
-            trim_next  = cmp ? trial : (trial & ~5'b00001);
+            trim_next  = trial;
             step_next  = '0;
             state_next = ACAL;
           end

@@ -97,6 +97,27 @@ module seq_tb;
     if (strobe) expect_that(mux && !cmp_reset, "strobe with the mux open");
   end
 
+  // SAR TRIALS
+  // Each trial's sink code is set on a rising edge with CAL held at VMID, and
+  // the comparator's strobe rises on a falling edge in the next clock, with CAL
+  // free and the same trial still on.
+  logic [4:0] nbits_was = '0;
+  logic       eq_at_rise = 1'b0;
+  always @(posedge clk) begin
+    #1;
+    if (rst_n && dut.channel[0].state == dut.SAR && nbits != nbits_was)
+      expect_that(eq, $sformatf("SAR trial %b set with eq open", nbits));
+    nbits_was = nbits;
+  end
+
+  always @(posedge strobe) begin
+    expect_that(!clk, "comparator strobe rose off a falling clock edge");
+    expect_that(!eq && mux && nbits == nbits_was, "comparator strobed with CAL held or a trial changing");
+  end
+
+  always @(negedge strobe)
+    if (dut.reset_sync_n === 1'b1) expect_that(!clk, "comparator strobe fell off a falling clock edge");
+
   // The anodic phase starts from a priming clock in which both DACs run into CAL
   // with eq closed, as the cathodic phase starts from GAP, and idle runs no DAC.
   logic p_elec_was, prime_was;

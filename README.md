@@ -59,7 +59,7 @@ schematics. The worst corner is taken over tt (3.3 V, 27 C), ss_cold
 | Residual before calibration, codes 4, 17, 31 | reported only | 2.1, 1.3, 5.5 uA | | residual, ncore extracted |
 | Trim codes found at 4, 17, 31 | | 3, 14, 25 | the same at ss_cold and ff_hot | residual, ncore extracted |
 | Residual at code 31, 30 mismatch samples | at most 150 nA | 0.0006 to 2.7 nA | | residual31, ncore extracted |
-| Residual at codes 22 and 28 with the SAR's trims from the other end of -20 to 85 C, both directions | at most 150 nA | 0.55 nA | 3583 nA, ss_cold (missed, `signoff/pending`); 0.76 nA, ff_hot | temp_swing, ncore extracted |
+| Residual at codes 22 and 28 with the SAR's trims from the other end of -20 to 85 C, both directions | at most 150 nA | 0.55 nA | 0.76 nA, ff_hot | temp_swing, ncore extracted |
 | Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 7.8 nA | 14.9 nA, ff_hot | pulse_charge, ncore extracted |
 | Residual at code 31 with VDD stepped 0.3 V 60 us after S5 opens | at most 150 nA | 22.9 nA | 24.5 nA, ss_cold | residual_supply, ncore extracted |
 | Anodic current at code 31 | 145 to 165 uA | 155.3 uA | 155.2 to 155.4 uA | dac_dc, ncore extracted |
@@ -77,7 +77,7 @@ schematics. The worst corner is taken over tt (3.3 V, 27 C), ss_cold
 | Model residual after calibration, all 32 codes | at most 150 nA | 1.41 nA (code 29) | 2.99 nA, ff_hot (code 4) | model, block benches with ncore extracted |
 | Model against transistors, code-31 residual | at most 40 nA | 0.52 nA (0.78 against 1.30 nA) | typical only | agreement, ncore extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 44235 checks, 0 | | logic, Icarus |
-| Sequencer testbench failures | 0 | 0 of 4392 checks | | sequences, Icarus |
+| Sequencer testbench failures | 0 | 0 of 4800 checks | | sequences, Icarus |
 | Routed sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.8 ns, 0.098 ns | slow and fast Liberty, 5% derate | flow, 10888 um2 core |
 | Sequencer outputs not driven by a flip-flop | 0 | 0 of 31 | | flow |
 
@@ -95,8 +95,7 @@ curves and a calibrated pulse, is `doc/datasheet.md`. Its table and plots
 come from the same CI run. `signoff/pending`, which CI prints, keeps the
 open items: Magic's extraction of ncore counts extra capacitance on the held
 node, so the schematic run of core_hold stands in for the hold figure, the
-noise that S5 freezes on Cs is over its 20 nA budget, the SAR at the slow
-process, 3.0 V and 85 C trims code 28 one code high (temp_swing), and the
+noise that S5 freezes on Cs is over its 20 nA budget, and the
 array's run time and CI's time are over their budgets. `make fullscale` runs
 the code-31 anodic current over 30 mismatch samples at each corner.
 

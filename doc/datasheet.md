@@ -10,9 +10,8 @@ the source on an internal calibration node (CAL). In every interphase gap an
 auxiliary sink Mc, driven through a source follower and held on a 1 pF MIM
 capacitor, removes what the SAR left. The electrode never carries
 calibration current, and the DC current left in the electrode after
-calibration stays below 150 nA. One case is open: with the slow process at
-3.0 V and 85 C the SAR can trim one code high (Temperature after
-calibration, below).
+calibration stays below 150 nA, also when the die warms or cools after
+the SAR (Temperature after calibration, below).
 
 The channel runs from a 3.0 to 3.6 V supply over -20 to 85 C, with a 1.8 V
 logic supply, a 200 kHz clock and a 5 uA reference current. The analog blocks
@@ -56,7 +55,7 @@ alone, extracted.
 | Cathodic settling to 1 % | at most 5 us | 0.23 us | 0.24 us, ff_hot | settling, ncore extracted |
 | Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.3 nA | 2.5 nA, ss_cold | residual, ncore extracted |
 | Residual after calibration, code 31, 30 mismatch samples | at most 150 nA | 0.0006 to 2.7 nA | | residual31, ncore extracted |
-| Residual at codes 22 and 28 with the trims that the SAR found at the other end of -20 to 85 C | at most 150 nA | 0.55 nA | 3.58 uA at ss_cold (open, Temperature after calibration); 0.76 nA at ff_hot | temp_swing, ncore extracted |
+| Residual at codes 22 and 28 with the trims that the SAR found at the other end of -20 to 85 C | at most 150 nA | 0.55 nA | 0.76 nA at ff_hot | temp_swing, ncore extracted |
 | Residual before calibration, codes 4, 17, 31 | reported only | 2.1, 1.3, 5.5 uA | | residual, ncore extracted |
 | Trim codes found at codes 4, 17, 31 | | 3, 14, 25 | the same at ss_cold and ff_hot | residual, ncore extracted |
 | Net charge of a pulse, 20-clock phases, code 4 and code 31 | | -0.26 pC, -1.83 pC | | pulse_charge, ncore extracted |
@@ -123,15 +122,13 @@ holds each run's trims into a CHECK at the other end and reads the residual
 | Corner | SAR at 85 C, CHECK at -20 C: trims, residuals at 22 and 28 | SAR at -20 C, CHECK at 85 C: trims, residuals at 22 and 28 |
 |---|---|---|
 | tt (3.3 V) | 18 and 23; -0.55 and -0.49 nA | 18 and 23; 0.14 and 0.18 nA |
-| ss, 3.0 V, high res and cap | 18 and 24; -0.01 nA and -3.58 uA | 18 and 23; 0.56 and 0.66 nA |
+| ss, 3.0 V, high res and cap | 18 and 23; -0.01 and 0.07 nA | 18 and 23; 0.56 and 0.66 nA |
 | ff, 3.6 V, low res and cap | 18 and 23; -0.75 and -0.76 nA | 18 and 23; -0.27 and -0.36 nA |
 
-At tt and ff_hot every swing in either direction stays within 1 nA. With the
-slow process at 3.0 V, the SAR at 85 C trims code 28 to 24, one code high,
-and the residual is about -3.6 uA at 85 C itself and at -20 C. Each SAR
-trial starts from CAL where the weak eq switch left it against the previous
-trial, and there CAL does not cross VMID within the trial's clock. This
-case is open (signoff/pending).
+Every swing in either direction stays within 1 nA, and each corner's SAR
+finds the same trims at both ends of the range. Each SAR trial is set with
+eq closed for a clock, and the comparator is strobed half a clock into the
+free clock that follows (Operating modes).
 
 The DNL comes from one nominal run with no mismatch, so it shows only the
 systematic steps of the two arrays. The mismatch DNL has not been run.
@@ -209,16 +206,18 @@ The drawn cathodic core, plotted by `make figures` with
 
 ## Operating modes
 
-The sequencer steps on the rising clock edge. S5 alone follows half a clock
+The sequencer steps on the rising clock edge. S5 follows half a clock
 later, on the falling edge, so that it opens before the steering, eq and Mf's
-bias change and away from every rising-edge switching. CODE passes two synchronising
+bias change and away from every rising-edge switching. The comparator's
+strobe, which moves only the comparator's latch, also changes on the falling
+edge. CODE passes two synchronising
 flip-flops, and STIM and CHECK two more, so that a CODE written with a rising
 STIM is taken first. A new CODE is taken only when two consecutive
 synchronised samples agree.
 
 | Mode | ELEC | CAL | S5 and Mc | Length |
 |---|---|---|---|---|
-| SAR | off | Both DACs, the offset unit and, through the mux, the comparator, eq closed in the first clock of each bit | S5 open, Mc off | 11 clocks |
+| SAR | off | Both DACs, the offset unit and, through the mux, the comparator. Each bit's trial is set with eq closed for one clock, then CAL runs free for one clock, strobed in its middle and read at its end. A last clock holds the trim with eq closed | S5 open, Mc off | 11 clocks |
 | ACAL | off | Both DACs and Mc, loop closed | S5 closed for 4 clocks from the first falling edge, then open | 5 clocks |
 | IDLE (READY high) | off | eq to VMID | S5 open, Mc off | until STIM, CHECK or a new CODE |
 | PRIME | off | Both DACs, eq closed | S5 open, Mc off | 1 clock |
