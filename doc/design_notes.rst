@@ -458,7 +458,17 @@ SAR trial start at ss, 3.0 V, 85 C
    0.66 nA worst, and at tt and ff_hot 0.55 and 0.76 nA (signoff sim,
    one corner each, ncore extracted). The residual bench at ss_cold trims
    code 17 to 13, where Ia - Inc is 7.24 uA and the offset unit rejects
-   14, and reads 3.2 nA worst.
+   14, and reads 3.2 nA worst. The strobe's falling edges are also where a
+   neighbour's S5 may open. In the array bench channel 1's first S5
+   opening falls inside channel 3's SAR, and its residual after reset went
+   from -10.1, -5.57 and -24.5 nA to -23.2, -9.48 and -46.2 nA at tt,
+   ss_cold and ff_hot (array, clean-clone CI, ncore extracted); the other
+   three channels moved by less than 0.5 nA. The worst crosstalk hold read
+   45.0, 34.4 and 100.2 nA, against 46.7, 57.6 and 100.5 nA before. All
+   stay inside 150 nA. That the strobe moves channel 1 was read from the
+   timing and not traced in the circuit. Keeping the strobe on the rising
+   edge would take three clocks a bit, 15 clocks a SAR, and move READY and
+   every bench's schedule by 20 us.
 
 Review runs
 -----------

@@ -60,9 +60,10 @@ module seq #(
   // A bit is tried for two clocks: its trial set with CAL held at VMID, then CAL
   // free. The comparator is strobed on the falling edge in the middle of the free
   // clock and read on the rising edge that ends it, which also sets the next
-  // trial with CAL held again. Every trial so starts from CAL at VMID with the
-  // DACs in regulation. The last clock holds the trim with CAL at VMID. cmp needs
-  // no synchroniser because the strobe comes from this clock.
+  // trial with CAL held again. Every trial so starts from CAL held near VMID
+  // against its own imbalance, not the previous trial's. The last clock holds
+  // the trim with CAL held. cmp needs no synchroniser because the strobe comes
+  // from this clock.
   function automatic logic deciding(input logic busy, input logic [3:0] n);
     return busy && n[0];
   endfunction
@@ -152,7 +153,7 @@ module seq #(
   // SHARED OUTPUTS
   // The comparator's input node is reset whenever no channel's mux is closed. The
   // strobe rises half a clock into each free clock and falls half a clock into
-  // the next, on falling edges; it moves only the comparator's latch.
+  // the clock after it, on falling edges; it moves only the comparator's latch.
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) cmp_reset <= 1'b1;
     else cmp_reset <= !sar_busy_next;

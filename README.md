@@ -40,12 +40,9 @@ whenever no mux is closed.
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of `.ci/run` on the
-bias with single-unit replicas, that is `signoff run` on every
-configuration, except the supply current. In that run the quiescent deck
-stopped on a time reversal in ngspice's Icarus shim, and its figure comes
-from the channel's configuration run again in a clean clone once the deck
-was on the residual benches' tolerances. The three planted faults of the
+Every figure in the tables below comes from one clean-clone CI run of
+`.ci/run`, that is `signoff run` on every configuration, except where the
+text under a table says otherwise. The three planted faults of the
 channel and the layout fault of ncore were each caught. In every channel
 bench ncore is the netlist that Magic extracted from its layout and every
 other block is a schematic ("ncore extracted" below). signoff's own table
@@ -55,12 +52,12 @@ schematics. The worst corner is taken over tt (3.3 V, 27 C), ss_cold
 
 | Row | Limit | Typical | Worst corner | Bench, netlist |
 |---|---|---|---|---|
-| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.3 nA (-0.7, -0.9, 1.3) | 2.5 nA, ss_cold | residual, ncore extracted |
-| Residual before calibration, codes 4, 17, 31 | reported only | 2.1, 1.3, 5.5 uA | | residual, ncore extracted |
-| Trim codes found at 4, 17, 31 | | 3, 14, 25 | the same at ss_cold and ff_hot | residual, ncore extracted |
-| Residual at code 31, 30 mismatch samples | at most 150 nA | 0.0006 to 2.7 nA | | residual31, ncore extracted |
+| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 2.0 nA (-0.7, 2.0, 1.3) | 3.2 nA, ss_cold | residual, ncore extracted |
+| Residual before calibration, codes 4, 17, 31 | reported only | 2.1, 7.3, 5.5 uA | | residual, ncore extracted |
+| Trim codes found at 4, 17, 31 | | 3, 13, 25 | the same at ss_cold and ff_hot | residual, ncore extracted |
+| Residual at code 31, 30 mismatch samples | at most 150 nA | 0.008 to 2.7 nA | | residual31, ncore extracted |
 | Residual at codes 22 and 28 with the SAR's trims from the other end of -20 to 85 C, both directions | at most 150 nA | 0.55 nA | 0.76 nA, ff_hot | temp_swing, ncore extracted |
-| Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 7.8 nA | 14.9 nA, ff_hot | pulse_charge, ncore extracted |
+| Net charge of a 20-clock pulse over its shortest period | at most 150 nA | 8.8 nA | 13.8 nA, ff_hot | pulse_charge, ncore extracted |
 | Residual at code 31 with VDD stepped 0.3 V 60 us after S5 opens | at most 150 nA | 22.9 nA | 24.5 nA, ss_cold | residual_supply, ncore extracted |
 | Anodic current at code 31 | 145 to 165 uA | 155.3 uA | 155.2 to 155.4 uA | dac_dc, ncore extracted |
 | pDAC code-31 deviation, 0.5 V to VDD - 0.5 V at 3.0 V | at most 1% | 0.0007% | 0.0021%, ff_hot | compliance, ncore extracted |
@@ -78,7 +75,7 @@ schematics. The worst corner is taken over tt (3.3 V, 27 C), ss_cold
 | Model against transistors, code-31 residual | at most 40 nA | 0.52 nA (0.78 against 1.30 nA) | typical only | agreement, ncore extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 44235 checks, 0 | | logic, Icarus |
 | Sequencer testbench failures | 0 | 0 of 4800 checks | | sequences, Icarus |
-| Routed sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.8 ns, 0.098 ns | slow and fast Liberty, 5% derate | flow, 10888 um2 core |
+| Routed sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.8 ns, 0.097 ns | slow and fast Liberty, 5% derate | flow, 10840 um2 core |
 | Sequencer outputs not driven by a flip-flop | 0 | 0 of 31 | | flow |
 
 The sequencer's setup slack now reads 1.5 us, because S5's path from its
@@ -267,9 +264,9 @@ figures come from the monitor cell with the bias alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, netlist |
 |---|---|---|---|---|---|
-| Residual after reset, codes 4, 17, 31, 9, read 200 us after each S5 opening | at most 150 nA | 10.1 nA (-0.53, -10.1, 1.29, -0.18) | 5.57 nA (0.49, -5.57, 2.52, 1.05) | 24.5 nA (0.92, -24.5, 2.22, 0.74) | array, ncore extracted |
-| Crosstalk: twelve victim holds 0 to 3 clocks after channel 0's PRIME, GAP and CATHODIC edges, and each victim's mean load current over channel 0's activity, worst | at most 150 nA | 46.7 nA (channel 1, 0 clocks after PRIME; means 1.5 to 13.0 nA) | 57.6 nA (channel 1, 0 clocks after PRIME; means 2.5 to 13.4 nA) | 100.5 nA (channel 2, 0 clocks after CATHODIC; channel 1 0 clocks after PRIME -82.1 nA; means 7.3 to 22.2 nA) | array, ncore extracted |
-| Charge shift of a victim over one of channel 0's pulses, estimated from its mean load current over its holds inside the pulse less its residual before, times 46 clocks (stretch row) | 2 pC budget | 3.08 pC | 5.17 pC | 11.18 pC | array, ncore extracted |
+| Residual after reset, codes 4, 17, 31, 9, read 200 us after each S5 opening | at most 150 nA | 23.2 nA (-0.37, -23.2, 1.31, -0.17) | 9.48 nA (0.95, -9.48, 2.60, 1.05) | 46.2 nA (1.40, -46.2, 2.21, 0.74) | array, ncore extracted |
+| Crosstalk: twelve victim holds 0 to 3 clocks after channel 0's PRIME, GAP and CATHODIC edges, and each victim's mean load current over channel 0's activity, worst | at most 150 nA | 45.0 nA (channel 2, 1 clock after GAP; means 0.6 to 9.0 nA) | 34.4 nA (channel 2, 1 clock after GAP; means 1.6 to 4.9 nA) | 100.2 nA (channel 2, 0 clocks after CATHODIC; channel 1 0 clocks after PRIME -67.7 nA; means 7.5 to 22.3 nA) | array, ncore extracted |
+| Charge shift of a victim over one of channel 0's pulses, estimated from its mean load current over its holds inside the pulse less its residual before, times 46 clocks (stretch row) | 2 pC budget | 4.81 pC | 2.13 pC | 10.96 pC | array, ncore extracted |
 | Wrong monitor flags after the pulses and after CHECK | 0 | 0 | 0 | 0 | array_monitor, ncore extracted |
 | Idle current of the array | at most 200 uA | 188.2 uA | 182.0 uA (not judged) | 194.4 uA (not judged) | array_monitor, ncore extracted |
 | Monitor window edges from VMID, upper and lower | 25 to 50 mV | 39.35, 37.75 mV | 42.35, 40.35 mV | 35.85, 34.65 mV | emon, schematic |
@@ -277,13 +274,15 @@ figures come from the monitor cell with the bias alone.
 | Window reference current from VMID | at most 1 uA | 0.076 uA (0.035 to 0.138 over 30 samples) | 0.123 uA | 0.035 uA | emon, schematic |
 | Window reference supply current | at most 10 uA | 2.50 uA | 2.51 uA | 2.49 uA | emon, schematic |
 | Four-channel logic bench failures, unknown outputs after reset | 0, 0 | 0 of 221623 checks, 0 | | | logic4, Icarus |
-| Routed four-channel sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.4 ns, 0.097 ns | slow and fast Liberty, 5% derate | | flow4, 39007 um2 core |
+| Routed four-channel sequencer: violations, setup and hold slack | 0, at least 0 ns | 0, 1497.4 ns, 0.101 ns | slow and fast Liberty, 5% derate | | flow4, 39007 um2 core |
 | Four-channel sequencer outputs not driven by a flip-flop | 0 | 0 of 118 | | | flow4 |
 
 The 30-sample emon figures are from an earlier CI run and were not read
-again here. The single-unit replicas raised the worst crosstalk at ff_hot
-from 81.7 to 100.5 nA and the charge shift from 9.05 to 11.18 pC against the
-composite replicas' run (Design notes, DAC ratio against temperature).
+again here. Channel 1's reading after reset is the one whose S5 opens
+inside another channel's SAR (channel 3's), on a falling edge where the
+comparator's strobe changes, and it reads the most of the four (Design
+notes, SAR trial start). That the strobe's edge moves it was read from the
+timing and the runs, and was not traced in the circuit.
 
 The planted fault in the shared SAR (`tests/faults/seq_mux_late.patch`, the
 mux select one clock late) made logic4 report 396 failures against 0 without it, in a copy of the

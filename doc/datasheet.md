@@ -23,10 +23,7 @@ SystemVerilog for sky130_fd_sc_hd.
 
 Every figure in the table comes from one clean-clone CI run, that is `signoff run` on
 every configuration at tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C) and ff_hot
-(3.6 V, 85 C), except the supply current. In that run the quiescent deck
-stopped on a time reversal in ngspice's Icarus shim, and its figure comes
-from a clean-clone run of the channel's configuration after the deck moved
-to the residual benches' tolerances. The figures that no row prints (the LSB, DNL and unity-gain
+(3.6 V, 85 C). The figures that no row prints (the LSB, DNL and unity-gain
 frequencies, the pulse's charges, widths and edge delays, the ACAL point)
 and the plots below are read from the files that the benches left in that
 run's folders. `make figures RUNS=build/signoff/lilstimtrim/spec
@@ -53,15 +50,15 @@ alone, extracted.
 | ACAL loop phase margin, Mc at 0.5 and 9 uA | at least 50 deg | 86.9 deg | 83.8 deg, ss_cold | cal_loop, ncore extracted |
 | Anodic settling to 1 % | at most 5 us | 0.30 us | 0.35 us, ff_hot | settling, ncore extracted |
 | Cathodic settling to 1 % | at most 5 us | 0.23 us | 0.24 us, ff_hot | settling, ncore extracted |
-| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 1.3 nA | 2.5 nA, ss_cold | residual, ncore extracted |
-| Residual after calibration, code 31, 30 mismatch samples | at most 150 nA | 0.0006 to 2.7 nA | | residual31, ncore extracted |
+| Residual after calibration, codes 4, 17, 31 | at most 150 nA | 2.0 nA | 3.2 nA, ss_cold | residual, ncore extracted |
+| Residual after calibration, code 31, 30 mismatch samples | at most 150 nA | 0.008 to 2.7 nA | | residual31, ncore extracted |
 | Residual at codes 22 and 28 with the trims that the SAR found at the other end of -20 to 85 C | at most 150 nA | 0.55 nA | 0.76 nA at ff_hot | temp_swing, ncore extracted |
-| Residual before calibration, codes 4, 17, 31 | reported only | 2.1, 1.3, 5.5 uA | | residual, ncore extracted |
-| Trim codes found at codes 4, 17, 31 | | 3, 14, 25 | the same at ss_cold and ff_hot | residual, ncore extracted |
-| Net charge of a pulse, 20-clock phases, code 4 and code 31 | | -0.26 pC, -1.83 pC | | pulse_charge, ncore extracted |
-| Net charge of a pulse over its shortest period (235 us) | at most 150 nA | 7.8 nA | 14.9 nA, ff_hot | pulse_charge, ncore extracted |
-| Code-31 phase widths at 20 clocks, anodic and cathodic | | 99.987 us, 99.993 us | | pulse_charge, ncore extracted |
-| Half-amplitude start after the clock edge, code 31, anodic and cathodic | | 54.3 ns, 48.0 ns | 49.5 to 61.7 ns, 46.7 to 49.0 ns over the corners | pulse_charge, ncore extracted |
+| Residual before calibration, codes 4, 17, 31 | reported only | 2.1, 7.3, 5.5 uA | | residual, ncore extracted |
+| Trim codes found at codes 4, 17, 31 | | 3, 13, 25 | the same at ss_cold and ff_hot | residual, ncore extracted |
+| Net charge of a pulse, 20-clock phases, code 4 and code 31 | | -0.27 pC, -2.07 pC | | pulse_charge, ncore extracted |
+| Net charge of a pulse over its shortest period (235 us) | at most 150 nA | 8.8 nA | 13.8 nA, ff_hot | pulse_charge, ncore extracted |
+| Code-31 phase widths at 20 clocks, anodic and cathodic | | 99.986 us, 99.994 us | | pulse_charge, ncore extracted |
+| Half-amplitude start after the clock edge, code 31, anodic and cathodic | | 54.4 ns, 47.3 ns | 49.5 to 61.0 ns, 46.7 to 49.0 ns over the corners | pulse_charge, ncore extracted |
 | Mc's current and CAL at the end of the code-31 ACAL (Mc's range 0 to 9 uA, CAL's window 0.5 V to VDD - 0.5 V) | | 5.55 uA, 1.975 V | | pulse_charge (its waveform file), ncore extracted |
 | Supply current, outputs idle, 3.3 V, 27 C | at most 130 uA | 77.1 uA | typical only | quiescent, ncore extracted |
 | Change of Mc's current over a 200 us hold, Mc at 0.5 and 9 uA | at most 150 nA | 0.58 nA | 1.6 nA, ff_hot | core_hold, ncore alone, extracted |
@@ -71,8 +68,8 @@ alone, extracted.
 | Model residual of a CHECK 5 ms after READY, code 31 | | 0.78 nA | 2.36 nA, ff_hot | model |
 | Model net charge of a pulse, worst code, widths 1, 20 and 255 clocks | | 2.68, 2.54, 4.07 pC | 5.85, 5.78, 7.32 pC at ss_cold; 3.68, 3.56, 7.62 pC at ff_hot | model |
 | Model against transistors, code-31 residual | at most 40 nA | 0.52 nA (model 0.78 nA, residual31 1.30 nA) | typical only | agreement, ncore extracted |
-| Sequencer, routed on sky130_fd_sc_hd at a 5 us clock: core area | | 10888 um2 | | flow |
-| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 1497.8 ns, 0.098 ns | | flow |
+| Sequencer, routed on sky130_fd_sc_hd at a 5 us clock: core area | | 10840 um2 | | flow |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 1497.8 ns, 0.097 ns | | flow |
 | Sequencer routing violations, outputs not driven by a flip-flop | 0, 0 | 0, 0 of 31 | | flow |
 | Logic bench on the model with the real sequencer, failed checks and unknown outputs after reset | 0, 0 | 0 of 44235 checks, 0 | | logic, ideal parameters |
 
@@ -290,6 +287,7 @@ its own electrode alone. The README gives its block diagram and ports.
 | READY[k] after RST_N is released | 22 + 11k clocks (110, 165, 220 and 275 us) |
 | SAR requests | served in turn, starting after the channel last served; at most three SARs of wait |
 | ACAL after a SAR | on the channel's own CAL, overlapping the next channel's SAR |
+| Comparator strobe | the falling edge in the middle of each free SAR clock, read on the next rising edge; a channel whose S5 opens on such an edge reads up to 46.2 nA after reset (array, ff_hot) |
 | Monitor strobe | the middle of the last clock of a CHECK, and of the first clock after a cathodic phase |
 | Monitor read | the next rising edge; EHI[k] and ELO[k] hold until the channel's next pulse starts |
 
