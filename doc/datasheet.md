@@ -10,8 +10,9 @@ the source on an internal calibration node (CAL). In every interphase gap an
 auxiliary sink Mc, driven through a source follower and held on a 1 pF MIM
 capacitor, removes what the SAR left. The electrode never carries
 calibration current, and the DC current left in the electrode after
-calibration stays below 150 nA, also when the die warms or cools after
-the SAR (Temperature after calibration, below).
+calibration stays below 150 nA. At codes 22 and 28 it stays there when the
+die goes from one end of -20 to 85 C to the other after the SAR
+(Temperature after calibration, below).
 
 The channel runs from a 3.0 to 3.6 V supply over -20 to 85 C, with a 1.8 V
 logic supply, a 200 kHz clock and a 5 uA reference current. The analog blocks
@@ -125,7 +126,10 @@ holds each run's trims into a CHECK at the other end and reads the residual
 Every swing in either direction stays within 1 nA, and each corner's SAR
 finds the same trims at both ends of the range. Each SAR trial is set with
 eq closed for a clock, and the comparator is strobed half a clock into the
-free clock that follows (Operating modes).
+free clock that follows (Operating modes). No transient holds a trim across
+the range at the other codes. There the DAC ratio's 0.05% (about 0.08 uA at
+code 31) stands against at least 2.0 uA left for Mc after the SAR in every
+residual and residual31 run.
 
 The DNL comes from one nominal run with no mismatch, so it shows only the
 systematic steps of the two arrays. The mismatch DNL has not been run.
