@@ -98,11 +98,11 @@ module seq_tb;
   end
 
   // SAR TRIALS
-  // Each trial's sink code is set on a rising edge with CAL held at VMID, and
-  // the comparator's strobe rises on a falling edge in the next clock, with CAL
-  // free and the same trial still on.
+  // Each trial's sink code is set on a rising edge with CAL held at VMID. The
+  // comparator's strobe rises and falls only on falling edges, and rises with
+  // CAL free, the mux closed and the sink code unchanged since the last rising
+  // edge.
   logic [4:0] nbits_was = '0;
-  logic       eq_at_rise = 1'b0;
   always @(posedge clk) begin
     #1;
     if (rst_n && dut.channel[0].state == dut.SAR && nbits != nbits_was)

@@ -291,7 +291,7 @@ its own electrode alone. The README gives its block diagram and ports.
 | READY[k] after RST_N is released | 22 + 11k clocks (110, 165, 220 and 275 us) |
 | SAR requests | served in turn, starting after the channel last served; at most three SARs of wait |
 | ACAL after a SAR | on the channel's own CAL, overlapping the next channel's SAR |
-| Comparator strobe | the falling edge in the middle of each free SAR clock, read on the next rising edge; a channel whose S5 opens on such an edge reads up to 46.2 nA after reset (array, ff_hot) |
+| Comparator strobe | the falling edge in the middle of each free SAR clock, read on the next rising edge. In the array bench channel 1's first S5 opens on such an edge, inside channel 3's SAR, and its residual after reset reads 46.2 nA at ff_hot, the most of the four (array, ncore extracted) |
 | Monitor strobe | the middle of the last clock of a CHECK, and of the first clock after a cathodic phase |
 | Monitor read | the next rising edge; EHI[k] and ELO[k] hold until the channel's next pulse starts |
 
