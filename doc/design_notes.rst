@@ -650,14 +650,19 @@ R22, noise frozen on Cs (noise, ncore extracted, estimate from .noise)
    Before (code 31)            66.4 nA           66.2 nA
    Cascoded bias (code 31)     39.7 nA  40.3 nA  40.4 nA
    Cascoded bias (code 4)      6.4 nA   6.6 nA   6.5 nA
+   Single-unit replicas (31)   50.5 nA  53.2 nA  48.9 nA
+   Single-unit replicas (4)    7.6 nA   7.9 nA   7.5 nA
    ==========================  =======  =======  =======
 
-   The budget of 20 nA rms is not met. On the cascoded bias the largest
-   parts at code 31, tt, are the p replica's sink MN2 and the p-mirror
-   reference MN6 (about 16 nA each), the n replica's four units (about
-   20 nA together), MP0 and MP2 (9 to 10 nA each), the p replica's units
-   (12 nA together) and ota_p's input pair (7 nA), 34 nA of it thermal and
-   20 nA flicker.
+   The single-unit replicas, which keep the DAC ratio over temperature,
+   raised the estimate at code 31 by a fifth to a third, and the n
+   replica's single unit now gives the largest part, 34 nA at tt (noise,
+   signoff sim at the three corners, ncore extracted). The budget of 20 nA
+   rms is not met. On the cascoded bias the largest parts at code 31, tt,
+   were the p replica's sink MN2 and the p-mirror reference MN6 (about 16
+   nA each), the n replica's four units (about 20 nA together), MP0 and MP2
+   (9 to 10 nA each), the p replica's units (12 nA together) and ota_p's
+   input pair (7 nA), 34 nA of it thermal and 20 nA flicker.
 
    Three attempts brought the estimate down, on a branch that was then
    backed out. First, the n replica's current was copied from the p

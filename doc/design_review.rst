@@ -238,13 +238,12 @@ stands in ``signoff/pending``.
      - medium
      - A budget of 20 nA rms a hold, estimated from ``.noise`` in ACAL as
        the rms at Mf's source times Mc's gm, with S5's kT/C added by hand.
-       The cascoded bias with the composite replicas of R26 cut it from 66
-       to 40 nA, before the replicas became single units (S1). The budget is not met yet (``signoff/pending``).
-     - ``benches/noise.sp`` (``make noise`` at tt and ff_hot, ss_cold run
-       by hand), codes 4 and 31: 39.7, 40.3 and 40.4 nA rms at code 31 and about 6.5 nA
-       at code 4 (ncore extracted), 66 nA before the cascoded bias. An
-       attempt that reached 16.9 to 18.6 nA broke the residual at code 17
-       and was backed out (``doc/design_notes.rst``). Not a CI row.
+       The budget is not met yet (``signoff/pending``).
+     - ``benches/noise.sp`` (``signoff sim`` at tt, ss_cold and ff_hot),
+       codes 4 and 31: 50.5, 53.2 and 48.9 nA rms at code 31 and 7.5 to
+       7.9 nA at code 4 (ncore extracted). An attempt on an earlier bias
+       that reached 16.9 to 18.6 nA broke the residual at code 17 and was
+       backed out (design notes, R22). Not a CI row.
    * - R23
      - A channel trimmed two LSB high leaves 2 to 4 uA of DC, but two clocks
        after its cathodic phase ELEC has settled at VMID, so a monitor
@@ -326,20 +325,20 @@ stands in ``signoff/pending``.
        last, with only documents on top, took 26 min 26 s and 182
        CPU-minutes.
    * - R28
-     - The frozen noise stays at 40 nA rms at code 31. The largest parts
-       are the bias's reference branches and replicas (MN2, MN6, the n
-       replica, MP0 and MP2), whose noise every unit copies in step. The
-       backed-out attempt left 0.61 uA at code 17. A cause read from the
-       sequencer, not yet simulated: ACAL starts from CAL at VMID, and on
-       12 pF CAL rises too slowly to Mc's working point.
+     - The frozen noise is about 50 nA rms at code 31. The largest parts
+       are the bias's reference branches and replicas (the n replica, MN2,
+       MN6, the p replica, MP0 and MP2), whose noise every unit copies in
+       step. The backed-out attempt left 0.61 uA at code 17. A cause read
+       from the sequencer, not yet simulated: ACAL starts from CAL at VMID,
+       and on 12 pF CAL rises too slowly to Mc's working point.
      - medium
      - Open. Three attempts are recorded, and the next one starts from the
        code-17 failure: a larger least current in Mc, or a lower ACAL
        bandwidth through Mc's gm rather than CAL's capacitance. The bias's
        current cannot grow much, because the low-power idle keeps it on.
-     - ``make noise`` (outside CI). The budget stands in
-       ``signoff/pending`` with its best figure on the present design,
-       40.4 nA rms.
+     - The noise bench (outside CI). The budget stands in
+       ``signoff/pending`` with its figure on the present design, 53.2 nA
+       rms at ss_cold.
    * - R29
      - Cathodic-first pulses at code 31: a GAP with the pDAC alone on CAL
        pins CAL near VDD through the eq switch, so ANODIC starts with the

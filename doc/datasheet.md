@@ -95,16 +95,19 @@ whose own mismatch sets most of that spread. Three sigma reaches about
 11 uA, beyond the window's 10 uA from the centre.
 
 When S5 opens, Cs keeps the noise that Mc's gate carried at that instant,
-and no noiseless transient shows it. We estimate it from `.noise` in ACAL
-as the rms at Mf's source times Mc's gm, with S5's kT/C added by hand: at
-code 31 it is 39.7 nA rms at tt, 40.3 nA at ss_cold and 40.4 nA at ff_hot,
-and at code 4 about 6.5 nA (`make noise`, noise bench, ncore extracted; an
-estimate, since ngspice has no periodic noise analysis). These figures were
-taken with the bias's earlier line capacitors and composite replicas and
-have not been rerun. The band runs from
-1/(2 pi 200 us), below which the hold and its use see the same noise, to
-S5's noise bandwidth into Cs. The budget of 20 nA rms a hold is not met at
-code 31, so three sigma of the frozen noise can reach about 120 nA there.
+and no noiseless transient shows it. We estimate it from `.noise` in ACAL as
+the rms at Mf's source times Mc's gm, with S5's kT/C added by hand: at code
+31 with trim 25 it is 50.5 nA rms at tt, 53.2 nA at ss_cold and 48.9 nA at
+ff_hot, and at code 4 with trim 3 it is 7.6, 7.9 and 7.5 nA (noise bench,
+`signoff sim signoff/lilstimtrim.toml noise --corner tt,ss_cold,ff_hot`,
+ncore extracted; an estimate, since ngspice has no periodic noise analysis).
+The band runs from 1/(2 pi 200 us), below which the hold and its use see the
+same noise, to S5's noise bandwidth into Cs. Most of it comes from the
+bias's replicas and reference branches, whose noise every unit copies; the n
+replica's single unit gives the largest part, 34 nA at code 31, tt. The
+budget of 20 nA rms a hold is not met at code 31, and three sigma of the
+frozen noise there reaches about 147 to 160 nA, about the whole 150 nA
+residual limit.
 
 ### Temperature after calibration
 
