@@ -134,7 +134,7 @@ crossings: all
 
 # Noise that S5 freezes on Cs in ACAL at codes 4 and 31, an estimate from .noise, outside CI
 noise: all
-	signoff sim $(CONFIG) noise --corner tt,ff_hot -j 2
+	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot -j 3
 
 # CAL at each S5 opening and the code-31 residual over fixed-seed samples at
 # the ss_lowrc crossing, outside CI. CROSSING_SAMPLES=3 gives a short run.

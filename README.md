@@ -90,11 +90,9 @@ that `make layout` draws.
 The datasheet, with the model's residual at every code, the DAC and loop
 curves and a calibrated pulse, is `doc/datasheet.md`. Its table and plots
 come from the same CI run. `signoff/pending`, which CI prints, keeps the
-open items: Magic's extraction of ncore counts extra capacitance on the held
-node, so the schematic run of core_hold stands in for the hold figure, the
-noise that S5 freezes on Cs is over its 20 nA budget, and the
-array's run time and CI's time are over their budgets. `make fullscale` runs
-the code-31 anodic current over 30 mismatch samples at each corner.
+open items: the noise that S5 freezes on Cs is over its 20 nA budget, and
+the array's run time and CI's time are over their budgets. `make fullscale`
+runs the code-31 anodic current over 30 mismatch samples at each corner.
 
 ## Sign-off
 
@@ -137,7 +135,7 @@ make test                             # sequencer testbench and Tcl tests
 make and gnuplot. `make reviews` repeats the runs behind the design review items, and
 `make crossings` runs each block's shortest bench at the crossing corners of
 `reviews/crossings.toml` (both outside CI). Also outside CI, `make noise`
-estimates the noise that S5 freezes on Cs at codes 4 and 31 (tt and ff_hot),
+estimates the noise that S5 freezes on Cs at codes 4 and 31 at the three corners,
 and `make crossing` runs residual31 over 30 fixed-seed samples at ss_lowrc and
 prints the highest CAL at an S5 opening and the largest residual. `make figures` runs dac_dc, loop
 and pulse_charge at tt and the model at the three corners, and draws the

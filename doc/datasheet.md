@@ -98,16 +98,15 @@ When S5 opens, Cs keeps the noise that Mc's gate carried at that instant,
 and no noiseless transient shows it. We estimate it from `.noise` in ACAL as
 the rms at Mf's source times Mc's gm, with S5's kT/C added by hand: at code
 31 with trim 25 it is 50.5 nA rms at tt, 53.2 nA at ss_cold and 48.9 nA at
-ff_hot, and at code 4 with trim 3 it is 7.6, 7.9 and 7.5 nA (noise bench,
-`signoff sim signoff/lilstimtrim.toml noise --corner tt,ss_cold,ff_hot`,
-ncore extracted; an estimate, since ngspice has no periodic noise analysis).
-The band runs from 1/(2 pi 200 us), below which the hold and its use see the
-same noise, to S5's noise bandwidth into Cs. Most of it comes from the
-bias's replicas and reference branches, whose noise every unit copies; the n
-replica's single unit gives the largest part, 34 nA at code 31, tt. The
-budget of 20 nA rms a hold is not met at code 31, and three sigma of the
-frozen noise there reaches about 147 to 160 nA, about the whole 150 nA
-residual limit.
+ff_hot, and at code 4 with trim 3 it is 7.6, 7.9 and 7.5 nA (`make noise`,
+noise bench, ncore extracted; an estimate, since ngspice has no periodic
+noise analysis). The band runs from 1/(2 pi 200 us), below which the hold
+and its use see the same noise, to S5's noise bandwidth into Cs. Most of it
+comes from the bias's replicas and reference branches, whose noise every
+unit copies; the n replica's single unit gives the largest part, 34 nA at
+code 31, tt. The budget of 20 nA rms a hold is not met at code 31, and three
+sigma of the frozen noise there reaches about 147 to 160 nA, about the whole
+150 nA residual limit.
 
 ### Temperature after calibration
 
@@ -138,10 +137,11 @@ The DNL comes from one nominal run with no mismatch, so it shows only the
 systematic steps of the two arrays. The mismatch DNL has not been run.
 
 Magic's extraction of ncore adds a plate overlap on the held node and gives
-S5's dummies the held node's whole diffusion area, so the extracted hold reads its step
-low and its leakage high. This stands as an open tool item. The same
-core_hold bench on the ncore schematic reads 2.0 nA at tt and 3.8 nA at
-ff_hot (Design notes, Drawn core).
+S5's dummies the held node's whole diffusion area, so the extracted hold
+reads its step low and its leakage high (Design notes, Drawn core). The hold
+row is met on both netlists: the same core_hold bench on the ncore schematic
+reads 2.0 nA at tt, 0.9 nA at ss_cold and 3.8 nA at ff_hot (`signoff sim
+signoff/ncore.toml core_hold --schematic`), against 150 nA.
 
 ## Plots
 
