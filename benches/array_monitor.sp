@@ -8,6 +8,9 @@ lilstimtrim4 monitor flags with a leaking lead and a failed calibration, and idl
 * millivolts: with ngspice's own, a timestep rejected across a sequencer event
 * stopped the run at ff_hot ("time reversal in Icarus Shim VPI").
 .options klu xtrtol=7
+* A device whose terminals moved less than the tolerances since the last iteration
+* keeps its last evaluation; ngspice's bypass is off by default.
+.options bypass=1
 
 .include array_fixture.spice
 

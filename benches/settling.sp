@@ -4,6 +4,9 @@ lilstimtrim output settling of both phases at code 31
 * ngspice drops trtol to 1 for the whole circuit once XSPICE devices are present,
 * which nearly doubles the timepoints of this deck. xtrtol keeps its default of 7.
 .options klu xtrtol=7
+* A device whose terminals moved less than the tolerances since the last iteration
+* keeps its last evaluation; ngspice's bypass is off by default.
+.options bypass=1
 
 .include channel_fixture.spice
 

@@ -6,6 +6,9 @@ lilstimtrim trims that the SAR finds at codes 22 and 28 at one temperature
 * ngspice drops trtol to 1 for the whole circuit once XSPICE devices are present,
 * which nearly doubles the timepoints of this deck. xtrtol keeps its default of 7.
 .options klu xtrtol=7
+* A device whose terminals moved less than the tolerances since the last iteration
+* keeps its last evaluation; ngspice's bypass is off by default.
+.options bypass=1
 
 .include channel_fixture.spice
 

@@ -6,6 +6,9 @@ lilstimtrim residual at codes 22 and 28 with the trims held from another tempera
 .options reltol=1e-5 abstol=1e-13 vntol=1e-7
 * No klu: with the core's shifters switching together at a CHECK's first edge, KLU
 * took ten times the iterations that Sparse takes here.
+* A device whose terminals moved less than the tolerances since the last iteration
+* keeps its last evaluation; ngspice's bypass is off by default.
+.options bypass=1
 
 * SUPPLIES FROM POWER-UP
 vsup VDD 0 pwl(0 0 10u {vdd})

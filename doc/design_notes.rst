@@ -315,6 +315,20 @@ Array run time
    16 CPU-minutes: a whole array of transistors costs about 4 CPU-seconds a
    simulated microsecond, and the rows need about 1000 us of it.
 
+   ngspice's ``bypass`` is off by default, so every device is evaluated at
+   every iteration. The long transients (residual, residual31,
+   residual_supply, pulse_charge, settling, both temperature-swing decks,
+   array and array_monitor) now set ``.options bypass=1``. Side by side at
+   tt on this machine (one thread a run, schematic cells, ncore
+   extracted), residual_supply took 136.7 CPU-s against 155.5 and settling
+   167.7 against 178.1. Against the clean-clone CI run before it (no
+   bypass, tt), residual read 2.054 nA against 2.020, pulse_charge 9.12
+   against 8.83 nA, residual_supply 22.93 against 22.87 nA, the temperature
+   swing 0.574 against 0.552 nA, settle_p and settle_n 0.304 and 0.236 us
+   against 0.304 and 0.235 us, and array_monitor gave 0 wrong flags and
+   188.181 uA as before, in 50 CPU-minutes. The saving is 6 to 12% on the
+   channel's decks, far short of the 16 CPU-minutes a deck.
+
 Crosstalk at ff_hot
    In the first whole run of the array deck at ff_hot (clean-clone CI, ncore
    extracted), two of the twelve victim holds read more than 150 nA: channel
