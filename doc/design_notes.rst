@@ -327,7 +327,11 @@ Array run time
    swing 0.574 against 0.552 nA, settle_p and settle_n 0.304 and 0.236 us
    against 0.304 and 0.235 us, and array_monitor gave 0 wrong flags and
    188.181 uA as before, in 50 CPU-minutes. The saving is 6 to 12% on the
-   channel's decks, far short of the 16 CPU-minutes a deck.
+   channel's decks. In a clean-clone CI run with bypass, array_monitor took
+   48, 52 and 45 minutes at tt, ss_cold and ff_hot against 61, 71 and 53
+   without, but the array deck ran more than 81 minutes at every corner,
+   against 79, 97 and 73 without, slower at tt and ff_hot: bypass does not
+   bring the whole array near 16 CPU-minutes a deck.
 
 Crosstalk at ff_hot
    In the first whole run of the array deck at ff_hot (clean-clone CI, ncore
