@@ -5,9 +5,8 @@ lilstimtrim4 residuals after reset and crosstalk from one channel's SAR and puls
 * ngspice drops trtol to 1 for the whole circuit once XSPICE devices are present,
 * which nearly doubles the timepoints of this deck. xtrtol keeps its default of 7.
 .options klu xtrtol=7
-* A device whose terminals moved less than the tolerances since the last iteration
-* keeps its last evaluation; ngspice's bypass is off by default.
-.options bypass=1
+* No bypass: with it this deck ran more than 91 minutes a corner in CI, against
+* 73 to 97 without.
 
 .include array_fixture.spice
 

@@ -317,8 +317,8 @@ Array run time
 
    ngspice's ``bypass`` is off by default, so every device is evaluated at
    every iteration. The long transients (residual, residual31,
-   residual_supply, pulse_charge, settling, both temperature-swing decks,
-   array and array_monitor) now set ``.options bypass=1``. Side by side at
+   residual_supply, pulse_charge, settling, both temperature-swing decks
+   and array_monitor) now set ``.options bypass=1``. Side by side at
    tt on this machine (one thread a run, schematic cells, ncore
    extracted), residual_supply took 136.7 CPU-s against 155.5 and settling
    167.7 against 178.1. Against the clean-clone CI run before it (no
@@ -329,9 +329,10 @@ Array run time
    188.181 uA as before, in 50 CPU-minutes. The saving is 6 to 12% on the
    channel's decks. In a clean-clone CI run with bypass, array_monitor took
    48, 52 and 45 minutes at tt, ss_cold and ff_hot against 61, 71 and 53
-   without, but the array deck ran more than 81 minutes at every corner,
-   against 79, 97 and 73 without, slower at tt and ff_hot: bypass does not
-   bring the whole array near 16 CPU-minutes a deck.
+   without, but the array deck ran more than 91 minutes at every corner,
+   against 79, 97 and 73 without, slower at tt and ff_hot, so the array
+   deck runs without bypass.
+   Bypass does not bring the whole array near 16 CPU-minutes a deck.
 
 Crosstalk at ff_hot
    In the first whole run of the array deck at ff_hot (clean-clone CI, ncore
